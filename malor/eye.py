@@ -1,0 +1,65 @@
+"""Vertical eye opening of the PRBS7 eye over the settled swing."""
+
+import itertools
+
+import numpy as np
+
+from . import prbs
+from .data import BadInput, emit, main_guard, read_table, run_folder
+
+PHASES = 400
+LATEST_BITS = 2  # the sampling phase is searched over this many bit times, so delay through the front end is allowed
+
+
+def longest_run_ends(bits, value):
+    """Indices of the last bit of each longest run of `value`."""
+    ends, index, longest = [], 0, 0
+    for bit, group in itertools.groupby(bits):
+        length = len(list(group))
+        index += length
+        if bit == value and length >= longest:
+            ends = ([] if length > longest else ends) + [index - 1]
+            longest = length
+    return ends
+
+
+def eye_opening(time, signal, bits, first=prbs.SKIPPED_BITS):
+    """(opening over settled swing in %, best sampling phase in ns) of a waveform carrying `bits`.
+
+    A one is the high level; a waveform that carries the bits upside down reads as a closed eye.
+    """
+    bit, start = prbs.BIT_NS * 1e-9, prbs.START_NS * 1e-9
+    last = len(bits)
+    if time[0] > start or time[-1] < start + (last - 1 + LATEST_BITS) * bit * 0.9999:
+        raise BadInput(f"the waveform from {time[0] * 1e9:.4g} to {time[-1] * 1e9:.4g} ns does not hold all {last} bits")
+    chosen = np.array(bits[first:last])
+    if chosen.all() or not chosen.any():
+        raise BadInput("the bits hold no ones or no zeros")
+    ones_ends = [first + index for index in longest_run_ends(list(chosen), 1)]
+    zeros_ends = [first + index for index in longest_run_ends(list(chosen), 0)]
+    best = (-np.inf, 0.0, 0.0)
+    for phase in np.arange(PHASES) * LATEST_BITS * bit / PHASES:
+        samples = np.interp(start + np.arange(first, last) * bit + phase, time, signal)
+        opening = samples[chosen == 1].min() - samples[chosen == 0].max()
+        if opening > best[0]:
+            swing = (np.interp(start + np.array(ones_ends) * bit + phase, time, signal).mean()
+                     - np.interp(start + np.array(zeros_ends) * bit + phase, time, signal).mean())
+            best = (opening, swing, phase)
+    opening, swing, phase = best
+    if swing == 0:
+        raise BadInput("the settled swing is zero")
+    return 100 * opening / abs(swing), phase * 1e9
+
+
+def main():
+    folder = run_folder()
+    bits = prbs.pattern()
+    for band in ("hi", "lo"):
+        table = read_table(folder / f"eye_{band}.txt", need=("vdiff",))
+        percent, phase = eye_opening(table["time"], table["vdiff"], bits)
+        emit(f"eye_{band}_pct", percent)
+        emit(f"eye_{band}_phase_ns", phase)
+
+
+if __name__ == "__main__":
+    main_guard(main)

@@ -1,0 +1,84 @@
+import subprocess
+import sys
+
+import numpy as np
+import pytest
+
+from malor import eye, prbs
+from malor.data import BadInput
+
+BITS = prbs.pattern()
+TIME = np.arange(0, (prbs.START_NS + (len(BITS) + 2) * prbs.BIT_NS) * 1e-9, 5e-12)
+
+
+def drive():
+    corners = prbs.pwl_points(BITS)
+    return np.interp(TIME, [ns * 1e-9 for ns, _ in corners], [level for _, level in corners])
+
+
+def low_pass(signal, time_constant):
+    out, step = np.empty_like(signal), TIME[1] - TIME[0]
+    out[0], weight = signal[0], step / time_constant
+    for index in range(1, len(signal)):
+        out[index] = out[index - 1] + weight * (signal[index] - out[index - 1])
+    return out
+
+
+def expected(time_constant):
+    """First-order eye sampled at the end of a bit: a lone one reaches 1 - e^-T/tau, a lone zero falls to e^-T/tau."""
+    residue = np.exp(-(prbs.BIT_NS - prbs.EDGE_NS / 2) / time_constant)
+    return 100 * (1 - 2 * residue)
+
+
+@pytest.mark.parametrize("time_constant", [0.5, 1.0])
+def test_first_order_eye(time_constant):
+    percent, _ = eye.eye_opening(TIME, 0.02 * low_pass(drive(), time_constant * 1e-9), BITS)
+    assert percent == pytest.approx(expected(time_constant), abs=2.0)
+
+
+def test_delay_moves_the_phase_not_the_opening():
+    signal = low_pass(drive(), 0.5e-9)
+    plain, plain_phase = eye.eye_opening(TIME, signal, BITS)
+    late, late_phase = eye.eye_opening(np.r_[0, TIME + 0.7e-9], np.r_[signal[0], signal], BITS)
+    assert late == pytest.approx(plain, abs=1.0)
+    assert late_phase - plain_phase == pytest.approx(0.7, abs=0.05)
+
+
+def test_inverted_eye_reads_closed():
+    percent, _ = eye.eye_opening(TIME, -low_pass(drive(), 0.5e-9), BITS)
+    assert percent < 0
+
+
+@pytest.mark.parametrize("which", [0, -1])
+def test_one_weak_one_sets_the_opening_wherever_it_is(which):
+    signal = low_pass(drive(), 0.3e-9)
+    ones = [index for index, bit in enumerate(BITS) if bit and index >= prbs.SKIPPED_BITS]
+    begin = (prbs.START_NS + ones[which] * prbs.BIT_NS) * 1e-9
+    signal = signal - 0.3 * ((TIME > begin) & (TIME < begin + 1.5 * prbs.BIT_NS * 1e-9))
+    percent, _ = eye.eye_opening(TIME, signal, BITS)
+    assert percent == pytest.approx(70, abs=3)
+
+
+def write(path, time, vdiff):
+    path.write_text("time vdiff\n" + "\n".join(f"{t:.12e} {v:.12e}" for t, v in zip(time, vdiff)) + "\n")
+
+
+def test_main_reads_both_ranges(tmp_path):
+    write(tmp_path / "eye_hi.txt", TIME[::4], 0.05 * low_pass(drive(), 0.5e-9)[::4])
+    write(tmp_path / "eye_lo.txt", TIME[::4], 0.1 * low_pass(drive(), 1.0e-9)[::4])
+    done = subprocess.run([sys.executable, "-m", "malor.eye", str(tmp_path)], capture_output=True, text=True)
+    assert done.returncode == 0, done.stderr
+    values = dict(line.split(" = ") for line in done.stdout.splitlines())
+    assert float(values["eye_hi_pct"]) == pytest.approx(expected(0.5), abs=2.5)
+    assert float(values["eye_lo_pct"]) == pytest.approx(expected(1.0), abs=2.5)
+
+
+def test_short_missing_and_garbled_fail(tmp_path):
+    with pytest.raises(BadInput):
+        eye.eye_opening(TIME[: len(TIME) // 2], drive()[: len(TIME) // 2], BITS)
+    write(tmp_path / "eye_hi.txt", TIME[::4], drive()[::4])
+    done = subprocess.run([sys.executable, "-m", "malor.eye", str(tmp_path)], capture_output=True, text=True)
+    assert done.returncode != 0 and "eye_lo.txt is missing" in done.stderr
+    (tmp_path / "eye_lo.txt").write_text("time vdiff\n0 1\n1e-9 one\n2e-9 3\n")
+    done = subprocess.run([sys.executable, "-m", "malor.eye", str(tmp_path)], capture_output=True, text=True)
+    assert done.returncode != 0
