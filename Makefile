@@ -2,15 +2,18 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 
-.PHONY: all signoff test sources sim crossings clean
+.PHONY: all signoff test sources update sim clean
 
 all: test signoff
 
-# Generated testbench parts, rebuilt from their generators
-sources: benches/lib/prbs7.spice
+# Generated testbench parts: build/generated is compared with the committed copies by signoff's rebuilt check,
+# and `make update` renews the committed copies
+sources:
+	mkdir -p build/generated
+	$(PYTHON) -m malor.prbs build/generated/prbs7.spice
 
-benches/lib/prbs7.spice: malor/prbs.py
-	$(PYTHON) -m malor.prbs
+update: sources
+	cp build/generated/prbs7.spice benches/lib/prbs7.spice
 
 test: sources
 	$(PYTHON) -m pytest -q tests

@@ -42,8 +42,10 @@ let bw_hi_mhz = bw_hi_hz / 1e6
 let bw_lo_mhz = bw_lo_hz / 1e6
 let hp_hi_khz = hp_hi_hz / 1e3
 let hp_lo_khz = hp_lo_hz / 1e3
-let tz_hi_polarity = sgn(tz_hi_real)
-let tz_lo_polarity = sgn(tz_lo_real)
-print bw_hi_mhz bw_lo_mhz hp_hi_khz hp_lo_khz tz_hi_polarity tz_lo_polarity
+print bw_hi_mhz bw_lo_mhz hp_hi_khz hp_lo_khz
+let tz_polarity = tz_hi_real / abs(tz_hi_real)
+print tz_polarity
+let tz_polarity = tz_lo_real / abs(tz_lo_real)
+print tz_polarity
 .endc
 .end

@@ -99,7 +99,9 @@ def return_q(folder):
         impedance = table[f"z_{name}"]
         quality = impedance.imag / impedance.real
         for ghz in (1, 10, 40):
-            emit(f"return_q_{name}_{ghz}ghz", float(np.interp(ghz * 1e9, frequency, quality)))
+            value = float(np.interp(ghz * 1e9, frequency, quality))
+            emit(f"return_q_{name}_{ghz}ghz", value)
+            emit("return_q", value)
 
 
 def main():
