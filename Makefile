@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 
-.PHONY: all signoff test sources update sim clean
+.PHONY: all signoff test sources update sim crossings clean
 
 all: test signoff
 
@@ -26,6 +26,21 @@ signoff: sources
 # One testbench at one corner while designing: make sim BENCH=eye CORNER=tt
 sim: sources
 	signoff sim signoff/malor.toml $(BENCH) --corner $(CORNER)
+
+# Crossings of the corner ranges, run once outside CI before the corners count as closed; the record, misses
+# included, goes to doc/runs/crossings.txt
+crossings:
+	@mkdir -p doc/runs build/crossings
+	@( status=0; \
+	  echo "make crossings, $$(date -u '+%Y-%m-%d %H:%M UTC')"; \
+	  for run in "ss_cold --at vdd=1.89 --out build/crossings/ss_cold_1v89" \
+	             "ff_hot --at vdd=1.71 --out build/crossings/ff_hot_1v71" \
+	             "tt_rhigh,tt_rlow --out build/crossings/tt_passives"; do \
+	    command="signoff sim crossings/malor.toml ac step op dcstep startup -j 2 --corner $$run"; \
+	    echo; echo "\$$ $$command"; \
+	    $$command 2>&1 || { code=$$?; status=1; echo "exit status $$code"; }; \
+	  done; exit $$status ) > doc/runs/crossings.txt; \
+	status=$$?; cat doc/runs/crossings.txt; exit $$status
 
 clean:
 	rm -rf build spec

@@ -26,6 +26,9 @@ let zt_hi = v(outp_hi) - v(outn_hi)
 let zt_lo = v(outp_lo) - v(outn_lo)
 let zt_hi_db = db(zt_hi)
 let zt_lo_db = db(zt_lo)
+set wr_singlescale
+set wr_vecnames
+wrdata ac_response.txt zt_hi zt_lo
 let zt_hi_re = real(zt_hi)
 let zt_lo_re = real(zt_lo)
 meas ac tz_hi_dbohm find zt_hi_db at=10meg

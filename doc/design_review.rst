@@ -75,8 +75,9 @@ severity, what was done, and the test or run that covers it.
      - A fixed 0.76 vdd servo target runs against the follower's natural level and starves the followers at
        ss_cold.
      - Serious
-     - See the buffer's servo description in the datasheet.
-     - ``op``, ``step`` at ss_cold and ff_hot
+     - The servo sets the level-shift current of B1 and leaves each follower a fixed 0.27 to 0.34 mA. Its target
+       weighs vdd and a PMOS diode, so it runs from 1.26 V at ss_hot to 1.41 V at ff_cold.
+     - ``op`` (rows ``follower_current`` and ``source_headroom``), ``step`` at every corner
    * - R2
      - A mode shared by all fingers with a total gain above 8/7 gives a negative real T at every break, so
        ``finger_t`` reads 0.

@@ -1,6 +1,4 @@
 import shutil
-import subprocess
-import sys
 from pathlib import Path
 
 import numpy as np
@@ -8,6 +6,7 @@ import pytest
 
 from malor import dcstep
 from malor.data import BadInput
+from postrun import run_post
 
 CASES = Path(__file__).parent / "cases"
 TIME = np.arange(0, 18e-6, 10e-9)
@@ -42,9 +41,7 @@ def write(folder, **waves):
 
 
 def run(folder):
-    done = subprocess.run([sys.executable, "-m", "malor.dcstep", str(folder)], capture_output=True, text=True)
-    return done, [(name, float(value)) for name, value in
-                  (line.split(" = ") for line in done.stdout.splitlines())]
+    return run_post("dcstep", folder)
 
 
 # UNDERSHOOT

@@ -145,3 +145,16 @@ def test_short_sweep_fails(tmp_path):
     write(tmp_path / "loops_single_m1_i.txt", FREQUENCY[keep], **{k: v[keep] for k, v in current.items()})
     with pytest.raises(BadInput):
         loops.read_break(tmp_path, "single", "m1")
+
+
+def test_passive_reciprocal_break_has_no_loop_gain():
+    """A break through passive parts alone returns nothing, however the two sides load each other."""
+    omega = 2 * np.pi * FREQUENCY
+    shunt_a, shunt_b, series = 1 / (300 + 1j * omega * 1e-9), 1 / 50 + 1j * omega * 20e-15, 1 / (2 + 1j * omega * 0.2e-9)
+    y11, y12, y21, y22 = shunt_a + series, -series, -series, shunt_b + series
+    v_return = -(y12 + y22) / (y11 + y12 + y21 + y22)
+    voltage = dict(frequency=FREQUENCY, v_return=v_return, v_forward=v_return + 1,
+                   i_break=-(y21 * v_return + y22 * (v_return + 1)))
+    v_joint = 1 / (y11 + y12 + y21 + y22)
+    current = dict(v_return=v_joint, v_forward=v_joint, i_break=-(y21 + y22) * v_joint)
+    assert np.max(np.abs(loops.loop_gain(voltage, current))) < 1e-9

@@ -1,0 +1,36 @@
+MALOR power-up: supply ramp with the photodiode at its mean current, both ranges
+.include lib/fixture.spice
+.include lib/photodiode.spice
+
+* The supply rises from 0 V to vdd in 1 us, where malor/startup.py expects the
+* ramp to end. The reference source and the low-range pin sit on that supply,
+* so they come up with it. The photocurrent is present from the start.
+
+vdd vdd 0 pwl(0 0 1u {vdd})
+vpd vpd 0 {vdd}
+
+* HIGH RANGE AT 10 uA
+vrng_hi rng_hi 0 0
+xhi iin_hi outp_hi outn_hi rng_hi vdd 0 fixture
+xpd_hi vpd iin_hi photodiode
+imean_hi vpd iin_hi dc 10u
+
+* LOW RANGE AT 100 uA
+xlo iin_lo outp_lo outn_lo vdd vdd 0 fixture
+xpd_lo vpd iin_lo photodiode
+imean_lo vpd iin_lo dc 100u
+
+* The offset loop's time constant is 1 to 3 us, so the run lasts 30 us after
+* the ramp, at steps of at most 50 ns.
+.control
+save v(outp_hi) v(outn_hi) v(outp_lo) v(outn_lo)
+tran 10n 31u 0 50n
+set wr_singlescale
+set wr_vecnames
+let diff_hi = v(outp_hi) - v(outn_hi)
+let mean_hi = (v(outp_hi) + v(outn_hi)) / 2
+let diff_lo = v(outp_lo) - v(outn_lo)
+let mean_lo = (v(outp_lo) + v(outn_lo)) / 2
+wrdata startup.txt diff_hi mean_hi diff_lo mean_lo
+.endc
+.end
