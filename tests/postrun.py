@@ -1,5 +1,9 @@
+import shutil
 import subprocess
 import sys
+from pathlib import Path
+
+CASES = Path(__file__).parent / "cases"
 
 
 def run_post(module, folder):
@@ -7,3 +11,13 @@ def run_post(module, folder):
     done = subprocess.run([sys.executable, "-m", f"malor.{module}", str(folder)], capture_output=True, text=True)
     pairs = [(name, float(value)) for name, value in (line.split(" = ") for line in done.stdout.splitlines())]
     return done, pairs
+
+
+def bad_inputs_fail(module, folder, file_name, cases):
+    """The module must fail on a missing file and on each of the project-written bad copies in tests/cases/."""
+    done, _ = run_post(module, folder)
+    assert done.returncode != 0 and f"{file_name} is missing" in done.stderr
+    for case in cases:
+        shutil.copy(CASES / case, Path(folder) / file_name)
+        done, _ = run_post(module, folder)
+        assert done.returncode != 0, case

@@ -1,14 +1,10 @@
-import shutil
-from pathlib import Path
-
 import numpy as np
 import pytest
 
 from malor import dcstep
 from malor.data import BadInput
-from postrun import run_post
+from postrun import bad_inputs_fail, run_post
 
-CASES = Path(__file__).parent / "cases"
 TIME = np.arange(0, 18e-6, 10e-9)
 EVENT = dcstep.EVENT_US * 1e-6
 JUMP = 15e-3
@@ -123,12 +119,7 @@ def test_main_prints_both_ranges_in_order(tmp_path, high, low):
 
 
 def test_missing_and_garbled_files_fail(tmp_path):
-    done, _ = run(tmp_path)
-    assert done.returncode != 0 and "dcstep.txt is missing" in done.stderr
-    for case in ("dcstep_garbled.txt", "dcstep_no_toggles.txt"):
-        shutil.copy(CASES / case, tmp_path / "dcstep.txt")
-        done, _ = run(tmp_path)
-        assert done.returncode != 0, case
+    bad_inputs_fail("dcstep", tmp_path, "dcstep.txt", ("dcstep_garbled.txt", "dcstep_no_toggles.txt"))
 
 
 def test_run_that_ends_before_the_event_fails():

@@ -1,14 +1,10 @@
-import shutil
-from pathlib import Path
-
 import numpy as np
 import pytest
 
 from malor import startup
 from malor.data import BadInput
-from postrun import run_post
+from postrun import bad_inputs_fail, run_post
 
-CASES = Path(__file__).parent / "cases"
 TIME = np.arange(0, 31e-6, 10e-9)
 RAMP = startup.RAMP_US * 1e-6
 SINCE = np.clip(TIME - RAMP, 0, None)
@@ -94,12 +90,7 @@ def test_main_prints_high_then_low_range(tmp_path, high, low):
 
 
 def test_missing_and_garbled_files_fail(tmp_path):
-    done, _ = run(tmp_path)
-    assert done.returncode != 0 and "startup.txt is missing" in done.stderr
-    for case in ("startup_garbled.txt", "startup_high_range_only.txt"):
-        shutil.copy(CASES / case, tmp_path / "startup.txt")
-        done, _ = run(tmp_path)
-        assert done.returncode != 0, case
+    bad_inputs_fail("startup", tmp_path, "startup.txt", ("startup_garbled.txt", "startup_high_range_only.txt"))
 
 
 def test_run_too_short_to_settle_fails():
