@@ -4,7 +4,9 @@ Design review
 The plan was reviewed twice before design work, by reading it against the requirements: nothing was simulated
 in either review. The first review found F1 to F10. The second found four more cases (R1 to R4). Building the
 first transistor cut turned up one more fault in the plan's DC levels (B1). Each row gives the failing case, its
-severity, what was done, and the test or run that covers it.
+severity, what was done, and the test or run that covers it. The failing cases of F1 to F10 and R1 to R4 are
+the reviews' hand calculations. Figures in the fix column come from the schematic in the CI run of
+``signoff run signoff/malor.toml`` unless the row says otherwise.
 
 .. list-table::
    :header-rows: 1
@@ -31,7 +33,7 @@ severity, what was done, and the test or run that covers it.
      - Serious
      - The main follower drives outn and the replica follower drives outp. The eye code reads an inverted eye as
        closed.
-     - ``ac`` (``tz_hi_polarity``, ``tz_lo_polarity``), ``eye``, ``tests/test_eye.py``
+     - ``ac`` (row ``tz_polarity``), ``eye``, ``tests/test_eye.py``
    * - F4
      - An offset loop of the wrong sign has the right ``.ac`` magnitude and ``.op`` balance, and an undershoot
        measure reads 0% for an output that never returns.
@@ -69,7 +71,8 @@ severity, what was done, and the test or run that covers it.
    * - F10
      - A series resistor of wL/Q holds the return's Q at one frequency only.
      - Minor
-     - A three-section R-L ladder holds Q between 29.7 and 30.6 from 1 to 40 GHz.
+     - A three-section R-L ladder fitted by ``python3 -m malor.return_fit`` holds Q between 29.7 and 30.6 from 1
+       to 40 GHz; ``loops`` reads 30.1 to 30.6 at 1, 10 and 40 GHz at every corner.
      - ``loops`` (``return_q_*``)
    * - R1
      - A fixed 0.76 vdd servo target runs against the follower's natural level and starves the followers at
@@ -99,7 +102,8 @@ severity, what was done, and the test or run that covers it.
        values.
      - ``step``, ``tests/test_step.py``
    * - B1
-     - On this kit M1 at its current density needs about 0.8 V of Vgs at tt and the follower about 0.75 V of Vsg,
+     - On this kit M1 at its current density needs about 0.8 V of Vgs at tt and the follower about 0.75 V of Vsg
+       (ngspice sweeps of single devices at tt and 27 C, and the first TIA cut),
        so om + Vsg does not fit under 1.71 V at ss_cold whatever the servo does to the follower current.
      - Serious
      - A level shift between each TIA output and its follower gate, set by the servo.

@@ -1,4 +1,4 @@
-* Section values fitted for Q within 29.7 to 30.6 over that band; scale = 1 is 0.22 nH, 2 is 0.44 nH
+* Values from `python3 -m malor.return_fit` (Q 29.7 to 30.6 from 1 to 40 GHz); scale = 1 is 0.22 nH, 2 is 0.44 nH
 .subckt return_path a b scale=1
 l0 a n1 {191.35p*scale}
 l1 n1 n2 {11.19p*scale}

@@ -102,4 +102,4 @@ closed, `make crossings` runs the short testbenches at the crossings of the rang
 
 `signoff/pending` lists every figure not yet met and every part not yet built: the Verilog-A model and its row,
 the drawn core and its layout fault, the circuit fault that must move a model figure, the datasheet and the
-stretch row.
+stretch row. Attempts at missed limits are recorded in `doc/attempts/`.

@@ -4,8 +4,8 @@ Each TIA's input device is eight nfet_01v8 instances of W = 10 um, L = 0.15 um. 
 through estimated bus wiring, and each source has its own pin. The testbenches return the sources through
 `benches/lib/return_single.spice` or `return_split.spice`: a 10 pH strap with 0.6 ohm per finger, 4 pH and
 0.05 ohm of bus between neighbours, and the ground return. The return is 0.22 nH at the centre of the bus
-(single) or 0.44 nH at each end (split), each followed by a three-section R-L ladder that holds Q between 29.7
-and 30.6 from 1 to 40 GHz.
+(single) or 0.44 nH at each end (split), each followed by a three-section R-L ladder fitted by
+`python3 -m malor.return_fit` for Q between 29.7 and 30.6 from 1 to 40 GHz.
 
 ## Method
 
@@ -27,7 +27,8 @@ break gain misses.
 
 ## Result on the schematic
 
-|T| stays below 6e-5 at every break, both returns and every corner, and no finger current after the kick keeps
+These figures come from the CI run of `signoff run signoff/malor.toml` on the schematic with estimated wire
+loads. |T| stays below 6e-5 at every break, both returns and every corner, and no finger current after the kick keeps
 more than 5e-5 of its early peak from 8 to 10 ns. The loops are weak for two reasons. The strap and bus
 resonances of a few pH against the source junctions lie far above 100 GHz, where the device has no gain. And
 the path from one finger through the shared gate to the others is matched by the same path back, so across each

@@ -10,3 +10,5 @@ The first followers were W = 20 um, L = 0.15 um at 0.28 mA, picked for a high Vs
 - The sinks are 2 um long.
 
 The gain is now 0.90 to 0.92 from 10 to 300 MHz at every corner. Below the bypass corner it falls to 0.86 at ss_cold, where the sink has the least drain voltage.
+
+Runs: block-level ngspice decks of the buffer on the schematic, with a stand-in for the TIA outputs, at the five corners. The decks were not kept.

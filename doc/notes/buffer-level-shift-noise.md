@@ -13,3 +13,5 @@ The sink's noise current flows through the resistor, and above the corner of the
 - The sink is W = 120 um, L = 2 um, which cuts its flicker noise and raises its output resistance.
 
 With the stand-in the buffer now gives 110 to 125 uV over the five corners. In the `noise` testbench at tt the buffer's devices make about 120 uV of the 252 uV at the output, roughly 40 nA of the 87 nA noise_hi. The row allows 150 nA.
+
+Runs: the stand-in figures come from block-level `.noise` decks of the buffer on the schematic, which were not kept; the front-end figures from `signoff sim signoff/malor.toml noise --corner tt` on the schematic.

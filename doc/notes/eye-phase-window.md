@@ -10,3 +10,5 @@ with the next bit's value. Its test with a delayed first-order eye read 83.5% ag
 
 The phase is searched over two bit times, and the waveform must run two bits past the last one. The test with
 the delayed waveform now reads the same opening as the plain one, with the phase moved by the delay.
+
+Runs: the figures are from `tests/test_eye.py` on synthetic waveforms, not from a simulation.

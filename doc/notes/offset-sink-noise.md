@@ -21,3 +21,5 @@ The loop's share of noise_hi at tt, found by replacing the devices with noiseles
 | noise_hi, whole front end | 87 |
 
 The row allows 150 nA.
+
+Runs: the device noise comes from a block-level `.noise` deck of the sink, and the table from copies of the `noise` testbench at tt with devices made noiseless; neither was kept. Both are on the schematic.

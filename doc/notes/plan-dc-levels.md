@@ -14,3 +14,5 @@ choose brings that under the supply with room for the current source above it, a
 Each follower gate sits below its TIA output by the drop of a sink current in a 4 kOhm res_high_po, with 10 pF
 across it to carry the signal and short the sink's noise above 4 MHz. The common-mode servo sets that sink
 current, so the followers keep a fixed current. The change is B1 in the design review table.
+
+Runs: ngspice DC sweeps of single devices at tt and 27 C with |Vds| of 0.9 V, and block-level decks of the first TIA cut on the schematic. None was kept.

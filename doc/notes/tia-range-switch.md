@@ -21,3 +21,5 @@ The on-resistance of the final switch, taken from the operating point in the low
 | ff_cold | 37 |
 
 R2 is sized so that the low range is about 0.87 kOhm at tt. At ss_cold the switch adds about a quarter to the branch, and the low range reads 1.09 kOhm there. The extra gain is harmless at the slow corners, and the switch is lowest at the fast corners, where the 54 dBOhm row is hardest to meet.
+
+Runs: operating points of block-level decks of the TIA pair in the low range at the five corners, on the schematic. The decks were not kept.
