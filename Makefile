@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 
-.PHONY: all signoff test sources update sim crossings clean
+.PHONY: all signoff test sources update sim crossings layout layout-png clean
 
 all: test signoff
 
@@ -41,6 +41,13 @@ crossings:
 	    $$command 2>&1 || { code=$$?; status=1; echo "exit status $$code"; }; \
 	  done; exit $$status ) > doc/runs/crossings.txt; \
 	status=$$?; cat doc/runs/crossings.txt; exit $$status
+
+# Drawn core: build/layout/malor_tia_pair.mag and its generated device cells
+layout:
+	mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/malor_tia_pair.tcl > build/layout/magic.log 2>&1 \
+	  || { cat build/layout/magic.log; exit 1; }
+	@grep -q "^Writing 'malor_tia_pair'" build/layout/magic.log || { cat build/layout/magic.log; exit 1; }
 
 clean:
 	rm -rf build spec

@@ -26,4 +26,8 @@ xpb vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.25 ad=1.16 as=1.16 pd=8.58 p
 xpc vbc pref vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
 xnc vbc vbc cs vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.35 as=0.35 pd=2.98 ps=2.98 ; 1/40 of the cascode
 xrc cs vss vss sky130_fd_pr__res_high_po w=0.69 l=14.8 ; 7.5 kohm
+
+* BIAS LINE DECOUPLING
+xdecp vdd vbp sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7 ; 0.5 pF
+xdecc vbc vss sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7 ; 0.5 pF
 .ends malor_bias
