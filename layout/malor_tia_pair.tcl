@@ -1,7 +1,7 @@
 # SIZES OF THE FEEDBACK PARTS
-set rf_length 5.9         ;# res_high_po w=0.69, PCell length
-set r2_length 1.55
-set cf_side 4.3           ;# cap_mim_m3_1, square
+set rf_length 10.4        ;# res_high_po w=0.69, PCell length
+set r2_length 1.1
+set cf_side 3.7           ;# cap_mim_m3_1, square
 set c2_side 6.2
 
 set out_dir build/layout
