@@ -1,6 +1,7 @@
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 
 .PHONY: all signoff test sources update sim crossings layout layout-png clean
 
@@ -48,6 +49,10 @@ layout:
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/malor_tia_pair.tcl > build/layout/magic.log 2>&1 \
 	  || { cat build/layout/magic.log; exit 1; }
 	@grep -q "^Writing 'malor_tia_pair'" build/layout/magic.log || { cat build/layout/magic.log; exit 1; }
+
+layout-png: layout
+	$(KLAYOUT_PYTHON) layout/draw_png.py build/layout/malor_tia_pair.gds \
+	  $(PDK_ROOT)/sky130A/libs.tech/klayout/tech/sky130A.lyp doc/malor_tia_pair_layout.png
 
 clean:
 	rm -rf build spec

@@ -12,7 +12,7 @@ set pitch 1.6             ;# finger pitch along the input row
 set y_finger 14.0
 set y_cascode 32.0
 set y_load 48.0
-set x_device 8.0          ;# cascode, load and output line of the replica; the main TIA is mirrored
+set x_device 8.0          ;# replica cascode, load and output line
 set x_input 15.0          ;# iin and idum lines
 set x_drain 16.5          ;# links from the finger drain buses to the cascodes
 set x_res_f 1.0
@@ -24,17 +24,18 @@ set x_cap_dummy 24.9
 set x_switch 34.0
 set x_c2_link 10.5
 
-set y_res [expr {56.0 + $rf_length / 2 + 2.1}]
-set rf_pad [expr {$rf_length / 2 + 0.9975}]
+set y_res [expr {56.0 + $rf_length / 2 + 2.1}]   ;# resistor ends clear the vdd bus
+set rf_pad [expr {$rf_length / 2 + 0.9975}]      ;# centre of the generator's contact pad
 set r2_pad [expr {$r2_length / 2 + 0.9975}]
 set y_tap_res [expr {$y_res + $rf_length / 2 + 2.85}]
 set y_cap [expr {$y_tap_res + 6.0}]
-set y_switch [expr {$y_res - $rf_pad + 1.0}]
-set y_rng [expr {$y_switch - 12.29}]
+set y_switch [expr {$y_res - $rf_pad + 1.0}]      ;# switch stripes reach both feedback bars
+set y_rng [expr {$y_switch - 12.29}]              ;# lower gate pad of the switch
 set y_vdd 52.83
 
 # DRAWING HELPERS
-# Coordinates are in um in the replica's frame; side -1 mirrors them into the main TIA's half.
+# Coordinates are in um in the replica's half. With side at -1 every x is mirrored into the main TIA's half
+# and placed cells are flipped.
 set side 1
 
 proc grid {v} { return [format %.3f [expr {round($v * 200.0) / 200.0}]] }
@@ -109,7 +110,7 @@ cellname create $top
 load $top
 
 # INPUT ROW
-# Common centroid: both TIAs have their centroid on the centre line, with a dummy at each end.
+# Both TIAs have their centroid on the centre line. A dummy closes each end.
 set pattern {D M R R M M R R M M R R M M R R M D}
 set count(M) 0
 set count(R) 0
@@ -125,7 +126,7 @@ for {set k 0} {$k < 18} {incr k} {
     set n [incr count($kind)]
     set pin [expr {$kind eq "M" ? "sm$n" : "sr$n"}]
     place $finger [expr {$kind eq "M" ? "xmm1_$n" : "xrm1_$n"}] $x $y_finger
-    lappend finger_x $pin [expr {$x - 0.22}]
+    lappend finger_x $pin [grid [expr {$x - 0.22}]]
 
     # source strap to its own pin
     via 1 [expr {$x - 0.22}] 11.0
@@ -240,6 +241,7 @@ foreach side {-1 1} {
     via 1 [expr {$x_switch - 0.22}] [expr {$y_res - $r2_pad}]
     via 1 [expr {$x_switch - 0.79}] [expr {$y_res - $r2_pad}]
     rect metal1 [expr {$x_switch - 0.18}] [expr {$y_switch - 12.42}] [expr {$x_switch + 0.18}] [expr {$y_switch - 12.16}]
+    # the upper gate pad is only enlarged to the metal1 minimum area
     rect metal1 [expr {$x_switch - 0.145}] [expr {$y_switch + 12.16}] [expr {$x_switch + 0.145}] [expr {$y_switch + 12.45}]
     via 1 $x_switch $y_rng
     at [expr {$x_switch - 2.575}] [expr {$y_switch - 14.57}] [expr {$x_switch + 2.575}] [expr {$y_switch + 14.57}]
@@ -297,4 +299,5 @@ close $positions
 cellname delete (UNNAMED)
 cd $out_dir
 writeall force
+gds write $top.gds
 quit -noprompt
