@@ -41,7 +41,7 @@ The drawn x of every source strap is the finger gate's x less 0.22 um. Numbered 
 | DRC, KLayout deck and Magic full rules | no violation |
 | LVS | 35 devices and 25 ports match |
 | wiring capacitance | 369 fF |
-| `tz_core_hi` | 75.6 dBohm at tt, 72.9 dBohm at ff_cold (at least 66) |
+| `tz_core_hi` | 74.3 dBohm at tt, 75.6 at ss_hot, 72.9 at ff_cold (at least 66) |
 | fault `strap_sources_together` | caught by LVS (sm4 and sm5 shorted) |
 
 These figures come from `signoff run signoff/malor_core.toml` on the extracted layout (capacitance only).
