@@ -82,9 +82,9 @@ proc device {name params} {
     return [magic::gencell_makecell sky130::$name {*}$merged]
 }
 
-proc place {cell id x y} {
-    global side top
-    set orient [expr {$side < 0 ? "h" : "0"}]
+proc place {cell id x y {mirrored 1}} {
+    global side
+    set orient [expr {$side < 0 && $mirrored ? "h" : "0"}]
     getcell $cell $orient child 0 0 parent [grid [expr {$side * $x}]]um [grid $y]um
     identify $id
 }
@@ -250,15 +250,15 @@ foreach side {-1 1} {
     sky130::mcon_draw
     via 1 [expr {$x_switch - 2.605}] $y_vdd
 
-    # capacitors: C2 inside, Cf over the input line
-    place $c2 x${tia}c2 $x_cap_2 $y_cap
-    place $cf x${tia}cf $x_cap_f $y_cap
+    # capacitors: C2 inside, Cf over the input line, both TIAs in the same orientation
+    place $c2 x${tia}c2 $x_cap_2 $y_cap 0
+    place $cf x${tia}cf $x_cap_f $y_cap 0
     vwire metal3 $x_c2_link [expr {$y_res - $r2_pad - 0.2}] [expr {$y_cap - $c2_side / 2 - 0.1}] 0.4
     via 3 $x_device [expr {$y_res + $rf_pad}]
     vwire metal4 $x_device [expr {$y_res + $rf_pad - 0.2}] [expr {$y_cap - $c2_side / 2 + 0.4}] 0.6
     set y_link [expr {$y_cap - $c2_side / 2 - 0.75}]
-    hwire metal4 [expr {$x_device - 0.3}] [expr {$x_cap_f - 0.7}] $y_link 0.6
-    vwire metal4 [expr {$x_cap_f - 1.0}] [expr {$y_link - 0.3}] [expr {$y_cap - $cf_side / 2 + 0.4}] 0.6
+    hwire metal4 [expr {$x_device - 0.3}] [expr {$x_cap_f + 0.3}] $y_link 0.6
+    vwire metal4 $x_cap_f [expr {$y_link - 0.3}] [expr {$y_cap - $cf_side / 2 + 0.4}] 0.6
 }
 
 # DUMMY PHOTODIODE ON IDUM

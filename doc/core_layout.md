@@ -6,7 +6,7 @@ The TIA pair (`malor_tia_pair`) is drawn by `layout/malor_tia_pair.tcl`, a Magic
 
 ## Floorplan
 
-The core is 74 um wide and 80 um tall (5901 um^2). The main TIA is drawn in the left half and the replica in the right half as its mirror image, except for the input row, which is shared.
+The core is 74 um wide and 80 um tall (5901 um^2). The main TIA is drawn in the left half and the replica in the right half as its mirror image. The input row is shared, and the resistors and capacitors of both TIAs keep one orientation.
 
 - The input row at the bottom holds the 16 fingers in the order M R R M M R R M M R R M M R R M at a 1.6 um pitch, with a dummy finger at each end. Every finger has its poly contacted at both ends. Gate buses of both TIAs run on metal2 above and below the row, and the drain buses on metal2 across it.
 - Each finger source is strapped on metal3 straight down to its own pin at the bottom edge. All 16 straps are 8 um long.
@@ -53,7 +53,7 @@ These figures come from `signoff run signoff/malor_core.toml` on the extracted l
 | figure | schematic | extracted |
 |---|---|---|
 | `tz_hi_dbohm` | 73.66 | 73.66 |
-| `bw_hi_mhz` | 666 | 568 |
+| `bw_hi_mhz` | 666 | 565 |
 | `tz_lo_dbohm` | 57.86 | 57.86 |
 | `bw_lo_mhz` | 1354 | 1303 |
 | `hp_hi_khz` | 157.9 | 157.9 |
