@@ -20,12 +20,12 @@ test: sources
 	$(PYTHON) -m pytest -q tests
 
 # Every configuration, then the open items
-signoff: sources
+signoff: sources layout
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
 	echo "== signoff/pending"; cat signoff/pending; exit $$status
 
 # One testbench at one corner while designing: make sim BENCH=eye CORNER=tt
-sim: sources
+sim: sources layout
 	signoff sim signoff/malor.toml $(BENCH) --corner $(CORNER)
 
 # Crossings of the corner ranges, run once outside CI before the corners count as closed; the record, misses
