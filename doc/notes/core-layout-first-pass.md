@@ -15,3 +15,5 @@ The first build of `layout/malor_tia_pair.tcl` failed three checks.
 - One metal2 box now covers the guard-ring via and the jog.
 
 After the fix, `signoff run signoff/malor_core.toml` reports zero DRC errors in both decks and an LVS match.
+
+Runs: `make layout`, then Magic's `drc(full)` style on `build/layout/malor_tia_pair.mag` in a batch session and `signoff run signoff/malor_core.toml`, on the drawn layout.
