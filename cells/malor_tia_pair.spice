@@ -55,9 +55,9 @@ xmm2 om vbc mx vss sky130_fd_pr__nfet_01v8 w=48 l=0.15 nf=4 ad=6.96 as=6.96 pd=5
 xmm3 om vbp vdd vdd sky130_fd_pr__pfet_01v8 w=128 l=0.25 nf=16 ad=18.6 as=18.6 pd=144 ps=144 ; 32 times the bias diode
 
 * MAIN FEEDBACK
-xmrf om iin vss sky130_fd_pr__res_high_po w=0.69 l=5.9 ; 3.3 kohm, 2.8 kohm at the low-resistance corners
-xmcf om iin sky130_fd_pr__cap_mim_m3_1 w=4.3 l=4.3 ; 40 fF
-xmr2 om mmid vss sky130_fd_pr__res_high_po w=0.69 l=1.55 ; 1.25 kohm, 0.85 kohm with Rf and the switch
+xmrf om iin vss sky130_fd_pr__res_high_po w=0.69 l=10.4 ; 5.4 kohm, 4.6 kohm at the low-resistance corners
+xmcf om iin sky130_fd_pr__cap_mim_m3_1 w=3.7 l=3.7 ; 30 fF
+xmr2 om mmid vss sky130_fd_pr__res_high_po w=0.69 l=1.1 ; 1.04 kohm, 0.87 kohm in parallel with Rf
 xmc2 om mmid sky130_fd_pr__cap_mim_m3_1 w=6.2 l=6.2 ; 80 fF, damps the low range with the buffer level shift on om
 * The switch body is an isolated p-well tied to the R2 side. Tied to vss, the body effect at a source
 * near 0.9 V leaves the switch nearly off at ss_cold.
@@ -118,9 +118,9 @@ xrm2 or vbc rx vss sky130_fd_pr__nfet_01v8 w=48 l=0.15 nf=4 ad=6.96 as=6.96 pd=5
 xrm3 or vbp vdd vdd sky130_fd_pr__pfet_01v8 w=128 l=0.25 nf=16 ad=18.6 as=18.6 pd=144 ps=144
 
 * REPLICA FEEDBACK
-xrrf or idum vss sky130_fd_pr__res_high_po w=0.69 l=5.9
-xrcf or idum sky130_fd_pr__cap_mim_m3_1 w=4.3 l=4.3
-xrr2 or rmid vss sky130_fd_pr__res_high_po w=0.69 l=1.55
+xrrf or idum vss sky130_fd_pr__res_high_po w=0.69 l=10.4
+xrcf or idum sky130_fd_pr__cap_mim_m3_1 w=3.7 l=3.7
+xrr2 or rmid vss sky130_fd_pr__res_high_po w=0.69 l=1.1
 xrc2 or rmid sky130_fd_pr__cap_mim_m3_1 w=6.2 l=6.2
 xrsw rmid rng idum rmid sky130_fd_pr__nfet_01v8 w=24 l=0.15 ad=6.96 as=6.96 pd=48.58 ps=48.58
 cw_rwell rmid vss 15f
