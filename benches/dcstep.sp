@@ -38,7 +38,7 @@ imean_lh vpd iin_lh dc 15u
 
 .control
 save v(outp_hi) v(outn_hi) v(outp_lo) v(outn_lo) v(outp_hl) v(outn_hl) v(outp_lh) v(outn_lh)
-tran 10n 20u 0 25n
+tran 10n 30u 0 25n
 set wr_singlescale
 set wr_vecnames
 let step_hi = v(outp_hi) - v(outn_hi)
