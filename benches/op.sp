@@ -1,4 +1,4 @@
-MALOR supply power, output common mode and follower source headroom at the mean photocurrent, both ranges
+MALOR supply power, output common mode, follower source headroom and servo pair margin at the mean photocurrent, both ranges
 .include lib/fixture.spice
 .include lib/photodiode.spice
 
@@ -38,6 +38,10 @@ save @m.xlo.xafe.xbuf.xcsp.msky130_fd_pr__pfet_01v8[vdsat] @m.xlo.xafe.xbuf.xcsn
 save v(vdd_z) v(outp_z) v(outn_z)
 save @m.xz.xafe.xbuf.xcsp.msky130_fd_pr__pfet_01v8[vdsat] @m.xz.xafe.xbuf.xcsn.msky130_fd_pr__pfet_01v8[vdsat]
 save @m.xhi.xafe.xbuf.xfn.msky130_fd_pr__pfet_01v8[id] @m.xlo.xafe.xbuf.xfn.msky130_fd_pr__pfet_01v8[id]
+save @m.xhi.xafe.xbuf.xsa.msky130_fd_pr__nfet_01v8[vds] @m.xhi.xafe.xbuf.xsa.msky130_fd_pr__nfet_01v8[vdsat]
+save @m.xhi.xafe.xbuf.xsb.msky130_fd_pr__nfet_01v8[vds] @m.xhi.xafe.xbuf.xsb.msky130_fd_pr__nfet_01v8[vdsat]
+save @m.xlo.xafe.xbuf.xsa.msky130_fd_pr__nfet_01v8[vds] @m.xlo.xafe.xbuf.xsa.msky130_fd_pr__nfet_01v8[vdsat]
+save @m.xlo.xafe.xbuf.xsb.msky130_fd_pr__nfet_01v8[vds] @m.xlo.xafe.xbuf.xsb.msky130_fd_pr__nfet_01v8[vdsat]
 tran 0.1n 200n
 
 * POWER
@@ -83,6 +87,24 @@ meas tran margin_n_z_v min margin_n_z from=170n to=200n
 compose margins_zero values margin_p_z_v margin_n_z_v
 let cs_margin_zero_v = vecmin(margins_zero)
 print cs_margin_zero_v
+
+* SERVO PAIR MARGIN
+let servo_a_hi = @m.xhi.xafe.xbuf.xsa.msky130_fd_pr__nfet_01v8[vds] - @m.xhi.xafe.xbuf.xsa.msky130_fd_pr__nfet_01v8[vdsat]
+let servo_b_hi = @m.xhi.xafe.xbuf.xsb.msky130_fd_pr__nfet_01v8[vds] - @m.xhi.xafe.xbuf.xsb.msky130_fd_pr__nfet_01v8[vdsat]
+let servo_a_lo = @m.xlo.xafe.xbuf.xsa.msky130_fd_pr__nfet_01v8[vds] - @m.xlo.xafe.xbuf.xsa.msky130_fd_pr__nfet_01v8[vdsat]
+let servo_b_lo = @m.xlo.xafe.xbuf.xsb.msky130_fd_pr__nfet_01v8[vds] - @m.xlo.xafe.xbuf.xsb.msky130_fd_pr__nfet_01v8[vdsat]
+meas tran servo_a_hi_v min servo_a_hi from=100n to=200n
+meas tran servo_b_hi_v min servo_b_hi from=100n to=200n
+meas tran servo_a_lo_v min servo_a_lo from=100n to=200n
+meas tran servo_b_lo_v min servo_b_lo from=100n to=200n
+let servo_pair_margin_v = servo_a_hi_v
+print servo_pair_margin_v
+let servo_pair_margin_v = servo_b_hi_v
+print servo_pair_margin_v
+let servo_pair_margin_v = servo_a_lo_v
+print servo_pair_margin_v
+let servo_pair_margin_v = servo_b_lo_v
+print servo_pair_margin_v
 
 * FOLLOWER CURRENT
 meas tran follower_hi_a avg @m.xhi.xafe.xbuf.xfn.msky130_fd_pr__pfet_01v8[id] from=100n to=200n
