@@ -1,7 +1,7 @@
 .subckt malor_offset_loop outp outn iin idum rng vbo vdd vss
 
 * BIAS FROM VBO
-xtail tail vbo vss vss sky130_fd_pr__nfet_01v8 w=1 l=9.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; 1.2 uA, sets gm of the pair and so the corner
+xtail tail vbo vss vss sky130_fd_pr__nfet_01v8 w=1 l=9.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; 1.1 uA, sets gm of the pair and so the corner
 xload ctl vbo vss vss sky130_fd_pr__nfet_01v8 w=1 l=9.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; equal to the tail
 
 * INPUT PAIR AND MIRROR
@@ -17,7 +17,7 @@ xmo x m vdd vdd sky130_fd_pr__pfet_01v8 w=200 l=0.5 ad=58 as=58 pd=400.58 ps=400
 * SECOND STAGE
 xdrv ctl x vdd vdd sky130_fd_pr__pfet_01v8 w=400 l=0.5 ad=116 as=116 pd=800.58 ps=800.58 ; twice the mirror, as its load is twice a side
 xcc xz ctl sky130_fd_pr__cap_mim_m3_1 w=70 l=70 ; 10 pF integrating capacitor
-xrz x xz vss sky130_fd_pr__res_high_po w=0.35 l=52 ; 39 kOhm, above 1/gm of xdrv (39 to 43 kOhm), so the zero stays in the left half-plane
+xrz x xz vss sky130_fd_pr__res_high_po w=0.35 l=52 ; 53 kOhm, above 1/gm of xdrv (39 to 47 kOhm), so the zero stays in the left half-plane
 * Load the OTA output with a MIM capacitor. Without it the second stage's
 * noise reaches the sink gate through about 1/gm and adds about 35 nA rms at
 * the input from 1 to 300 MHz.
