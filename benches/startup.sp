@@ -33,7 +33,7 @@ xlo iin_lo outp_lo outn_lo vdd vdd 0 fixture_ramp
 xpd_lo vpd iin_lo photodiode
 imean_lo vpd iin_lo dc 100u
 
-* The offset loop's time constant is 1 to 3 us, so the run lasts 30 us after
+* The offset loop's time constant is 0.9 to 4.6 us, so the run lasts 30 us after
 * the ramp, at steps of at most 50 ns.
 .control
 save v(outp_hi) v(outn_hi) v(outp_lo) v(outn_lo)
