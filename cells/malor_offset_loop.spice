@@ -8,14 +8,14 @@ xload ctl vbo vss vss sky130_fd_pr__nfet_01v8 w=1 l=9.5 ad=0.29 as=0.29 pd=2.58 
 xinp x outp tail vss sky130_fd_pr__nfet_01v8 w=5 l=5 ad=1.45 as=1.45 pd=10.58 ps=10.58 ; 25 um2 for a 3 mV 3-sigma offset
 xinn m outn tail vss sky130_fd_pr__nfet_01v8 w=5 l=5 ad=1.45 as=1.45 pd=10.58 ps=10.58
 * The mirror runs in weak inversion, so its gm matches the pair's and its
-* threshold mismatch adds almost one for one. It is four times the pair's area
+* threshold mismatch adds almost one for one. It is eight times the pair's area
 * for that reason, and its short length keeps Vsg low enough to leave the pair
-* 0.22 V of Vds at ss_cold.
-xmd m m vdd vdd sky130_fd_pr__pfet_01v8 w=200 l=0.5 ad=58 as=58 pd=400.58 ps=400.58
-xmo x m vdd vdd sky130_fd_pr__pfet_01v8 w=200 l=0.5 ad=58 as=58 pd=400.58 ps=400.58
+* 0.27 V of Vds at ss_cold.
+xmd m m vdd vdd sky130_fd_pr__pfet_01v8 w=400 l=0.5 ad=116 as=116 pd=800.58 ps=800.58
+xmo x m vdd vdd sky130_fd_pr__pfet_01v8 w=400 l=0.5 ad=116 as=116 pd=800.58 ps=800.58
 
 * SECOND STAGE
-xdrv ctl x vdd vdd sky130_fd_pr__pfet_01v8 w=400 l=0.5 ad=116 as=116 pd=800.58 ps=800.58 ; twice the mirror, as its load is twice a side
+xdrv ctl x vdd vdd sky130_fd_pr__pfet_01v8 w=800 l=0.5 ad=232 as=232 pd=1600.58 ps=1600.58 ; twice the mirror, as its load is twice a side
 xcc xz ctl sky130_fd_pr__cap_mim_m3_1 w=70 l=70 ; 10 pF integrating capacitor
 xrz x xz vss sky130_fd_pr__res_high_po w=0.35 l=52 ; 53 kOhm, above 1/gm of xdrv (39 to 47 kOhm), so the zero stays in the left half-plane
 * Load the OTA output with a MIM capacitor. Without it the second stage's
