@@ -12,3 +12,5 @@ The servo senses the mid-point of two 40 kOhm resistors between the outputs and 
 With the final 10 pF bypass the crossover is 0.7 to 1.8 MHz and the phase margin 65 to 82 degrees over the five corners, and the common-mode peaking is below 1.4 dB. The `step` testbench steps the limiter-side idle level by 0.5 V through 20 kOhm to each output, and the mean output recovers with 0 to 6.7% overshoot over the corners. The loop gain at 1 kHz is 26 to 34 dB, which holds the mean output within 8 mV of its target.
 
 Runs: crossover, phase margin and peaking come from block-level injection decks of the buffer on the schematic, which were not kept; the overshoot from `signoff sim signoff/malor.toml step` at the five corners on the schematic.
+
+The 6 pF was later raised to 10 pF, when the input pair was taken out of triode at ss_cold and the loop gained speed (see the note on the servo pair in triode).

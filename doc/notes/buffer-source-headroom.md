@@ -12,3 +12,5 @@ The first target was a two-resistor divider from vdd to a PMOS diode, which put 
 The `op` testbench applies the zero level in a third copy of the front end and prints `cs_margin_zero_v`. It reads 0.160 V at ss_cold and at least 0.199 V elsewhere. At the mean photocurrent `cs_margin_v` reads 0.254 V at ss_cold. Outside the corners, ff at 85 C and 1.71 V puts the outputs at 1.225 V, the closest they come to the 1.2 V row.
 
 Runs: `signoff sim signoff/malor.toml op` at the five corners and `make crossings` (doc/runs/crossings.txt), both on the schematic.
+
+The target and the sensed mean were later divided to about 0.8 of their level to keep the servo pair out of triode (see the note on the servo pair in triode). The outputs now run from 1.26 V at ss_hot to 1.40 V at ff_cold.

@@ -14,3 +14,5 @@ We ran the loop against a behavioural stand-in for the TIA pair and buffer. The 
 With the stand-in the peaking fell to 3 to 6% in both ranges. In the full front end the `dcstep` recovery shows no undershoot at any of the five corners.
 
 Runs: the peaking figures come from block-level decks of the offset loop with a behavioural stand-in for the rest of the front end, which were not kept; the recovery from `signoff sim signoff/malor.toml dcstep` at the five corners on the schematic.
+
+The resistor was later raised to 53 kOhm, when the OTA current was cut for the higher Rf (see the note on the offset loop gain).
