@@ -67,6 +67,6 @@ every corner.
 
 Runs: `signoff sim signoff/malor.toml ac step eye dcstep noise op startup` and
 `signoff sim signoff/malor.toml offset --samples 30`, each at the five corners with `-j 2`, on the schematic. The
-inter-finger loops and the kick were checked with `signoff sim signoff/malor.toml loops kick --corner ff_cold,tt`
-before the last change to the servo target, and read at most 5.3e-5 and 7.9e-5. Of the crossings only ff at 85 C
+inter-finger loops and the kick ran with `signoff sim signoff/malor.toml loops kick --corner ff_cold,tt` only, and
+read at most 5.4e-5 and 7.6e-5. Of the crossings only ff at 85 C
 and 1.71 V was run, with `op` after the last change (the outputs read 1.222 V) and `ac` and `step` before it (met).
