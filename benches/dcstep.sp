@@ -5,7 +5,7 @@ MALOR offset loop recovery after a step of the mean photocurrent and after a ran
 * Every event is at 0.5 us, where malor/dcstep.py expects it. Each case has
 * its own copy of the front end and starts from its own operating point, so
 * the run is only as long as the slowest recovery (five loop time constants
-* of up to 3.2 us at ss_hot).
+* of up to 4.6 us at ss_hot, with some margin).
 
 vdd vdd 0 {vdd}
 vpd vpd 0 {vdd}
@@ -38,7 +38,7 @@ imean_lh vpd iin_lh dc 15u
 
 .control
 save v(outp_hi) v(outn_hi) v(outp_lo) v(outn_lo) v(outp_hl) v(outn_hl) v(outp_lh) v(outn_lh)
-tran 10n 20u 0 25n
+tran 10n 30u 0 25n
 set wr_singlescale
 set wr_vecnames
 let step_hi = v(outp_hi) - v(outn_hi)

@@ -31,7 +31,7 @@ xrm3 or vbp vdd vdd sky130_fd_pr__pfet_01v8 w=128 l=0.25 nf=16 ad=18.6 as=18.6 p
 * FEEDBACK
 xmrf om iin vss sky130_fd_pr__res_high_po w=0.69 l=10.4 ; 5.4 kohm, 4.6 kohm at ff_cold
 xmcf om iin sky130_fd_pr__cap_mim_m3_1 w=3.7 l=3.7 ; 30 fF
-xmr2 om mmid vss sky130_fd_pr__res_high_po w=0.69 l=1.1 ; 1.04 kohm, 0.90 kohm at ff_cold
+xmr2 om mmid vss sky130_fd_pr__res_high_po w=0.69 l=1.1 ; 1.04 kohm, 0.87 kohm in parallel with Rf
 xmc2 om mmid sky130_fd_pr__cap_mim_m3_1 w=6.2 l=6.2 ; 80 fF, damps the low range with the buffer level shift on om
 xrrf or idum vss sky130_fd_pr__res_high_po w=0.69 l=10.4
 xrcf or idum sky130_fd_pr__cap_mim_m3_1 w=3.7 l=3.7
