@@ -3,33 +3,21 @@ MALOR power-up: supply ramp with the photodiode at its mean current, both ranges
 .include lib/photodiode.spice
 
 * The supply rises from 0 V to vdd in 1 us, where malor/startup.py expects the
-* ramp to end. The low-range pin sits on that supply, so it comes up with it.
-* The photocurrent is present from the start.
+* ramp to end. The low-range pin sits on that supply, so it comes up with it,
+* and the reference current rises over the same 1 us. The photocurrent is
+* present from the start.
 
 vdd vdd 0 pwl(0 0 1u {vdd})
-
-* FIXTURE WITH A RAMPED REFERENCE
-* The fixture's 20 uA reference is a DC source, which would feed the bias
-* mirrors before the supply exists. Here it rises with the supply ramp.
-.subckt fixture_ramp iin outp outn rngdrv vdd vss
-xafe iin outp outn rng iref vdd vss sm1 sm2 sm3 sm4 sm5 sm6 sm7 sm8 sr1 sr2 sr3 sr4 sr5 sr6 sr7 sr8 malor_afe
-xretm sm1 sm2 sm3 sm4 sm5 sm6 sm7 sm8 vss return_single
-xretr sr1 sr2 sr3 sr4 sr5 sr6 sr7 sr8 vss return_single
-xlim outp outn vss limiter_input
-iiref vdd iref pwl(0 0 1u 20u)
-rirefpar vdd iref 1meg
-rrng rngdrv rng 1k
-.ends fixture_ramp
 vpd vpd 0 {vdd}
 
 * HIGH RANGE AT 10 uA
 vrng_hi rng_hi 0 0
-xhi iin_hi outp_hi outn_hi rng_hi vdd 0 fixture_ramp
+xhi iin_hi outp_hi outn_hi rng_hi vdd 0 fixture ramp=1u
 xpd_hi vpd iin_hi photodiode
 imean_hi vpd iin_hi dc 10u
 
 * LOW RANGE AT 100 uA
-xlo iin_lo outp_lo outn_lo vdd vdd 0 fixture_ramp
+xlo iin_lo outp_lo outn_lo vdd vdd 0 fixture ramp=1u
 xpd_lo vpd iin_lo photodiode
 imean_lo vpd iin_lo dc 100u
 

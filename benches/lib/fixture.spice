@@ -1,15 +1,16 @@
 * Front end as the receiver sees it: finger sources returned through the single return, limiter inputs on the
-* outputs, iref from a 20 uA source with 1 MOhm across it, and the range pin behind 1 kOhm
+* outputs, iref from a 20 uA source with 1 MOhm across it, and the range pin behind 1 kOhm. With ramp set, the
+* reference rises from zero over that time, as it does with the supply at power-up.
 .include ../../cells/malor_afe.spice
 .include return_single.spice
 .include limiter_input.spice
 
-.subckt fixture iin outp outn rngdrv vdd vss
+.subckt fixture iin outp outn rngdrv vdd vss ramp=0
 xafe iin outp outn rng iref vdd vss sm1 sm2 sm3 sm4 sm5 sm6 sm7 sm8 sr1 sr2 sr3 sr4 sr5 sr6 sr7 sr8 malor_afe
-xretm sm1 sm2 sm3 sm4 sm5 sm6 sm7 sm8 vss return_single
-xretr sr1 sr2 sr3 sr4 sr5 sr6 sr7 sr8 vss return_single
+xretm sm1 sm2 sm3 sm4 sm5 sm6 sm7 sm8 vss return_single_main
+xretr sr1 sr2 sr3 sr4 sr5 sr6 sr7 sr8 vss return_single_replica
 xlim outp outn vss limiter_input
-iiref vdd iref 20u
+iiref vdd iref pwl(0 {ramp > 0 ? 0 : 20u} {ramp > 0 ? ramp : 1p} 20u)
 rirefpar vdd iref 1meg
 rrng rngdrv rng 1k
 .ends fixture

@@ -1,44 +1,58 @@
-* Straps and bus at 1 pH/um of metal: 10 um strap of 2 um met1 per finger, 4 um of bus between fingers
+* Source straps and bus of one TIA at 1 pH/um of metal, following the drawn input row. Each finger's 8 um
+* metal3 strap inside the core (0.4 um wide) extracts as capacitance only, so its inductance and resistance are
+* here. The bus runs along the core's lower edge at 0.0125 ohm/um, seg1 to seg7 are the distances between
+* neighbouring straps, and the single return taps the bus tap um past finger 4.
 .include return_path.spice
 
-.subckt return_single s1 s2 s3 s4 s5 s6 s7 s8 gnd
+.subckt return_single s1 s2 s3 s4 s5 s6 s7 s8 gnd seg1=4 seg2=4 seg3=4 seg4=4 seg5=4 seg6=4 seg7=4 tap=2
 
 * STRAPS
-ls1 s1 t1 10p
-rs1 t1 b1 0.6
-ls2 s2 t2 10p
-rs2 t2 b2 0.6
-ls3 s3 t3 10p
-rs3 t3 b3 0.6
-ls4 s4 t4 10p
-rs4 t4 b4 0.6
-ls5 s5 t5 10p
-rs5 t5 b5 0.6
-ls6 s6 t6 10p
-rs6 t6 b6 0.6
-ls7 s7 t7 10p
-rs7 t7 b7 0.6
-ls8 s8 t8 10p
-rs8 t8 b8 0.6
+ls1 s1 t1 8p
+rs1 t1 b1 0.94
+ls2 s2 t2 8p
+rs2 t2 b2 0.94
+ls3 s3 t3 8p
+rs3 t3 b3 0.94
+ls4 s4 t4 8p
+rs4 t4 b4 0.94
+ls5 s5 t5 8p
+rs5 t5 b5 0.94
+ls6 s6 t6 8p
+rs6 t6 b6 0.94
+ls7 s7 t7 8p
+rs7 t7 b7 0.94
+ls8 s8 t8 8p
+rs8 t8 b8 0.94
 
 * BUS
-lb1 b1 u1 4p
-rb1 u1 b2 0.05
-lb2 b2 u2 4p
-rb2 u2 b3 0.05
-lb3 b3 u3 4p
-rb3 u3 b4 0.05
-lb4a b4 m4 2p
-rb4a m4 c 0.025
-lb4b c m5 2p
-rb4b m5 b5 0.025
-lb5 b5 u5 4p
-rb5 u5 b6 0.05
-lb6 b6 u6 4p
-rb6 u6 b7 0.05
-lb7 b7 u7 4p
-rb7 u7 b8 0.05
+lb1 b1 u1 {seg1*1p}
+rb1 u1 b2 {seg1*0.0125}
+lb2 b2 u2 {seg2*1p}
+rb2 u2 b3 {seg2*0.0125}
+lb3 b3 u3 {seg3*1p}
+rb3 u3 b4 {seg3*0.0125}
+lb4a b4 m4 {tap*1p}
+rb4a m4 c {tap*0.0125}
+lb4b c m5 {(seg4-tap)*1p}
+rb4b m5 b5 {(seg4-tap)*0.0125}
+lb5 b5 u5 {seg5*1p}
+rb5 u5 b6 {seg5*0.0125}
+lb6 b6 u6 {seg6*1p}
+rb6 u6 b7 {seg6*0.0125}
+lb7 b7 u7 {seg7*1p}
+rb7 u7 b8 {seg7*0.0125}
 
 * RETURN
 xret c gnd return_path scale=1
 .ends return_single
+
+* DRAWN ROW
+* Strap x positions in um from the row centre: main -12.22 -7.42 -5.82 -1.02 0.58 5.38 6.98 11.78, replica
+* -10.62 -9.02 -4.22 -2.62 2.18 3.78 8.58 10.18. Each return taps its bus at x = -0.22, the mean of its straps.
+.subckt return_single_main s1 s2 s3 s4 s5 s6 s7 s8 gnd
+xbus s1 s2 s3 s4 s5 s6 s7 s8 gnd return_single seg1=4.8 seg2=1.6 seg3=4.8 seg4=1.6 seg5=4.8 seg6=1.6 seg7=4.8 tap=0.8
+.ends return_single_main
+
+.subckt return_single_replica s1 s2 s3 s4 s5 s6 s7 s8 gnd
+xbus s1 s2 s3 s4 s5 s6 s7 s8 gnd return_single seg1=1.6 seg2=4.8 seg3=1.6 seg4=4.8 seg5=1.6 seg6=4.8 seg7=1.6 tap=2.4
+.ends return_single_replica
