@@ -1,5 +1,5 @@
 """Fit of the ground-return ladder: a main inductance and three R || L sections whose Q stays near 30 from 1 to
-40 GHz. Run as `python3 -m malor.return_fit`; it prints the values typed into benches/lib/return_path.spice for
+100 GHz. Run as `python3 -m malor.return_fit`; it prints the values typed into benches/lib/return_path.spice for
 scale = 1 (0.22 nH) and the Q range they give.
 """
 
@@ -9,7 +9,7 @@ from scipy.optimize import least_squares
 TOTAL_H = 0.22e-9
 TARGET_Q = 30.0
 SECTIONS = 3
-FREQUENCY = np.logspace(9, np.log10(40e9), 60)
+FREQUENCY = np.logspace(9, 11, 80)
 
 
 def impedance(inductances, resistances, main):
@@ -44,7 +44,7 @@ def main():
     print(f"l0 {main_h * 1e12:.5g}p")
     for index, (inductance, resistance) in enumerate(zip(inductances, resistances), 1):
         print(f"l{index} {inductance * 1e12:.4g}p r{index} {resistance:.4g}")
-    print(f"Q from {quality.min():.3g} to {quality.max():.3g} over 1 to 40 GHz")
+    print(f"Q from {quality.min():.3g} to {quality.max():.3g} over 1 to 100 GHz")
 
 
 if __name__ == "__main__":
