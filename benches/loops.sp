@@ -1,4 +1,4 @@
-MALOR inter-finger loop gains by double injection at every finger source, single and split returns
+MALOR inter-finger loop gains by double injection at single breaks and in modes, driving points, both ranges
 .include ../cells/malor_afe.spice
 .include lib/return_single.spice
 .include lib/return_split.spice
@@ -52,6 +52,8 @@ vsingle_r7 dsingle_r7 nsingle_r7 dc 0 ac 0
 isingle_r7 0 nsingle_r7 dc 0 ac 0
 vsingle_r8 dsingle_r8 nsingle_r8 dc 0 ac 0
 isingle_r8 0 nsingle_r8 dc 0 ac 0
+izin_single 0 iin_single dc 0 ac 0
+izdum_single 0 xafe_single.idum dc 0 ac 0
 
 * SPLIT RETURN
 xafe_split iin_split outp_split outn_split rngpin_split iref_split vdd 0 dsplit_m1 dsplit_m2 dsplit_m3 dsplit_m4 dsplit_m5 dsplit_m6 dsplit_m7 dsplit_m8 dsplit_r1 dsplit_r2 dsplit_r3 dsplit_r4 dsplit_r5 dsplit_r6 dsplit_r7 dsplit_r8 malor_afe
@@ -95,6 +97,8 @@ vsplit_r7 dsplit_r7 nsplit_r7 dc 0 ac 0
 isplit_r7 0 nsplit_r7 dc 0 ac 0
 vsplit_r8 dsplit_r8 nsplit_r8 dc 0 ac 0
 isplit_r8 0 nsplit_r8 dc 0 ac 0
+izin_split 0 iin_split dc 0 ac 0
+izdum_split 0 xafe_split.idum dc 0 ac 0
 
 * RETURN PATHS ALONE, 1 A TEST CURRENT
 xq_single q_single 0 return_path scale=1
@@ -105,63 +109,108 @@ iq_split 0 q_split dc 0 ac 1
 .control
 set wr_singlescale
 set wr_vecnames
-save v(nsingle_m1) v(dsingle_m1) i(vsingle_m1)
-save v(nsingle_m2) v(dsingle_m2) i(vsingle_m2)
-save v(nsingle_m3) v(dsingle_m3) i(vsingle_m3)
-save v(nsingle_m4) v(dsingle_m4) i(vsingle_m4)
-save v(nsingle_m5) v(dsingle_m5) i(vsingle_m5)
-save v(nsingle_m6) v(dsingle_m6) i(vsingle_m6)
-save v(nsingle_m7) v(dsingle_m7) i(vsingle_m7)
-save v(nsingle_m8) v(dsingle_m8) i(vsingle_m8)
-save v(nsingle_r1) v(dsingle_r1) i(vsingle_r1)
-save v(nsingle_r2) v(dsingle_r2) i(vsingle_r2)
-save v(nsingle_r3) v(dsingle_r3) i(vsingle_r3)
-save v(nsingle_r4) v(dsingle_r4) i(vsingle_r4)
-save v(nsingle_r5) v(dsingle_r5) i(vsingle_r5)
-save v(nsingle_r6) v(dsingle_r6) i(vsingle_r6)
-save v(nsingle_r7) v(dsingle_r7) i(vsingle_r7)
-save v(nsingle_r8) v(dsingle_r8) i(vsingle_r8)
-save v(nsplit_m1) v(dsplit_m1) i(vsplit_m1)
-save v(nsplit_m2) v(dsplit_m2) i(vsplit_m2)
-save v(nsplit_m3) v(dsplit_m3) i(vsplit_m3)
-save v(nsplit_m4) v(dsplit_m4) i(vsplit_m4)
-save v(nsplit_m5) v(dsplit_m5) i(vsplit_m5)
-save v(nsplit_m6) v(dsplit_m6) i(vsplit_m6)
-save v(nsplit_m7) v(dsplit_m7) i(vsplit_m7)
-save v(nsplit_m8) v(dsplit_m8) i(vsplit_m8)
-save v(nsplit_r1) v(dsplit_r1) i(vsplit_r1)
-save v(nsplit_r2) v(dsplit_r2) i(vsplit_r2)
-save v(nsplit_r3) v(dsplit_r3) i(vsplit_r3)
-save v(nsplit_r4) v(dsplit_r4) i(vsplit_r4)
-save v(nsplit_r5) v(dsplit_r5) i(vsplit_r5)
-save v(nsplit_r6) v(dsplit_r6) i(vsplit_r6)
-save v(nsplit_r7) v(dsplit_r7) i(vsplit_r7)
-save v(nsplit_r8) v(dsplit_r8) i(vsplit_r8)
-save v(q_single) v(q_split)
-ac dec 300 1g 40g
+save v(nsingle_m1) v(dsingle_m1) i(vsingle_m1) v(nsingle_m2) v(dsingle_m2) i(vsingle_m2) v(nsingle_m3) v(dsingle_m3) i(vsingle_m3) v(nsingle_m4) v(dsingle_m4) i(vsingle_m4) v(nsingle_m5) v(dsingle_m5) i(vsingle_m5) v(nsingle_m6) v(dsingle_m6) i(vsingle_m6) v(nsingle_m7) v(dsingle_m7) i(vsingle_m7) v(nsingle_m8) v(dsingle_m8) i(vsingle_m8)
+save v(nsingle_r1) v(dsingle_r1) i(vsingle_r1) v(nsingle_r2) v(dsingle_r2) i(vsingle_r2) v(nsingle_r3) v(dsingle_r3) i(vsingle_r3) v(nsingle_r4) v(dsingle_r4) i(vsingle_r4) v(nsingle_r5) v(dsingle_r5) i(vsingle_r5) v(nsingle_r6) v(dsingle_r6) i(vsingle_r6) v(nsingle_r7) v(dsingle_r7) i(vsingle_r7) v(nsingle_r8) v(dsingle_r8) i(vsingle_r8)
+save v(iin_single) v(xafe_single.idum)
+save v(nsplit_m1) v(dsplit_m1) i(vsplit_m1) v(nsplit_m2) v(dsplit_m2) i(vsplit_m2) v(nsplit_m3) v(dsplit_m3) i(vsplit_m3) v(nsplit_m4) v(dsplit_m4) i(vsplit_m4) v(nsplit_m5) v(dsplit_m5) i(vsplit_m5) v(nsplit_m6) v(dsplit_m6) i(vsplit_m6) v(nsplit_m7) v(dsplit_m7) i(vsplit_m7) v(nsplit_m8) v(dsplit_m8) i(vsplit_m8)
+save v(nsplit_r1) v(dsplit_r1) i(vsplit_r1) v(nsplit_r2) v(dsplit_r2) i(vsplit_r2) v(nsplit_r3) v(dsplit_r3) i(vsplit_r3) v(nsplit_r4) v(dsplit_r4) i(vsplit_r4) v(nsplit_r5) v(dsplit_r5) i(vsplit_r5) v(nsplit_r6) v(dsplit_r6) i(vsplit_r6) v(nsplit_r7) v(dsplit_r7) i(vsplit_r7) v(nsplit_r8) v(dsplit_r8) i(vsplit_r8)
+save v(iin_split) v(xafe_split.idum)
+save v(q_single) v(q_split) v(vdd)
+
+* RETURN PATHS
+ac dec 300 1g 100g
 let z_single = v(q_single)
 let z_split = v(q_split)
 wrdata loops_return.txt z_single z_split
 destroy all
-foreach break single_m1 single_m2 single_m3 single_m4 single_m5 single_m6 single_m7 single_m8 single_r1 single_r2 single_r3 single_r4 single_r5 single_r6 single_r7 single_r8 split_m1 split_m2 split_m3 split_m4 split_m5 split_m6 split_m7 split_m8 split_r1 split_r2 split_r3 split_r4 split_r5 split_r6 split_r7 split_r8
-  alter v$break acmag=1
-  ac dec 300 10meg 40g
-  let v_return = v(n$break)
-  let v_forward = v(d$break)
-  let i_break = i(v$break)
-  set name = loops_{$break}_v.txt
-  wrdata $name v_return v_forward i_break
-  destroy all
-  alter v$break acmag=0
-  alter i$break acmag=1
-  ac dec 300 10meg 40g
-  let v_return = v(n$break)
-  let v_forward = v(d$break)
-  let i_break = i(v$break)
-  set name = loops_{$break}_i.txt
-  wrdata $name v_return v_forward i_break
-  destroy all
-  alter i$break acmag=0
+
+* The low range sets rng to the supply and raises the mean photocurrent to 100 uA.
+op
+let rail = v(vdd)
+set supply = "$&rail"
+destroy all
+
+foreach setting 0 1
+  set range = hi
+  if $setting > 0
+    set range = lo
+  end
+  let level = $setting * $supply
+  let mean = 10u + $setting * 90u
+  alter vrng dc = $&level
+  alter imean_single dc = $&mean
+  alter imean_split dc = $&mean
+
+  foreach net single split
+
+    * SINGLE BREAKS
+    * Both sweeps run to 100 GHz because the current run is also the source node's driving point.
+    foreach break m1 m2 m3 m4 m5 m6 m7 m8 r1 r2 r3 r4 r5 r6 r7 r8
+      alter v{$net}_{$break} acmag=1
+      ac dec 300 10meg 100g
+      let v_return = v(n{$net}_{$break})
+      let v_forward = v(d{$net}_{$break})
+      let i_break = i(v{$net}_{$break})
+      wrdata loops_{$range}_{$net}_{$break}_v.txt v_return v_forward i_break
+      destroy all
+      alter v{$net}_{$break} acmag=0
+      alter i{$net}_{$break} acmag=1
+      ac dec 300 10meg 100g
+      let v_return = v(n{$net}_{$break})
+      let v_forward = v(d{$net}_{$break})
+      let i_break = i(v{$net}_{$break})
+      wrdata loops_{$range}_{$net}_{$break}_i.txt v_return v_forward i_break
+      destroy all
+      alter i{$net}_{$break} acmag=0
+    end
+
+    * MODES
+    * Orthonormal cosine patterns over the eight breaks of one TIA; the sums give the modal voltages and currents.
+    foreach tia m r
+      foreach mode 0 1 2 3 4 5 6 7
+        let norm = 0
+        foreach finger 1 2 3 4 5 6 7 8
+          let norm = norm + cos(pi * $mode * ($finger - 0.5) / 8)^2
+        end
+        set norm = "$&norm"
+        foreach kind v i
+          foreach finger 1 2 3 4 5 6 7 8
+            let weight = cos(pi * $mode * ($finger - 0.5) / 8) / sqrt($norm)
+            alter {$kind}{$net}_{$tia}{$finger} acmag=$&weight
+          end
+          ac dec 300 10meg 40g
+          let v_return = 0 * v(n{$net}_{$tia}1)
+          let v_forward = 0 * v(n{$net}_{$tia}1)
+          let i_break = 0 * v(n{$net}_{$tia}1)
+          foreach finger 1 2 3 4 5 6 7 8
+            let weight = cos(pi * $mode * ($finger - 0.5) / 8) / sqrt($norm)
+            let v_return = v_return + weight * v(n{$net}_{$tia}{$finger})
+            let v_forward = v_forward + weight * v(d{$net}_{$tia}{$finger})
+            let i_break = i_break + weight * i(v{$net}_{$tia}{$finger})
+          end
+          wrdata loops_{$range}_{$net}_{$tia}_mode{$mode}_{$kind}.txt v_return v_forward i_break
+          destroy all
+          foreach finger 1 2 3 4 5 6 7 8
+            alter {$kind}{$net}_{$tia}{$finger} acmag=0
+          end
+        end
+      end
+    end
+
+    * INPUT DRIVING POINTS
+    alter izin_{$net} acmag=1
+    ac dec 300 10meg 100g
+    let z = v(iin_{$net})
+    wrdata loops_{$range}_{$net}_iin.txt z
+    destroy all
+    alter izin_{$net} acmag=0
+    alter izdum_{$net} acmag=1
+    ac dec 300 10meg 100g
+    let z = v(xafe_{$net}.idum)
+    wrdata loops_{$range}_{$net}_idum.txt z
+    destroy all
+    alter izdum_{$net} acmag=0
+  end
 end
 .endc
 .end

@@ -1,41 +1,92 @@
-"""Decay of each finger current after a picosecond kick at an end finger."""
+"""Decay of each finger current after a picosecond kick at an end finger, and the size of the kick."""
+
+import re
 
 import numpy as np
 
 from .data import BadInput, emit, main_guard, read_table, run_folder
 
+RANGES = ("hi", "lo")
+TIAS = ("m", "r")
 FINGERS = [f"f{finger}" for finger in range(1, 9)]
 EARLY_NS, LATE_NS, FINAL_NS, END_NS = (0.1, 1.0), (8.0, 10.0), (9.0, 10.0), 10.0
+BEFORE_PS, KICK_PS, SWING_PS = (0.0, 4.0), 5.0, 20.0
 CLEARLY_DECAYING = 0.5
 NOT_DECAYING = 2.0
+RELTOL, ABSTOL = 1e-7, 1e-12  # the kick deck's own tolerance and ngspice's default abstol
 
 
-def window(time, values, span):
-    inside = (time >= span[0] * 1e-9) & (time <= span[1] * 1e-9)
-    if np.count_nonzero(inside) < 10:
-        raise BadInput(f"fewer than 10 points from {span[0]} to {span[1]} ns")
+def window(time, values, span, scale=1e-9):
+    inside = (time >= span[0] * scale) & (time <= span[1] * scale)
+    if np.count_nonzero(inside) < 3:
+        raise BadInput(f"fewer than 3 points from {span[0]} to {span[1]} {'ns' if scale == 1e-9 else 'ps'}")
     return values[inside]
+
+
+def check_length(time):
+    if time[-1] < END_NS * 1e-9 * 0.999:
+        raise BadInput(f"the run ends at {time[-1] * 1e9:.3g} ns, before {END_NS} ns")
+
+
+def moved(time, current):
+    return current - window(time, current, FINAL_NS).mean()
 
 
 def decay(time, current):
     """Late peak over early peak of the finger current less its final average; 2 unless clearly decaying."""
-    if time[-1] < END_NS * 1e-9 * 0.999:
-        raise BadInput(f"the run ends at {time[-1] * 1e9:.3g} ns, before {END_NS} ns")
-    moved = current - window(time, current, FINAL_NS).mean()
-    early = np.abs(window(time, moved, EARLY_NS)).max()
-    late = np.abs(window(time, moved, LATE_NS)).max()
+    check_length(time)
+    early = np.abs(window(time, moved(time, current), EARLY_NS)).max()
+    late = np.abs(window(time, moved(time, current), LATE_NS)).max()
     if early == 0:
         raise BadInput("the kick moved no finger current")
     ratio = late / early
     return ratio if ratio < CLEARLY_DECAYING else NOT_DECAYING
 
 
+def swing_mv(time, source):
+    """Largest move of the kicked source from its level before the kick, over the first 20 ps after it."""
+    before = window(time, source, BEFORE_PS, 1e-12).mean()
+    after = window(time, source, (KICK_PS, KICK_PS + SWING_PS), 1e-12)
+    return np.abs(after - before).max() * 1e3
+
+
+def over_tolerance(time, table):
+    """Early peak over the eight fingers against the solver's current tolerance on the kicked finger."""
+    check_length(time)
+    early = max(np.abs(window(time, moved(time, table[name]), EARLY_NS)).max() for name in FINGERS)
+    return early / (RELTOL * abs(table["bias"][0]) + ABSTOL)
+
+
+def deck_reltol(folder):
+    """The reltol that the run used: the last one set by an option line of its deck."""
+    path = folder / "run.sp"
+    if not path.is_file():
+        raise BadInput(f"{path} is missing")
+    found = []
+    for line in path.read_text(errors="replace").splitlines():
+        if re.match(r"\s*\.options?\b", line, re.IGNORECASE):
+            found += re.findall(r"\breltol\s*=\s*([0-9.eE+-]+)", line, re.IGNORECASE)
+    if not found:
+        raise BadInput(f"{path} sets no reltol")
+    try:
+        return float(found[-1])
+    except ValueError:
+        raise BadInput(f"{path}: reltol {found[-1]} is not a number") from None
+
+
 def main():
     folder = run_folder()
-    for tia in ("m", "r"):
-        table = read_table(folder / f"kick_{tia}.txt", need=FINGERS)
-        for finger in FINGERS:
-            emit("kick_decay", decay(table["time"], table[finger]))
+    reltol = deck_reltol(folder)
+    if not np.isclose(reltol, RELTOL):
+        raise BadInput(f"the run used reltol {reltol:g}, not the kick's {RELTOL:g}")
+    for range_name in RANGES:
+        for tia in TIAS:
+            table = read_table(folder / f"kick_{range_name}_{tia}.txt", need=FINGERS + ["source", "bias"])
+            time = table["time"]
+            for finger in FINGERS:
+                emit("kick_decay", decay(time, table[finger]))
+            emit("kick_swing_mv", swing_mv(time, table["source"]))
+            emit("kick_over_tol", over_tolerance(time, table))
 
 
 if __name__ == "__main__":

@@ -7,24 +7,50 @@ import pytest
 from malor import kick
 from malor.data import BadInput
 
-TIME = np.linspace(0, 10e-9, 5001)
+TIME = np.r_[np.arange(0, 30e-12, 0.25e-12), np.linspace(30e-12, 10e-9, 4000)]
+BIAS = 192e-6
 
 
-def mode(amplitude, time_constant, frequency=20e9, standing=2e-3):
-    """Standing current plus a ringing mode; a negative time constant grows."""
-    return standing + amplitude * np.exp(-TIME / time_constant) * np.sin(2 * np.pi * frequency * TIME)
+def mode(amplitude, time_constant, frequency=20e9):
+    """A ringing mode from 5 ps on; a negative time constant grows."""
+    after = np.clip(TIME - 5e-12, 0, None)
+    return np.where(TIME >= 5e-12, amplitude * np.exp(-after / time_constant) * np.sin(2 * np.pi * frequency * after), 0)
 
 
-def write(path, **currents):
-    names = ["time"] + list(currents)
-    rows = np.column_stack([TIME] + list(currents.values()))
-    path.write_text(" ".join(names) + "\n" + "\n".join(" ".join(f"{value:.12e}" for value in row) for row in rows) + "\n")
+def kicked_source(peak_mv):
+    """Source moves by peak_mv at 6 ps and relaxes within a few ps."""
+    return np.where(TIME >= 5e-12, peak_mv * 1e-3 * np.exp(-np.abs(TIME - 6e-12) / 2e-12), 0)
+
+
+def write(path, **columns):
+    names = ["time"] + list(columns)
+    np.savetxt(path, np.column_stack([TIME] + list(columns.values())), fmt="%.12e", header=" ".join(names),
+               comments="")
+
+
+def write_run(folder, sustained=(), swing=2.0, reltol="1e-7"):
+    (folder / "run.sp").write_text(f"* run\n.option seed=1 reltol=1e-4\n.options reltol={reltol}\n.end\n")
+    for range_name in kick.RANGES:
+        for tia in kick.TIAS:
+            time_constant = 1e6 if (range_name, tia) in sustained else 0.5e-9
+            fingers = {f"f{k}": mode(1e-9 * (1 + k / 8), time_constant) for k in range(1, 9)}
+            write(folder / f"kick_{range_name}_{tia}.txt", **fingers, source=kicked_source(swing),
+                  bias=np.full(TIME.size, BIAS))
+
+
+def run_main(folder):
+    done = subprocess.run([sys.executable, "-m", "malor.kick", str(folder)], capture_output=True, text=True)
+    values = {}
+    for line in done.stdout.splitlines():
+        name, value = line.split(" = ")
+        values.setdefault(name, []).append(float(value))
+    return done, values
 
 
 def test_decaying_mode_reads_its_envelope():
-    # 1 GHz crests at 0.25 ns and 8.25 ns
+    # 1 GHz crests at 0.255 ns and 8.255 ns
     found = kick.decay(TIME, mode(1e-6, 2e-9, 1e9))
-    assert found == pytest.approx(np.exp(-(8.25 - 0.25) / 2.0), rel=0.1)
+    assert found == pytest.approx(np.exp(-8.0 / 2.0), rel=0.1)
 
 
 def test_fast_decay_reads_near_zero():
@@ -39,14 +65,33 @@ def test_slowly_growing_mode_fails_the_row():
     assert kick.decay(TIME, mode(1e-6, -6e-9)) == kick.NOT_DECAYING
 
 
-def test_mode_shared_by_all_fingers_is_not_cancelled(tmp_path):
-    shared = mode(1e-6, 1e6)
-    write(tmp_path / "kick_m.txt", **{f"f{k}": shared for k in range(1, 9)})
-    write(tmp_path / "kick_r.txt", **{f"f{k}": mode(1e-6, 0.5e-9) for k in range(1, 9)})
-    done = subprocess.run([sys.executable, "-m", "malor.kick", str(tmp_path)], capture_output=True, text=True)
+@pytest.mark.parametrize("peak_mv", [2.0, -4.0])
+def test_swing_reads_the_source_move_of_either_sign(peak_mv):
+    assert kick.swing_mv(TIME, kicked_source(peak_mv)) == pytest.approx(abs(peak_mv), rel=0.01)
+
+
+def test_over_tolerance_reads_the_largest_early_finger():
+    table = {f"f{k}": mode(1e-9 * k / 4, 50e-9, 5e9) for k in range(1, 9)}
+    table["bias"] = np.full(TIME.size, BIAS)
+    expected = 2e-9 / (1e-7 * BIAS + 1e-12)
+    assert kick.over_tolerance(TIME, table) == pytest.approx(expected, rel=0.02)
+
+
+def test_main_prints_every_finger_of_both_ranges(tmp_path):
+    write_run(tmp_path, sustained={("lo", "r")})
+    done, values = run_main(tmp_path)
     assert done.returncode == 0, done.stderr
-    values = [float(line.split("=")[1]) for line in done.stdout.splitlines()]
-    assert values[:8] == [2.0] * 8 and max(values[8:]) < 1e-3
+    decays = values["kick_decay"]
+    assert len(decays) == 32 and decays[24:] == [2.0] * 8 and max(decays[:24]) < 1e-3
+    assert values["kick_swing_mv"] == pytest.approx([2.0] * 4, rel=0.01)
+    assert len(values["kick_over_tol"]) == 4 and min(values["kick_over_tol"]) > 50
+
+
+def test_mode_shared_by_all_fingers_is_not_cancelled(tmp_path):
+    write_run(tmp_path, sustained={("hi", "m")})
+    done, values = run_main(tmp_path)
+    assert done.returncode == 0, done.stderr
+    assert values["kick_decay"][:8] == [2.0] * 8
 
 
 def test_short_run_fails():
@@ -54,10 +99,20 @@ def test_short_run_fails():
         kick.decay(TIME[TIME < 6e-9], mode(1e-6, 1e-9)[TIME < 6e-9])
 
 
+def test_run_at_the_sign_off_tolerance_fails(tmp_path):
+    write_run(tmp_path, reltol="1e-4")
+    done, _ = run_main(tmp_path)
+    assert done.returncode != 0 and "reltol" in done.stderr
+    (tmp_path / "run.sp").unlink()
+    done, _ = run_main(tmp_path)
+    assert done.returncode != 0 and "run.sp is missing" in done.stderr
+
+
 def test_missing_and_garbled_files_fail(tmp_path):
-    write(tmp_path / "kick_m.txt", **{f"f{k}": mode(1e-6, 1e-9) for k in range(1, 9)})
-    done = subprocess.run([sys.executable, "-m", "malor.kick", str(tmp_path)], capture_output=True, text=True)
-    assert done.returncode != 0 and "kick_r.txt is missing" in done.stderr
-    (tmp_path / "kick_r.txt").write_text("time f1\n0 nan\n1 2\n")
-    done = subprocess.run([sys.executable, "-m", "malor.kick", str(tmp_path)], capture_output=True, text=True)
+    write_run(tmp_path)
+    (tmp_path / "kick_lo_m.txt").unlink()
+    done, _ = run_main(tmp_path)
+    assert done.returncode != 0 and "kick_lo_m.txt is missing" in done.stderr
+    (tmp_path / "kick_lo_m.txt").write_text("time f1\n0 nan\n1 2\n")
+    done, _ = run_main(tmp_path)
     assert done.returncode != 0
