@@ -1,0 +1,13 @@
+# Pole fit on a shoulder of |Z|
+
+## Cause
+
+On the variant with 0.5 nH of gate feed and 11.4 fF per source, the input driving point in the high range has a shallow maximum of |Z| at 20.6 GHz between the 18.9 GHz finger resonance and the 33 GHz mode. |Z| rises there by 2% over the lower flank. An order (3, 2) fit over a narrow window round that point fits its few percent of curvature with a pole pair of Q -3, far from any real resonance, and the circuit would have read unstable.
+
+## Fix
+
+- A maximum of |Z| counts as a resonance only where it stands at least 1.1 times above the higher of its two flanking minima. Every real resonance seen on the design and on the planted variants stands 2.5 times or more above its flanks, and the shoulder stands 1.02 times.
+- A pair fitted at a shoulder beside a real resonance lands on that resonance and is kept, since it is a fit of the same pair.
+- A fit that misses its samples by more than 10% rms fails the run rather than being dropped.
+
+Runs: driving-point sweeps of the source of main finger 1 and both TIA inputs at tt to 100 GHz on the schematic, with and without the planted variants, in a scratch deck that was not kept.
