@@ -152,3 +152,8 @@ modified cell was not committed.
 The high-range bandwidth rises by 1.3% and 5.1% and the noise by 0.3% and 1.3%. The gate resistance moves the
 source-node resonance up in frequency. At 270 ohm it lowers `node_q`, and at 1.1 kOhm it raises it to 1.44,
 which is still far from the bound.
+
+The shared mode of the oscillating variant is damped far more. With 270 ohm per finger added to the
+`gate_feed_oscillates` copy, `loops` at tt reads `finger_t` of 3.7e-4 and a stable pair of Q 5.0 to 5.7 at
+30.8 GHz, where the variant without it has Q of -46 to -25. Leaving the gate resistance out is therefore the
+conservative side for stability.
