@@ -43,13 +43,13 @@ separately as well (`finger_t_hi_breaks`, `finger_t_lo_modes` and so on).
 
 ### Pole fit
 
-`malor/polefit.py` finds every interior maximum of |Z| that stands at least 1.1 times above the higher of its
-two flanking minima. Over the peak frequency within a factor of 1.05 it fits Z = N(s) / (s^2 + a1 s + a0), with
-N of order 3, by Sanathanan-Koerner iteration. A pair with a1 or a0 below zero has a pole in the right
-half-plane and is unstable. Its Q is sqrt(a0) / a1, printed negative for an unstable pair. A fit that misses its
-samples by more than 10% rms fails the run. `node_q` is the Q of the least damped pair over all 18 driving
-points of a range for the single return, an unstable pair counting before any stable one. `node_q_split` is the
-same for the split return.
+`malor/polefit.py` finds every interior maximum of |Z| that stands at least 1.1 times above the higher of its two
+flanking minima. Over the peak frequency within a factor of 1.05 it fits Z = N(s) / (s^2 + a1 s + a0), with N of
+order 3, by Sanathanan-Koerner iteration. A pair with a1 or a0 below zero has a pole in the right half-plane and is
+unstable. Its Q is sqrt(a0) / a1, printed negative for an unstable pair, which the `node_q` row cannot meet. A fit
+that misses its samples by more than 10% rms fails the run. `node_q` is the Q of the least damped pair over all 18
+driving points of a range for the single return, an unstable pair counting before any stable one. `node_q_split` is
+the same for the split return.
 
 The sign of Re Z at a maximum of |Z| is not a test, because a nearby zero decides it. A mode that all eight
 fingers share appears at one finger as a pole-zero doublet. The tests hold the case of a Q 30 resonance at
@@ -97,14 +97,15 @@ ranges.
   resonance of the return inductance against the finger near 34 GHz, with Q near 1.
 - The modes read 20 to 40 times lower than the single breaks. The path from one finger through the shared gate
   to the others is matched by the same path back, so the circuit is nearly reciprocal across each pattern.
-- The low range reads below the high range on every view.
+- The low range reads below the high range on both loop-gain views at every corner, and `node_q` differs
+  between the ranges by at most 6%.
 - `return_q` reads 29.3 to 31.5 at 1, 10, 40 and 100 GHz at every corner, since the ladder has no corner
   dependence.
 - Every `kick_decay` lies below 1 / `kick_over_tol` (at most 0.018), so every finger current has fallen below the
   solver's floor by 8 ns. The figure bounds the decay to that floor and no further.
 
-The split return reads slightly lower than the single one on every view, so the choice between them does not
-rest on stability at these sizes. We keep the single return, which has one inductor less to draw and is the
+The split return reads slightly lower than the single one on both loop-gain views, and its `node_q` lies within
+1% of the single return's, so the choice between them does not rest on stability at these sizes. We keep the single return, which has one inductor less to draw and is the
 arrangement that the reference case moved to (On the stability of MMIC's using transistors with inductive source
 feedback, Section 4).
 
