@@ -131,7 +131,7 @@ The transients come from a plain ngspice deck (`build/transient/gate_feed.sp`, n
 generated deck with the patched cell: the high-range copy with main finger 1 kicked alone, reltol 1e-6,
 20 ns. The peak-to-peak finger current was read in 1 ns windows. The loops and kick figures come from
 `signoff sim signoff/malor.toml loops --corner tt` and `... kick --corner tt` on a patched copy of the project.
-The oscillating variant's kick takes about 8 minutes at tt, because the solver follows the oscillation at
+The oscillating variant's kick takes 6 minutes at tt on one core, because the solver follows the oscillation at
 reltol 1e-7.
 
 The project's row `node_q` holds the design to at most 5. The design reads at most 1.30 at the five corners, and
