@@ -21,8 +21,8 @@ rirefpar_him vdd iref_him 1meg
 xpd_him vpd iin_him photodiode
 imean_him vpd iin_him dc 10u
 xlim_him outp_him outn_him 0 limiter_input
-xret_him_m nhim_m1 nhim_m2 nhim_m3 nhim_m4 nhim_m5 nhim_m6 nhim_m7 nhim_m8 0 return_single
-xret_him_r nhim_r1 nhim_r2 nhim_r3 nhim_r4 nhim_r5 nhim_r6 nhim_r7 nhim_r8 0 return_single
+xret_him_m nhim_m1 nhim_m2 nhim_m3 nhim_m4 nhim_m5 nhim_m6 nhim_m7 nhim_m8 0 return_single_main
+xret_him_r nhim_r1 nhim_r2 nhim_r3 nhim_r4 nhim_r5 nhim_r6 nhim_r7 nhim_r8 0 return_single_replica
 vsense_him_1 dhim_m1 nhim_m1 0
 vsense_him_2 dhim_m2 nhim_m2 0
 vsense_him_3 dhim_m3 nhim_m3 0
@@ -41,8 +41,8 @@ rirefpar_hir vdd iref_hir 1meg
 xpd_hir vpd iin_hir photodiode
 imean_hir vpd iin_hir dc 10u
 xlim_hir outp_hir outn_hir 0 limiter_input
-xret_hir_m nhir_m1 nhir_m2 nhir_m3 nhir_m4 nhir_m5 nhir_m6 nhir_m7 nhir_m8 0 return_single
-xret_hir_r nhir_r1 nhir_r2 nhir_r3 nhir_r4 nhir_r5 nhir_r6 nhir_r7 nhir_r8 0 return_single
+xret_hir_m nhir_m1 nhir_m2 nhir_m3 nhir_m4 nhir_m5 nhir_m6 nhir_m7 nhir_m8 0 return_single_main
+xret_hir_r nhir_r1 nhir_r2 nhir_r3 nhir_r4 nhir_r5 nhir_r6 nhir_r7 nhir_r8 0 return_single_replica
 vsense_hir_1 dhir_r1 nhir_r1 0
 vsense_hir_2 dhir_r2 nhir_r2 0
 vsense_hir_3 dhir_r3 nhir_r3 0
@@ -61,8 +61,8 @@ rirefpar_lom vdd iref_lom 1meg
 xpd_lom vpd iin_lom photodiode
 imean_lom vpd iin_lom dc 100u
 xlim_lom outp_lom outn_lom 0 limiter_input
-xret_lom_m nlom_m1 nlom_m2 nlom_m3 nlom_m4 nlom_m5 nlom_m6 nlom_m7 nlom_m8 0 return_single
-xret_lom_r nlom_r1 nlom_r2 nlom_r3 nlom_r4 nlom_r5 nlom_r6 nlom_r7 nlom_r8 0 return_single
+xret_lom_m nlom_m1 nlom_m2 nlom_m3 nlom_m4 nlom_m5 nlom_m6 nlom_m7 nlom_m8 0 return_single_main
+xret_lom_r nlom_r1 nlom_r2 nlom_r3 nlom_r4 nlom_r5 nlom_r6 nlom_r7 nlom_r8 0 return_single_replica
 vsense_lom_1 dlom_m1 nlom_m1 0
 vsense_lom_2 dlom_m2 nlom_m2 0
 vsense_lom_3 dlom_m3 nlom_m3 0
@@ -81,8 +81,8 @@ rirefpar_lor vdd iref_lor 1meg
 xpd_lor vpd iin_lor photodiode
 imean_lor vpd iin_lor dc 100u
 xlim_lor outp_lor outn_lor 0 limiter_input
-xret_lor_m nlor_m1 nlor_m2 nlor_m3 nlor_m4 nlor_m5 nlor_m6 nlor_m7 nlor_m8 0 return_single
-xret_lor_r nlor_r1 nlor_r2 nlor_r3 nlor_r4 nlor_r5 nlor_r6 nlor_r7 nlor_r8 0 return_single
+xret_lor_m nlor_m1 nlor_m2 nlor_m3 nlor_m4 nlor_m5 nlor_m6 nlor_m7 nlor_m8 0 return_single_main
+xret_lor_r nlor_r1 nlor_r2 nlor_r3 nlor_r4 nlor_r5 nlor_r6 nlor_r7 nlor_r8 0 return_single_replica
 vsense_lor_1 dlor_r1 nlor_r1 0
 vsense_lor_2 dlor_r2 nlor_r2 0
 vsense_lor_3 dlor_r3 nlor_r3 0

@@ -18,8 +18,8 @@ rirefpar_single vdd iref_single 1meg
 xpd_single vpd iin_single photodiode
 imean_single vpd iin_single dc 10u
 xlim_single outp_single outn_single 0 limiter_input
-xret_single_m nsingle_m1 nsingle_m2 nsingle_m3 nsingle_m4 nsingle_m5 nsingle_m6 nsingle_m7 nsingle_m8 0 return_single
-xret_single_r nsingle_r1 nsingle_r2 nsingle_r3 nsingle_r4 nsingle_r5 nsingle_r6 nsingle_r7 nsingle_r8 0 return_single
+xret_single_m nsingle_m1 nsingle_m2 nsingle_m3 nsingle_m4 nsingle_m5 nsingle_m6 nsingle_m7 nsingle_m8 0 return_single_main
+xret_single_r nsingle_r1 nsingle_r2 nsingle_r3 nsingle_r4 nsingle_r5 nsingle_r6 nsingle_r7 nsingle_r8 0 return_single_replica
 vsingle_m1 dsingle_m1 nsingle_m1 dc 0 ac 0
 isingle_m1 0 nsingle_m1 dc 0 ac 0
 vsingle_m2 dsingle_m2 nsingle_m2 dc 0 ac 0
@@ -63,8 +63,8 @@ rirefpar_split vdd iref_split 1meg
 xpd_split vpd iin_split photodiode
 imean_split vpd iin_split dc 10u
 xlim_split outp_split outn_split 0 limiter_input
-xret_split_m nsplit_m1 nsplit_m2 nsplit_m3 nsplit_m4 nsplit_m5 nsplit_m6 nsplit_m7 nsplit_m8 0 return_split
-xret_split_r nsplit_r1 nsplit_r2 nsplit_r3 nsplit_r4 nsplit_r5 nsplit_r6 nsplit_r7 nsplit_r8 0 return_split
+xret_split_m nsplit_m1 nsplit_m2 nsplit_m3 nsplit_m4 nsplit_m5 nsplit_m6 nsplit_m7 nsplit_m8 0 return_split_main
+xret_split_r nsplit_r1 nsplit_r2 nsplit_r3 nsplit_r4 nsplit_r5 nsplit_r6 nsplit_r7 nsplit_r8 0 return_split_replica
 vsplit_m1 dsplit_m1 nsplit_m1 dc 0 ac 0
 isplit_m1 0 nsplit_m1 dc 0 ac 0
 vsplit_m2 dsplit_m2 nsplit_m2 dc 0 ac 0

@@ -8,7 +8,6 @@ from .data import BadInput
 
 PROMINENCE = 1.1  # peak |Z| over the higher of its two flanking minima
 HALF_WINDOW = 0.05  # fit from the peak frequency / 1.05 to the peak frequency * 1.05
-NUMERATOR_ORDER = 3
 ITERATIONS = 20
 LEAST_POINTS = 7
 WORST_RESIDUAL = 0.1  # rms misfit over rms |Z| in the window
@@ -47,41 +46,59 @@ def peaks(impedance):
     return found
 
 
-def fit_pair(frequency, impedance, centre):
-    """Denominator s^2 + a1 s + a0 (s over 2 pi centre) of an order (3, 2) fit by Sanathanan-Koerner iteration."""
+def fit(frequency, impedance, centre, poles):
+    """Poles (in units of 2 pi centre) and rms misfit of an order (poles + 1, poles) fit by Sanathanan-Koerner
+    iteration."""
     s = 1j * frequency / centre
     denominator = np.ones_like(s)
+    numerator_order = poles + 1
     for _ in range(ITERATIONS):
         weight = 1 / np.abs(denominator)
-        columns = [s**order for order in range(NUMERATOR_ORDER + 1)] + [-impedance, -impedance * s]
+        columns = [s**order for order in range(numerator_order + 1)] + [-impedance * s**order for order in range(poles)]
         matrix = np.array(columns).T * weight[:, None]
-        target = impedance * s**2 * weight
+        target = impedance * s**poles * weight
         stacked = np.vstack([matrix.real, matrix.imag])
         scale = np.linalg.norm(stacked, axis=0)
         solution = np.linalg.lstsq(stacked / scale, np.r_[target.real, target.imag], rcond=None)[0] / scale
-        a0, a1 = solution[-2:]
-        denominator = a0 + a1 * s + s**2
-    numerator = sum(solution[order] * s**order for order in range(NUMERATOR_ORDER + 1))
+        coefficients = solution[numerator_order + 1:]
+        denominator = s**poles + sum(coefficients[order] * s**order for order in range(poles))
+    numerator = sum(solution[order] * s**order for order in range(numerator_order + 1))
     misfit = np.linalg.norm(numerator / denominator - impedance) / np.linalg.norm(impedance)
-    return a0, a1, misfit
+    return np.roots(np.r_[1.0, coefficients[::-1]]), misfit
 
 
-def pair_at(frequency, impedance, index, where):
+def pair_of(pole, centre):
+    """Pair of a pole in the upper half-plane or on the real axis; its Q is negative in the right half-plane."""
+    natural = abs(pole)
+    quality = natural / (2 * abs(pole.real)) if pole.real != 0 else np.inf
+    return Pair(centre * natural, quality if pole.real < 0 else -quality, centre)
+
+
+def pairs_at(frequency, impedance, index, where):
+    """Pairs near one resonance: one pair, or two where a second mode sits within the window."""
     centre = frequency[index]
-    inside = (frequency >= centre / (1 + HALF_WINDOW)) & (frequency <= centre * (1 + HALF_WINDOW))
+    low, high = 1 / (1 + HALF_WINDOW), 1 + HALF_WINDOW
+    inside = (frequency >= centre * low) & (frequency <= centre * high)
     if np.count_nonzero(inside) < LEAST_POINTS:
         raise BadInput(f"{where}: fewer than {LEAST_POINTS} points round the resonance at {centre / 1e9:.4g} GHz")
-    a0, a1, misfit = fit_pair(frequency[inside], impedance[inside], centre)
-    if not (np.isfinite(a0) and np.isfinite(a1)) or a1 == 0:
-        raise BadInput(f"{where}: the fit at {centre / 1e9:.4g} GHz is undecided")
-    if misfit > WORST_RESIDUAL:
-        raise BadInput(f"{where}: a pole pair misses the resonance at {centre / 1e9:.4g} GHz by {misfit:.0%}")
-    # A shoulder beside a resonance fits that resonance's pair, which is kept like any other
-    natural = centre * np.sqrt(abs(a0))
-    if not frequency[0] <= natural <= frequency[-1]:
-        raise BadInput(f"{where}: the pair fitted at {centre / 1e9:.4g} GHz lies outside the sweep")
-    quality = np.sqrt(abs(a0)) / abs(a1)
-    return Pair(natural, quality if a0 > 0 and a1 > 0 else -quality, centre)
+    for poles in (2, 4):
+        roots, misfit = fit(frequency[inside], impedance[inside], centre, poles)
+        if not np.all(np.isfinite(roots)):
+            raise BadInput(f"{where}: the fit at {centre / 1e9:.4g} GHz is undecided")
+        if misfit <= WORST_RESIDUAL:
+            break
+    else:
+        raise BadInput(f"{where}: two pole pairs miss the resonance at {centre / 1e9:.4g} GHz by {misfit:.0%}")
+
+    # Poles of the second pair that fall outside the window stand in for the background and are not judged
+    kept = [pole for pole in roots if pole.imag >= 0 and (poles == 2 or low <= abs(pole) <= high)]
+    if not kept:
+        raise BadInput(f"{where}: no pole pair fitted at {centre / 1e9:.4g} GHz lies near it")
+    found = [pair_of(pole, centre) for pole in kept]
+    for pair in found:
+        if not frequency[0] <= pair.frequency <= frequency[-1]:
+            raise BadInput(f"{where}: the pair fitted at {centre / 1e9:.4g} GHz lies outside the sweep")
+    return found
 
 
 def pairs(frequency, impedance, where="impedance"):
@@ -94,7 +111,7 @@ def pairs(frequency, impedance, where="impedance"):
         raise BadInput(f"{where} holds a value that is not finite")
     if np.any(np.diff(frequency) <= 0):
         raise BadInput(f"{where}: frequency does not rise")
-    return [pair_at(frequency, impedance, index, where) for index in peaks(impedance)]
+    return [pair for index in peaks(impedance) for pair in pairs_at(frequency, impedance, index, where)]
 
 
 def least_damped(found):

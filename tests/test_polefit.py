@@ -58,6 +58,23 @@ def test_least_damped_of_two_in_both_orders(order):
     assert worst.frequency == pytest.approx(5e9 if order[0] == 300.0 else 40e9, rel=1e-3)
 
 
+@pytest.mark.parametrize("order", [(350.0, 190.0), (190.0, 350.0)])
+def test_two_modes_within_one_window_in_both_orders(order):
+    """Two shared modes 0.5% apart, as the gate-feed variants show, each get their own pair."""
+    impedance = resonance(order[0], 33.47e9, 1000.0) + resonance(order[1], 33.29e9, 1000.0)
+    found = polefit.pairs(FREQUENCY, impedance)
+    assert sorted(round(pair.quality, -1) for pair in found) == [190.0, 350.0]
+    worst = polefit.least_damped(found)
+    assert worst.quality == pytest.approx(350.0, rel=0.05)
+    assert worst.frequency == pytest.approx(33.47e9 if order[0] == 350.0 else 33.29e9, rel=1e-3)
+
+
+def test_unstable_mode_beside_a_stable_one_is_found():
+    found = polefit.pairs(FREQUENCY, resonance(-60.0, 33.47e9, 1000.0) + resonance(190.0, 33.29e9, 1000.0))
+    worst = polefit.least_damped(found)
+    assert not worst.stable and worst.frequency == pytest.approx(33.47e9, rel=1e-3)
+
+
 def test_unstable_pair_comes_before_a_sharper_stable_one():
     found = polefit.pairs(FREQUENCY, resonance(400.0, 5e9) + resonance(-40.0, 30e9))
     worst = polefit.least_damped(found)
