@@ -5,8 +5,8 @@ The plan was reviewed twice before design work, by reading it against the requir
 in either review. The first review found F1 to F10. The second found four more cases (R1 to R4). Building the
 first transistor cut turned up one more fault in the plan's DC levels (B1). Each row gives the failing case, its
 severity, what was done, and the test or run that covers it. The failing cases of F1 to F10 and R1 to R4 are
-the reviews' hand calculations. Figures in the fix column come from the schematic in the CI run of
-``signoff run signoff/malor.toml`` unless the row says otherwise.
+the reviews' hand calculations. Figures in the fix column of this table come from the CI run of
+``signoff run signoff/malor.toml`` on the first transistor cut's schematic unless the row says otherwise.
 
 .. list-table::
    :header-rows: 1
@@ -71,8 +71,9 @@ the reviews' hand calculations. Figures in the fix column come from the schemati
    * - F10
      - A series resistor of wL/Q holds the return's Q at one frequency only.
      - Minor
-     - A three-section R-L ladder fitted by ``python3 -m malor.return_fit`` holds Q between 29.7 and 30.6 from 1
-       to 40 GHz; ``loops`` reads 30.1 to 30.6 at 1, 10 and 40 GHz at every corner.
+     - A three-section R-L ladder fitted by ``python3 -m malor.return_fit`` holds Q between 29.2 and 31.5 from 1
+       to 100 GHz (refitted for V3); in the CI run on the drawn core ``loops`` reads 29.3 to 31.5 at 1, 10, 40 and 100 GHz
+       at every corner.
      - ``loops`` (``return_q_*``)
    * - R1
      - A fixed 0.76 vdd servo target runs against the follower's natural level and starves the followers at
@@ -85,9 +86,9 @@ the reviews' hand calculations. Figures in the fix column come from the schemati
      - A mode shared by all fingers with a total gain above 8/7 gives a negative real T at every break, so
        ``finger_t`` reads 0.
      - Serious
-     - ``loops`` also takes the series driving-point impedance at each break and prints 1 where its reactance
-       rises through zero with negative resistance.
-     - ``loops``, ``tests/test_loops.py``
+     - First fixed by a series driving-point rule at each break. That rule never fired on the oscillating
+       gate-feed variants of S1, so it was withdrawn and replaced by the modes and driving points of S1.
+     - ``loops``, ``tests/test_loops.py``, ``tests/test_polefit.py``
    * - R3
      - A sustained oscillation reads about 0.13 in ``kick_decay`` because the early window holds the kick, and
        the odd-mode subtraction removes a shared mode.
@@ -108,3 +109,105 @@ the reviews' hand calculations. Figures in the fix column come from the schemati
      - Serious
      - A level shift between each TIA output and its follower gate, set by the servo.
      - ``op`` at every corner
+
+Review of the first transistor cut
+----------------------------------
+
+The first cut was reviewed by reading its netlists, testbenches and measurement code and by running variants of
+them on copies of the cells, mostly at tt. Figures in the fix column come from the CI run of ``make signoff`` on
+the extracted core unless the row says otherwise. S1 and S2 changed what the stability analysis computes. The review
+of the revised analysis (V1 to V3) was done by reading alone, before the analysis was built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - A gate-feed inductance of 0.5 nH with 20 fF on each finger source oscillates near 30 GHz in a transient,
+       while single breaks read ``finger_t`` of about 2e-3 and the series-impedance rule never fires. A mode
+       shared by all fingers survives the opening of one finger.
+     - Serious
+     - ``loops`` adds double injection in the eight cosine patterns of each TIA and the parallel driving-point
+       impedance at every source node and both inputs, swept to 100 GHz. A pole pair fitted near each
+       resonance decides stability. The series-impedance rule is removed.
+     - ``loops``, ``[[fault]]`` gate_feed_oscillates (``finger_loops`` and ``kick``), ``tests/test_polefit.py``
+   * - S2
+     - The 0.4 mA, 1 ps kick moved the finger current by less than the solver's tolerance, so ``kick_decay``
+       read the print resolution.
+     - Serious
+     - The kick's deck sets reltol to 1e-7 for itself and keeps the 1 ps pulse small. It prints the kicked
+       source's swing in its first 20 ps (2.6 to 3.7 mV on the drawn core) and the early finger peak over the
+       solver's tolerance (120 to 930). Each finger current is written as its move from t = 0, so small moves
+       keep their digits.
+     - ``kick`` (rows ``kick_swing`` and ``kick_resolved``)
+   * - S3
+     - 0.5 nH of gate feed with 11.4 fF per source rings at 32 GHz with a Q of about 440 and decays, and passes
+       both ``kick`` and ``finger_loops``.
+     - Serious
+     - ``loops`` prints ``node_q``, the Q of the least damped fitted pole pair, held by a project row at 5
+       (1.06 to 1.60 on the drawn core). On the resized core the 11.4 fF variant oscillates in the high range,
+       so the planted ringing case uses 9.5 fF per source (fitted Q 141 at tt, decaying in a transient).
+     - row ``node_q``, ``[[fault]]`` gate_feed_rings
+   * - S4
+     - No loop's phase margin is measured in CI.
+     - Moderate
+     - Not fixed yet. A ``margins`` testbench with project rows on each phase margin is listed in
+       ``signoff/pending``.
+     - ``signoff/pending`` (``margins``)
+   * - S5
+     - The servo's input device is in triode at ss_cold (Vds 0.185 V against Vdsat 0.206 V).
+     - Moderate
+     - The servo senses and compares divided levels (an added 82 kOhm from the sense node to vss and a
+       smaller lower target resistor), so the pair's gates sit lower. The pair keeps 0.21 V above Vdsat at ss_cold
+       (Vds about 0.4 V), and its capacitor grew from 6 to 10 pF to keep the common-mode step within 15%.
+     - ``op`` (row ``servo_pair_margin``)
+   * - S6
+     - The level-shift MIM had its bottom plate, with about 170 fF to substrate, on the TIA output instead of the
+       follower gate.
+     - Minor
+     - The plates are swapped, so the bottom plate and its substrate capacitance sit on the follower gate.
+     - ``ac``, ``step`` and ``noise`` at every corner
+   * - S7
+     - ``loops`` and ``kick`` ran in the high range only.
+     - Minor
+     - Both run in both ranges.
+     - ``loops``, ``kick``
+   * - S8
+     - The offset row judged only the high range at the mean photocurrent.
+     - Minor
+     - ``offset`` prints all four cases (both ranges, at the mean photocurrent and dark) under ``offset_mv``.
+     - ``offset`` (30 samples at every corner)
+   * - S9
+     - ``startup`` fed the reference current from a source present from t = 0.
+     - Minor
+     - The reference current rises with the supply ramp.
+     - ``startup``
+   * - S10
+     - The kit's MOS models have no gate resistance, which the finger analysis leaves out.
+     - Minor
+     - The design notes give a run at tt with the poly resistance of each finger added. Each drawn finger has
+       its poly contacted at both ends.
+     - ``doc/finger_loops.md``, ``layout/malor_tia_pair.tcl``
+   * - V1
+     - Re Z at a maximum of abs(Z) judges the residue and not the pole, so a stable doublet reads unstable and
+       an unstable one passes.
+     - Serious
+     - The pole pair fitted near each resonance is judged by the sign of its real part.
+     - ``tests/test_polefit.py`` (doublets with the zero on either side)
+   * - V2
+     - No kick is both linear and above a reltol of 1e-4.
+     - Serious
+     - As S2. At reltol 1e-7 the solver's floor is near 20 pA on a 192 uA finger, and the kick moves the
+       source by a few mV.
+     - ``kick``
+   * - V3
+     - Driving points swept to 40 GHz miss a 43 GHz resonance.
+     - Serious
+     - The current-injection sweeps run to 100 GHz, and the return ladder holds its Q from 1 to 100 GHz.
+       The locked ``finger_t`` stays on 10 MHz to 40 GHz.
+     - ``loops`` (``return_q`` at 100 GHz)

@@ -22,7 +22,7 @@ def main():
     response = read_table(runs / "ac" / "tt" / "ac_response.txt")
     for band, label in (("hi", "high range"), ("lo", "low range")):
         axes[0].semilogx(response["frequency"].real, 20 * np.log10(np.abs(response[f"zt_{band}"])), label=label)
-    axes[0].set(xlabel="frequency (Hz)", ylabel="transimpedance (dBohm)", xlim=(1e3, 1e10), ylim=(20, 75))
+    axes[0].set(xlabel="frequency (Hz)", ylabel="transimpedance (dBohm)", xlim=(1e3, 1e10), ylim=(20, 80))
     axes[0].legend()
     axes[0].grid(True, which="both", alpha=0.3)
     bit = prbs.BIT_NS * 1e-9
@@ -37,7 +37,7 @@ def main():
             axis.plot(piece_time, piece, color="tab:blue", linewidth=0.4, alpha=0.5)
         axis.set(xlabel="time (ns)", ylabel="v(outp, outn) (mV)", title=f"PRBS7 eye, {label}")
         axis.grid(True, alpha=0.3)
-    figure.suptitle("MALOR at tt, schematic with estimated wire loads")
+    figure.suptitle("MALOR at tt, extracted core with the other blocks as schematics")
     figure.tight_layout()
     figure.savefig(out, dpi=80)
 

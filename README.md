@@ -7,8 +7,9 @@ and an identical replica TIA on a dummy input sets the reference. Each TIA's inp
 finger instances whose sources return to ground through a modelled source bus and return inductance, and every
 inter-finger loop is checked by Middlebrook's double injection and by a picosecond kick.
 
-This is the first transistor cut. Every block is a hand-written SPICE subcircuit with estimated wire loads, and
-nothing is drawn yet.
+The TIA pair, the core of the design, is drawn in Magic from the kit's device generators, passes DRC and LVS,
+and is simulated from its extracted netlist (capacitance only). The buffer, the offset loop and the bias are
+hand-written SPICE subcircuits with estimated wire loads and are not drawn yet.
 
 ```
  iin ─┬─► main TIA (M1: 8 fingers, cascode, PMOS load, Rf ‖ Cf ‖ (R2 + switch)) ─ om ─► level shift ─► PMOS SF ─ outn ─┬─► limiter
@@ -25,40 +26,61 @@ The range pin is low for the high range and high for the low range.
 
 ## Results
 
-All figures below come from the schematic (estimated wire loads, no layout) in the CI run of
-`signoff run signoff/malor.toml`. The limits are the specification's. The worst corner is over tt, ss_hot,
-ss_cold, ff_hot and ff_cold.
+The figures below come from the run of `make signoff` (`signoff run signoff/malor.toml` and
+`signoff run signoff/malor_core.toml`) on the extracted core, with the other three blocks simulated as schematics
+with estimated wire loads. The sign-off's own table labels these rows "on the schematic" because those three
+blocks are not drawn. The limits are the specification's. The worst corner is over tt, ss_hot, ss_cold, ff_hot and
+ff_cold.
 
 | Row | Limit | tt | Worst corner | Status |
 |---|---|---|---|---|
-| High-range transimpedance | at least 66 dBohm | 69.3 | 67.8 (ff_cold) | met |
-| High-range bandwidth | at least 200 MHz | 874 | 678 (ss_hot) | met |
-| Low-range transimpedance | at least 54 dBohm | 58.0 | 56.4 (ff_cold) | met |
-| Low-range bandwidth | at least 300 MHz | 1244 | 997 (ss_hot) | met |
-| High-pass corner, high / low range | at most 200 kHz | 98.6 / 67.9 | 140 (ff_cold) / 109 (ss_cold) | met |
-| Eye opening, high / low range, PRBS7 at 500 Mb/s | at least 60% | 99.7 / 99.7 | 98.6 / 97.8 (ss_cold) | met |
-| Output offset, 3 sigma of 30 samples | within 6 mV | -3.9 to 4.4 | -4.2 to 4.7 (ss_hot) | met |
-| Inter-finger loop gain at zero phase | at most 0.5 | 2.0e-5 | 5.1e-5 (ff_cold) | met |
-| Kick decay, every finger | at most 1 | 3.9e-5 | 4.6e-5 (ss_hot) | met |
-| Main-loop step overshoot, and common-mode step | at most 15% | 3.7 | 6.7 (ss_cold) | met |
+| High-range transimpedance | at least 66 dBohm | 73.6 | 72.1 (ff_cold) | met |
+| High-range bandwidth | at least 200 MHz | 567 | 431 (ss_hot) | met |
+| Low-range transimpedance | at least 54 dBohm | 57.8 | 56.2 (ff_cold) | met |
+| Low-range bandwidth | at least 300 MHz | 1300 | 1073 (ss_hot) | met |
+| High-pass corner, high / low range | at most 200 kHz | 114 / 47 | 161 / 81 (ss_cold) | met |
+| Eye opening, high / low range, PRBS7 at 500 Mb/s | at least 60% | 99.6 / 99.8 | 98.5 / 97.4 (ss_cold) | met |
+| Output offset, 3 sigma of 30 samples, worst of four cases | within 6 mV | -2.9 to 3.7 | -3.0 to 3.8 (ss_hot, ff_hot) | met |
+| Inter-finger loop gain at zero phase | at most 0.5 | 1.7e-3 | 1.7e-3 (ff_hot) | met |
+| Kick decay, every finger, both ranges | at most 1 | 1.9e-6 | 3.6e-6 (ff_cold) | met |
+| Main-loop step overshoot, and common-mode step | at most 15% | 4.8 | 6.0 (ss_cold) | met |
 | Offset-loop undershoot | at most 15% | 0 | 0 | met |
-| Input-referred noise, high range, 1 to 300 MHz | at most 150 nA rms | 87 | 98 (ff_hot) | met |
+| Input-referred noise, high range, 1 to 300 MHz | at most 150 nA rms | 71 | 79 (ff_hot) | met |
 | Supply power | at most 15 mW at tt | 7.5 | | met |
 | Output common mode | at least 1.2 V | 1.33 | 1.26 (ss_hot) | met |
 | Model against transistors, high-range bandwidth | within 10% | | | not measured: no model yet |
-| Stretch: high-range transimpedance | at least 70 dBohm | 69.3 | 67.8 (ff_cold) | missed, gates nothing |
+| Stretch: high-range transimpedance | at least 70 dBohm | 73.6 | 72.1 (ff_cold) | met, gates nothing |
 
-The project adds rows of its own for cases found in the design reviews: the sign of the transimpedance, the
-follower current-source headroom with the low-range zero level applied (0.160 V at ss_cold against 0.15 V),
-the follower current, the Q of the ground return (30.1 to 30.6 at 1, 10 and 40 GHz) and the settling after
-power-up (at most 11.5 us against 25 us). Figures without a limit, such as the offset-loop time constants (1.1
-to 3.1 us) and the recovery after a range change (up to 12.7 us from high to low range at ss_hot, to within 1 mV),
-are printed by the testbenches into each run's folder under `build/signoff/malor/spec/`.
+The project adds rows of its own for cases found in the design reviews. Each is met at every corner.
+
+| Row | Bound | tt | Worst corner |
+|---|---|---|---|
+| `tz_polarity`, sign of the transimpedance | at least 0.5 | 1 | 1 |
+| `source_headroom`, follower source margin on a low-range zero | at least 0.15 V | 0.255 | 0.171 (ss_cold) |
+| `follower_current` | at least 150 uA | 303 | 268 (ss_cold) |
+| `servo_pair_margin`, servo input pair Vds above Vdsat | at least 0.1 V | 0.383 | 0.208 (ss_cold) |
+| `return_q`, ground return at 1, 10, 40 and 100 GHz | 20 to 45 | 29.3 to 31.5 | 29.3 to 31.5 |
+| `node_q`, least damped driving-point pole pair | at most 5 | 1.46 | 1.60 (ss_hot) |
+| `kick_swing`, kicked source in its first 20 ps | at most 5 mV | 3.5 | 3.7 (ff_hot) |
+| `kick_over_tol`, early kick peak over the solver's tolerance | at least 20 | 394 | 120 (ff_cold) |
+| `startup`, settling after power-up | at most 25 us | 9.7 | 16.2 (ff_hot) |
+| `tz_core_hi`, core alone, iin to om (`malor_core`) | at least 66 dBohm | 74.3 | 72.9 (ff_cold) |
+
+`signoff/malor_core.toml` holds the drawn core to zero DRC errors in both the KLayout deck and Magic's full
+rules and to an LVS match (35 devices and 25 ports), at tt, ss_hot and ff_cold. Figures without a limit, such as
+the offset-loop time constants (0.9 to 4.6 us) and the recovery after a range change (up to 18.9 us from high to
+low range at ss_hot), are printed by the testbenches into each run's folder under `build/signoff/malor/spec/`.
+The stability analysis of the input fingers and its planted cases are described in `doc/finger_loops.md`, and
+the drawn core in `doc/core_layout.md`.
 
 ![Transimpedance and eyes at tt](doc/malor_tt.png)
 
-The plot comes from `signoff sim signoff/malor.toml ac eye --corner tt` on the schematic, drawn by
-`python3 -m malor.plots`.
+The plot comes from the `ac` and `eye` runs at tt of `make signoff`, on the extracted core, drawn by
+`python3 -m malor.plots build/signoff/malor/spec doc/malor_tt.png`.
+
+![Layout of the TIA pair](doc/malor_tia_pair_layout.png)
+
+The layout picture is drawn from the built GDS by `make layout-png`.
 
 ## Commands
 
@@ -70,7 +92,9 @@ The tests of the measurement code, the generated testbench parts and the resisto
 
     make test
 
-`.ci/run` installs what both need and runs them in a clean clone with an empty HOME.
+`make layout` builds the drawn core under `build/layout/`, and both commands that need it build it first.
+`.ci/run` checks for the tools, installs the Python packages and runs both commands in a clean clone with an
+empty HOME. It takes about 25 minutes on 8 cores, most of it in the planted faults.
 
 While designing, one testbench at one corner: `make sim BENCH=eye CORNER=tt`. Before the corners count as
 closed, `make crossings` runs the short testbenches at the crossings of the ranges (ss at -40 C and 1.89 V, ff at
@@ -83,6 +107,7 @@ closed, `make crossings` runs the short testbenches at the crossings of the rang
 |---|---|
 | `signoff` | The project's sign-off. It runs the testbenches at every corner and mismatch sample and holds each figure to the specification's limits. Only a last line of SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`. |
 | ngspice 45 | Every simulation |
+| Magic 8.3, Netgen, KLayout | The drawn core: Magic runs the layout script and the extraction, Netgen the LVS, KLayout the DRC deck and the layout picture (through `$PYTHON_EXE`) |
 | sky130A under `$PDK_ROOT` | nfet_01v8, pfet_01v8, res_high_po and cap_mim_m3_1 |
 | Python 3 with numpy and scipy, pytest; matplotlib for the plot only | Measurement code and its tests |
 
@@ -91,15 +116,16 @@ closed, `make crossings` runs the short testbenches at the crossings of the rang
 | Folder | Contents |
 |---|---|
 | `cells/` | `malor_tia_pair`, `malor_buffer`, `malor_offset_loop`, `malor_bias` and the parent `malor_afe` |
-| `benches/`, `benches/lib/` | Testbenches and their parts: photodiode, PRBS7 source, limiter input, source bus with single or split return, the fixture that wires them |
-| `malor/` | Measurement code run after the testbenches, and the PRBS7 generator |
-| `tests/` | Tests of the measurement code; `tests/cases/` holds their inputs, `tests/faults/` the planted fault |
-| `signoff/` | The sign-off configuration, the copy of the locked limits and `pending` |
+| `layout/` | The Magic script that draws the core, and the script that draws its picture |
+| `benches/`, `benches/lib/` | Testbenches and their parts: photodiode, PRBS7 source, limiter input, source straps and bus of the drawn row with single or split return, the fixture that wires them |
+| `malor/` | Measurement code run after the testbenches (with the driving-point pole fit), and the PRBS7 generator |
+| `tests/` | Tests of the measurement code; `tests/cases/` holds their inputs, `tests/faults/` the planted faults |
+| `signoff/` | The sign-off configurations (`malor.toml` for the whole front end, `malor_core.toml` for the drawn core), the copy of the locked limits and `pending` |
 | `crossings/` | The configuration for the crossing runs |
 | `doc/` | Design review table, design notes, the crossing record and plots |
 
 ## Open items
 
 `signoff/pending` lists every figure not yet met and every part not yet built: the Verilog-A model and its row,
-the drawn core and its layout fault, the circuit fault that must move a model figure, the datasheet and the
-stretch row. Attempts at missed limits are recorded in `doc/attempts/`.
+the runs on the model, the circuit fault that must move a model figure, the phase-margin testbench and the
+datasheet. Attempts at missed limits are recorded in `doc/attempts/`.

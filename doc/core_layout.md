@@ -48,7 +48,7 @@ These figures come from `signoff run signoff/malor_core.toml` on the extracted l
 
 ## Extracted against schematic
 
-`signoff/malor.toml` gives the core its `layout` key, so every testbench now simulates the extracted core. The table compares it with the schematic at tt, from `signoff sim signoff/malor.toml ac --corner tt` and `... loops --corner tt`, each run once as extracted and once with `--schematic`.
+`signoff/malor.toml` gives the core its `layout` key, so every testbench now simulates the extracted core. The table compares it with the schematic at tt, from `signoff sim signoff/malor.toml ac --corner tt` and `... loops --corner tt`, each run once as extracted and once with `--schematic`. The `loops` figures were run again after the source straps and bus of the testbenches were made to follow the drawn strap positions, and `doc/finger_loops.md` gives the extracted figures at every corner.
 
 | figure | schematic | extracted |
 |---|---|---|
@@ -58,7 +58,7 @@ These figures come from `signoff run signoff/malor_core.toml` on the extracted l
 | `bw_lo_mhz` | 1354 | 1303 |
 | `hp_hi_khz` | 157.9 | 157.9 |
 | `hp_lo_khz` | 66.6 | 66.6 |
-| `finger_t` (largest) | 3.1e-6 | 1.7e-3 |
-| `return_q` | 30.1 to 30.6 | 30.1 to 30.6 |
+| `finger_t` (largest) | 2.7e-6 | 1.7e-3 |
+| `return_q` | 29.3 to 31.5 | 29.3 to 31.5 |
 
 The extracted core adds about 34 fF of wiring on iin, 5 fF of it to idum where the two gate buses run side by side, and 45 fF on om, most of it between the drain and source stripes of the load. That costs 15% of the high-range bandwidth. The largest finger loop gain rises because the gate and drain buses now couple the fingers, and it stays far below the 0.5 limit.

@@ -1,11 +1,14 @@
 # Finger loops
 
-Each TIA's input device is eight nfet_01v8 instances of W = 10 um, L = 0.15 um. Their gates and drains are joined
-through estimated bus wiring, and each source has its own pin. The testbenches return the sources through
-`benches/lib/return_single.spice` or `return_split.spice`: a 10 pH strap with 0.6 ohm per finger, 4 pH and
-0.05 ohm of bus between neighbours, and the ground return. The return is 0.22 nH at the centre of the bus
-(single) or 0.44 nH at each end (split), each followed by a three-section R-L ladder fitted by
-`python3 -m malor.return_fit` for Q between 29.2 and 31.5 from 1 to 100 GHz.
+Each TIA's input device is eight nfet_01v8 instances of W = 10 um, L = 0.15 um, drawn in one interleaved row
+with the other TIA's fingers (M R R M M R R M M R R M M R R M, 1.6 um pitch). Their gates and drains are joined
+inside the drawn core, and each source has its own 8 um metal3 strap to its own pin. The extraction gives
+capacitance only, so the testbenches return the sources through `benches/lib/return_single.spice` or
+`return_split.spice`, which hold the inductance and resistance of each strap (8 pH, 0.94 ohm) and of the source
+bus along the core's lower edge at 1 pH/um and 0.0125 ohm/um. The bus segments follow the drawn strap positions,
+so the main TIA's bus has segments of 4.8 and 1.6 um in turn and the replica's the reverse. The return is
+0.22 nH tapped at the mean strap position (single) or 0.44 nH at each end of the bus (split), each followed by a
+three-section R-L ladder fitted by `python3 -m malor.return_fit` for Q between 29.2 and 31.5 from 1 to 100 GHz.
 
 ## Method
 
@@ -46,8 +49,10 @@ separately as well (`finger_t_hi_breaks`, `finger_t_lo_modes` and so on).
 `malor/polefit.py` finds every interior maximum of |Z| that stands at least 1.1 times above the higher of its two
 flanking minima. Over the peak frequency within a factor of 1.05 it fits Z = N(s) / (s^2 + a1 s + a0), with N of
 order 3, by Sanathanan-Koerner iteration. A pair with a1 or a0 below zero has a pole in the right half-plane and is
-unstable. Its Q is sqrt(a0) / a1, printed negative for an unstable pair, which the `node_q` row cannot meet. A fit
-that misses its samples by more than 10% rms fails the run. `node_q` is the Q of the least damped pair over all 18
+unstable. Its Q is sqrt(a0) / a1, printed negative for an unstable pair, which the `node_q` row cannot meet. Where
+one pair misses its samples by more than 10% rms, two pairs are fitted over the same window, because two shared
+modes can sit within 1% of each other, and every pole inside the window is judged. A fit of two pairs that still
+misses by more than 10% fails the run. `node_q` is the Q of the least damped pair over all 18
 driving points of a range for the single return, an unstable pair counting before any stable one. `node_q_split` is
 the same for the split return.
 
@@ -74,87 +79,103 @@ unless that ratio is below 0.5.
 - The deck sets reltol to 1e-7 for itself. Its `.options` line follows signoff's `reltol=1e-4` in the generated
   `run.sp` and wins, because the early peak and the number of time points both change when it is taken out.
   `malor/kick.py` also reads the reltol that `run.sp` sets last and fails unless it is 1e-7.
-- `kick_swing_mv` is the largest move of the kicked source in the 20 ps after the kick starts. It stays near
-  2.3 mV, so the kick is linear.
+- `kick_swing_mv` is the largest move of the kicked source in the 20 ps after the kick starts. It stays between
+  2.6 and 3.7 mV on the drawn core, so the kick is linear.
 - `kick_over_tol` is the early peak over the eight fingers, divided by reltol times the finger bias plus
   abstol (about 20 pA on 192 uA). A late figure is resolved down to about 1 / `kick_over_tol` of the early one.
 
-## Results on the schematic
+## Results on the drawn core
 
-The figures come from `signoff sim signoff/malor.toml loops --corner tt,ss_hot,ss_cold,ff_hot,ff_cold -j 2` and
-the same for `kick`, on the schematic with estimated wire loads. Each `finger_t` column is the larger of the two
-ranges.
+The figures come from the CI run of `make signoff` on the extracted core (capacitance only), with the other
+blocks as schematics. Each column is the worst of the two ranges.
 
 | corner | finger_t breaks | finger_t modes | finger_t_split | node_q | node_q at | kick_decay max | kick_swing_mv | kick_over_tol |
 |---|---|---|---|---|---|---|---|---|
-| tt | 2.01e-5 | 7.06e-7 | 1.64e-5 | 1.16 to 1.17 | 34.7 GHz | 4.39e-6 | 2.26 to 2.27 | 68 to 171 |
-| ss_hot | 1.28e-5 | 4.35e-7 | 1.02e-5 | 1.29 to 1.29 | 33.6 GHz | 2.45e-6 | 2.14 to 2.15 | 75 to 150 |
-| ss_cold | 2.08e-5 | 7.34e-7 | 1.66e-5 | 1.13 to 1.14 | 33.7 GHz | 2.46e-6 | 2.22 to 2.24 | 94 to 188 |
-| ff_hot | 2.27e-5 | 8.12e-7 | 1.90e-5 | 1.15 to 1.19 | 35.8 GHz | 5.70e-6 | 2.31 to 2.33 | 56 to 137 |
-| ff_cold | 5.14e-5 | 1.91e-6 | 4.33e-5 | 0.87 to 0.93 | 35.2 GHz | 1.91e-6 | 2.33 to 2.36 | 140 to 360 |
+| tt | 1.72e-3 | 2.16e-5 | 1.70e-3 | 1.44 to 1.45 | 31.6 to 31.8 GHz | 1.9e-6 | 2.84 to 3.49 | 394 to 445 |
+| ss_hot | 1.70e-3 | 2.10e-5 | 1.68e-3 | 1.59 to 1.60 | 30.6 GHz | 1.5e-7 | 2.61 to 3.26 | 850 to 928 |
+| ss_cold | 1.68e-3 | 2.10e-5 | 1.66e-3 | 1.39 to 1.40 | 30.9 to 31.0 GHz | 8.6e-7 | 2.68 to 3.32 | 419 to 481 |
+| ff_hot | 1.72e-3 | 2.18e-5 | 1.71e-3 | 1.43 to 1.47 | 32.6 to 32.7 GHz | 1.9e-6 | 3.04 to 3.71 | 207 to 251 |
+| ff_cold | 1.66e-3 | 2.11e-5 | 1.64e-3 | 1.06 to 1.11 | 32.8 to 33.1 GHz | 3.6e-6 | 3.00 to 3.66 | 120 to 301 |
 
 - Every driving-point pair is stable at every corner in both ranges. The least damped one is the source-node
-  resonance of the return inductance against the finger near 34 GHz, with Q near 1.
-- The modes read 20 to 40 times lower than the single breaks. The path from one finger through the shared gate
+  resonance of the strap and return inductance against the finger near 31 GHz, with Q near 1.5.
+- The modes read about 80 times lower than the single breaks. The path from one finger through the shared gate
   to the others is matched by the same path back, so the circuit is nearly reciprocal across each pattern.
-- The low range reads below the high range on both loop-gain views at every corner, and `node_q` differs
-  between the ranges by at most 6%.
+- The two ranges read within 1% of each other on every view.
 - `return_q` reads 29.3 to 31.5 at 1, 10, 40 and 100 GHz at every corner, since the ladder has no corner
   dependence.
-- Every `kick_decay` lies below 1 / `kick_over_tol` (at most 0.018), so every finger current has fallen below the
-  solver's floor by 8 ns. The figure bounds the decay to that floor and no further.
+- Every `kick_decay` lies below 1 / `kick_over_tol` (at most 0.0083), so every finger current has fallen below
+  the solver's floor by 8 ns. The figure bounds the decay to that floor and no further.
 
-The split return reads slightly lower than the single one on both loop-gain views, and its `node_q` lies within
-1% of the single return's, so the choice between them does not rest on stability at these sizes. We keep the single return, which has one inductor less to draw and is the
-arrangement that the reference case moved to (On the stability of MMIC's using transistors with inductive source
-feedback, Section 4).
+The split return reads slightly lower than the single one on the single breaks and slightly higher on the modes,
+and its `node_q` lies within 1% of the single return's, so the choice between them does not rest on stability at
+these sizes. We keep the single return, which has one inductor less to draw and is the arrangement that the
+reference case moved to (On the stability of MMIC's using transistors with inductive source feedback, Section 4).
 
-One corner of `loops` takes about 75 s on one core (6 min 17 s of CPU for the five corners). One corner of
-`kick` takes about 9 s on the design.
+### Extracted against schematic
+
+At tt the schematic of the same core, without the extracted wiring (`signoff sim signoff/malor.toml ac noise
+loops --corner tt` on a copy without the core's `layout` key), reads:
+
+| figure | schematic | extracted |
+|---|---|---|
+| `finger_t` | 2.7e-6 | 1.7e-3 |
+| `node_q` | 1.17 to 1.20 at 34.9 GHz | 1.44 to 1.46 at 31.6 GHz |
+| `bw_hi_mhz` | 667 | 567 |
+| `noise_hi_na` | 70.8 | 71.4 |
+
+The extracted gate and drain buses run side by side across the row and couple every finger to its neighbours,
+which is what raises the single-break loop gain by almost three decades. It stays 290 times below the limit.
+The extra capacitance on the source nodes lowers the source resonance by 10% and raises its Q a little.
+
+One corner of `loops` takes about 75 s on one core and one corner of `kick` about 9 s on the design.
 
 ## Planted variants
 
-Two patches in `tests/faults/` change `cells/malor_tia_pair.spice` in a copy. Both put 0.5 nH in each TIA's
-gate feed, between the input and the centre of the finger gate bus (iin to mgc, idum to rgc), and add a
-capacitor from every finger source to vss.
+Two patches in `tests/faults/` change `cells/malor_tia_pair.spice` in a copy and drop the core's `layout` key, so
+the patched schematic is simulated. Both put 0.5 nH in each TIA's gate feed, between the input and the finger
+gates, and add a capacitor from every finger source to vss.
 
-| variant | patch | faults | transient at tt | loops at tt | kick at tt |
+| variant | patch | faults | transient at tt | loops at the five corners | kick |
 |---|---|---|---|---|---|
-| 20 fF per source | `gate_feed_oscillates.patch` | `gate_feed_oscillates` (finger_loops), `gate_feed_oscillates_kick` (kick) | grows from 54 nA to 0.84 mA and holds it at 30.3 GHz | `finger_t` 1, `node_q` -46 to -25 at 30.2 to 30.5 GHz | `kick_decay` 2 |
-| 11.4 fF per source | `gate_feed_rings.patch` | `gate_feed_rings` (node_q) | rings at 32.9 GHz and falls from 1.95 to 0.77 uA over 19 ns | `finger_t` 4.5e-3, `node_q` 51 (low range) and 1985 (high range) | `kick_decay` at most 0.49 |
+| 20 fF per source | `gate_feed_oscillates.patch` | `gate_feed_oscillates` (finger_loops), `gate_feed_oscillates_kick` (kick) | oscillates at 1.75 mA peak to peak from 1 to 2 ns and 1.83 mA from 18 to 19 ns | `finger_t` 1 at every corner, `node_q` -79 to -15 | `kick_decay` 2 at every corner |
+| 9.5 fF per source | `gate_feed_rings.patch` | `gate_feed_rings` (node_q) | rings and decays, 2.1 uA peak to peak from 1 to 2 ns and 13 pA from 18 to 19 ns | `node_q` 141 (high range) and 42 (low range) at tt, 19 to 37 at ff_hot and ff_cold, unstable at ss_hot and ss_cold; `finger_t` 4.5e-4 at tt | |
 
-The single breaks read only 2e-3 to 5e-3 on both variants, and the modes less, so the driving-point fit is the
-view that sees them. The ringing variant's Q of about 2000 in the high range agrees with its transient, whose
-envelope falls by a factor of 2.5 in 19 ns (Q of about 2100 at 32.9 GHz).
+The single breaks read only 1e-4 to 6e-4 on both variants, and the modes less, so the driving-point fit is the
+view that sees them. The ringing variant's decay agrees with its fitted Q: a pair of Q 141 at 34 GHz falls by
+e^-12 in 17 ns, and the transient falls by 6e-6.
 
-The transients come from a plain ngspice deck (`build/transient/gate_feed.sp`, not kept) built from the kick's
-generated deck with the patched cell: the high-range copy with main finger 1 kicked alone, reltol 1e-6,
-20 ns. The peak-to-peak finger current was read in 1 ns windows. The loops and kick figures come from
-`signoff sim signoff/malor.toml loops --corner tt` and `... kick --corner tt` on a patched copy of the project.
-The oscillating variant's kick takes 6 minutes at tt on one core, because the solver follows the oscillation at
-reltol 1e-7.
+The review of the first cut found 11.4 fF to ring with a Q of about 440. On the resized core that variant
+oscillates in the high range (fitted Q of -69 at 33.5 GHz) and rings with two modes 0.5% apart in the low range,
+so the planted ringing case uses 9.5 fF (`doc/notes/pole-fit-two-modes.md` gives the scan).
 
-The project's row `node_q` holds the design to at most 5. The design reads at most 1.30 at the five corners, and
-a pair of Q 5 loses e^-pi of its amplitude every 5 cycles.
+The transients come from a plain ngspice deck (not kept) built from the models of the generated `loops` deck at
+tt and the patched cells: the high-range front end with the drawn-row return, main finger 1 kicked by 0.4 mA for
+1 ps, reltol 1e-6, 20 ns. The loops and kick figures come from the faults of the CI run of `make signoff`. The
+oscillating variant's kick takes about 6 minutes a corner on one core, because the solver follows the
+oscillation at reltol 1e-7, and it is the longest part of CI.
+
+The project's row `node_q` holds the design to at most 5. The drawn core reads at most 1.60 at the five corners,
+and a pair of Q 5 loses e^-pi of its amplitude every 5 cycles.
 
 ## Gate resistance
 
 The kit's MOS models have no gate resistance (rgatemod = 0), so the distributed poly resistance of a 10 um
-finger is absent. We ran `ac`, `noise` and `loops` at tt on a copy of the project with a resistor in series with
-every finger gate, once at 270 ohm (poly contacted at both ends, as drawn) and once at 1.1 kOhm (one end). The
-modified cell was not committed.
+finger is absent. We ran `signoff sim signoff/malor.toml ac noise loops --corner tt` on copies of the project
+without the core's `layout` key, once as it is and once with a resistor in series with every finger gate, at
+270 ohm (poly contacted at both ends, as drawn) and at 1.1 kOhm (one end). The modified cells were not committed.
 
 | gate resistance | bw_hi_mhz | noise_hi_na | finger_t | node_q | node_q at |
 |---|---|---|---|---|---|
-| none | 874.2 | 87.08 | 2.01e-5 | 1.17 | 34.7 GHz |
-| 270 ohm | 885.2 | 87.36 | 7.18e-5 | 1.07 | 38.4 GHz |
-| 1.1 kOhm | 919.1 | 88.23 | 2.13e-5 | 1.44 | 41.9 GHz |
+| none | 667.2 | 70.77 | 2.7e-6 | 1.17 to 1.20 | 34.9 GHz |
+| 270 ohm | 673.3 | 70.96 | 1.7e-6 | 1.07 to 1.08 | 38.2 GHz |
+| 1.1 kOhm | 693.5 | 71.55 | 5.1e-7 | 1.43 to 1.44 | 42.0 GHz |
 
-The high-range bandwidth rises by 1.3% and 5.1% and the noise by 0.3% and 1.3%. The gate resistance moves the
-source-node resonance up in frequency. At 270 ohm it lowers `node_q`, and at 1.1 kOhm it raises it to 1.44,
-which is still far from the bound.
+The high-range bandwidth rises by 0.9% and 3.9% and the noise by 0.3% and 1.1%. The gate resistance moves the
+source-node resonance up in frequency and lowers the loop gains. At 270 ohm it lowers `node_q`, and at 1.1 kOhm it
+raises it to 1.44, which is still far from the bound.
 
 The shared mode of the oscillating variant is damped far more. With 270 ohm per finger added to the
-`gate_feed_oscillates` copy, `loops` at tt reads `finger_t` of 3.7e-4 and a stable pair of Q 5.0 to 5.7 at
-30.8 GHz, where the variant without it has Q of -46 to -25. Leaving the gate resistance out is therefore the
-conservative side for stability.
+`gate_feed_oscillates` copy, `loops` at tt reads `finger_t` of 1.4e-5 and a stable pair of Q 4.9 to 5.5 at
+31.3 GHz, where the variant without it has Q of -30 to -19. Leaving the gate resistance out is therefore the
+conservative side for stability. Every drawn finger has its poly contacted at both ends.
