@@ -13,6 +13,15 @@ def run_post(module, folder):
     return done, pairs
 
 
+def run_values(module, folder):
+    """Run a post-processing module on a run folder; returns the process and {name: [values in order]}."""
+    done, pairs = run_post(module, folder)
+    values = {}
+    for name, value in pairs:
+        values.setdefault(name, []).append(value)
+    return done, values
+
+
 def bad_inputs_fail(module, folder, file_name, cases):
     """The module must fail on a missing file and on each of the project-written bad copies in tests/cases/."""
     done, _ = run_post(module, folder)

@@ -1,11 +1,9 @@
-import subprocess
-import sys
-
 import numpy as np
 import pytest
 
 from malor import kick
 from malor.data import BadInput
+from postrun import run_values
 
 TIME = np.r_[np.arange(0, 30e-12, 0.25e-12), np.linspace(30e-12, 10e-9, 4000)]
 BIAS = 192e-6
@@ -39,12 +37,7 @@ def write_run(folder, sustained=(), swing=2.0, reltol="1e-7"):
 
 
 def run_main(folder):
-    done = subprocess.run([sys.executable, "-m", "malor.kick", str(folder)], capture_output=True, text=True)
-    values = {}
-    for line in done.stdout.splitlines():
-        name, value = line.split(" = ")
-        values.setdefault(name, []).append(float(value))
-    return done, values
+    return run_values("kick", folder)
 
 
 def test_decaying_mode_reads_its_envelope():

@@ -1,12 +1,11 @@
 import shutil
-import subprocess
-import sys
 
 import numpy as np
 import pytest
 
 from malor import loops
 from malor.data import BadInput
+from postrun import run_values
 
 FREQUENCY = np.logspace(7, 11, 1201)
 MODE_FREQUENCY = np.r_[FREQUENCY[FREQUENCY < 40e9], 40e9]
@@ -111,12 +110,7 @@ def copy(design, tmp_path):
 
 
 def run_main(folder):
-    done = subprocess.run([sys.executable, "-m", "malor.loops", str(folder)], capture_output=True, text=True)
-    values = {}
-    for line in done.stdout.splitlines():
-        name, value = line.split(" = ")
-        values.setdefault(name, []).append(float(value))
-    return done, values
+    return run_values("loops", folder)
 
 
 def test_loop_gain_matches_a_known_unilateral_loop():
