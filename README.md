@@ -99,7 +99,8 @@ empty HOME. It takes about 25 minutes on 8 cores, most of it in the planted faul
 While designing, one testbench at one corner: `make sim BENCH=eye CORNER=tt`. Before the corners count as
 closed, `make crossings` runs the short testbenches at the crossings of the ranges (ss at -40 C and 1.89 V, ff at
 85 C and 1.71 V, typical transistors with high and with low passives) and records them in
-`doc/runs/crossings.txt`.
+`doc/runs/crossings.txt`. Its last run, on the drawn core, met every row it runs, and the output common mode at ff,
+85 C and 1.71 V (1.222 V) came closest to its limit.
 
 ## Tools
 
