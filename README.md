@@ -92,9 +92,9 @@ The tests of the measurement code, the generated testbench parts and the resisto
 
     make test
 
-`make layout` builds the drawn core under `build/layout/`, and both commands that need it build it first.
-`.ci/run` checks for the tools, installs the Python packages and runs both commands in a clean clone with an
-empty HOME. It takes about 25 minutes on 8 cores, most of it in the planted faults.
+`make layout` builds the drawn core under `build/layout/`, and `make signoff` and `make sim` build it first.
+`.ci/run` checks for the tools, installs the Python packages and runs `make layout`, `make test` and
+`make signoff` in a clean clone with an empty HOME. It took 22 minutes on 8 cores, 18 of them in the planted faults.
 
 While designing, one testbench at one corner: `make sim BENCH=eye CORNER=tt`. Before the corners count as
 closed, `make crossings` runs the short testbenches at the crossings of the ranges (ss at -40 C and 1.89 V, ff at
