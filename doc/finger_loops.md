@@ -141,7 +141,7 @@ gates, and add a capacitor from every finger source to vss.
 | 20 fF per source | `gate_feed_oscillates.patch` | `gate_feed_oscillates` (finger_loops), `gate_feed_oscillates_kick` (kick) | oscillates at 1.75 mA peak to peak from 1 to 2 ns and 1.83 mA from 18 to 19 ns | `finger_t` 1 at every corner, `node_q` -79 to -15 | `kick_decay` 2 at every corner |
 | 9.5 fF per source | `gate_feed_rings.patch` | `gate_feed_rings` (node_q) | rings and decays, 2.1 uA peak to peak from 1 to 2 ns and 13 pA from 18 to 19 ns | `node_q` 141 (high range) and 42 (low range) at tt, 19 to 37 at ff_hot and ff_cold, unstable at ss_hot and ss_cold; `finger_t` 4.5e-4 at tt | |
 
-The single breaks read only 1e-4 to 6e-4 on both variants, and the modes less, so the driving-point fit is the
+The single breaks read only 7e-5 to 8e-4 on both variants at the five corners, and the modes at most 3e-5, so the driving-point fit is the
 view that sees them. The ringing variant's decay agrees with its fitted Q: a pair of Q 141 at 34 GHz falls by
 e^-12 in 17 ns, and the transient falls by 6e-6.
 
