@@ -1,15 +1,30 @@
-PYTHON ?= python3
+# PYTHON ENVIRONMENT
+# Every Python package that a target or test imports is in requirements.txt and goes into build/venv, made
+# from the machine's python3, so an externally managed system Python is never asked to install anything.
+# The venv comes first on PATH, so the `python3` that signoff's post scripts and command testbenches call
+# is the venv's too.
+VENV := $(CURDIR)/build/venv
+PYTHON := $(VENV)/bin/python3
+export PATH := $(VENV)/bin:$(PATH)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 
-.PHONY: all signoff test sources update sim crossings model-runs layout layout-png datasheet clean
+.PHONY: all venv signoff test sources update sim crossings model-runs layout layout-png datasheet clean
 
 all: test signoff
 
+venv: $(VENV)/.installed
+
+$(VENV)/.installed: requirements.txt
+	rm -rf $(VENV)
+	python3 -m venv $(VENV)
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+	touch $@
+
 # Generated testbench parts: build/generated is compared with the committed copies by signoff's rebuilt check,
 # and `make update` renews the committed copies
-sources:
+sources: venv
 	mkdir -p build/generated
 	$(PYTHON) -m malor.prbs build/generated/prbs7.spice
 
@@ -30,7 +45,7 @@ sim: sources layout
 
 # Crossings of the corner ranges, run once outside CI before the corners count as closed; the record, misses
 # included, goes to doc/runs/crossings.txt
-crossings:
+crossings: venv layout
 	@mkdir -p doc/runs build/crossings
 	@( status=0; \
 	  echo "make crossings, $$(date -u '+%Y-%m-%d %H:%M UTC')"; \
@@ -72,21 +87,29 @@ model-runs: sources layout
 	  exit $$status ) > doc/runs/model_runs.txt; \
 	status=$$?; cat doc/runs/model_runs.txt; exit $$status
 
-# Drawn core: build/layout/malor_tia_pair.mag and its generated device cells
+# Drawn blocks: one Magic script a block in layout/, each writing build/layout/CELL.mag, CELL.gds and its
+# generated device cells
+LAYOUTS := $(patsubst layout/%.tcl,%,$(wildcard layout/malor_*.tcl))
+
 layout:
 	mkdir -p build/layout
-	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/malor_tia_pair.tcl > build/layout/magic.log 2>&1 \
-	  || { cat build/layout/magic.log; exit 1; }
-	@grep -q "^Writing 'malor_tia_pair'" build/layout/magic.log || { cat build/layout/magic.log; exit 1; }
+	@for cell in $(LAYOUTS); do \
+	  echo "magic layout/$$cell.tcl"; \
+	  magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/$$cell.tcl \
+	    > build/layout/$$cell.log 2>&1 || { cat build/layout/$$cell.log; exit 1; }; \
+	  grep -q "^Writing '$$cell'" build/layout/$$cell.log || { cat build/layout/$$cell.log; exit 1; }; \
+	done
 
 layout-png: layout
-	$(KLAYOUT_PYTHON) layout/draw_png.py build/layout/malor_tia_pair.gds \
-	  $(PDK_ROOT)/sky130A/libs.tech/klayout/tech/sky130A.lyp doc/malor_tia_pair_layout.png
+	@for cell in $(LAYOUTS); do \
+	  $(KLAYOUT_PYTHON) layout/draw_png.py build/layout/$$cell.gds \
+	    $(PDK_ROOT)/sky130A/libs.tech/klayout/tech/sky130A.lyp doc/$${cell}_layout.png || exit 1; \
+	done
 
 # Tables and pictures of doc/datasheet.md from the run folders of the last `make signoff`
 SHEET_LABEL = make signoff, $$(date -u -r build/signoff/malor/report.json '+%Y-%m-%d %H:%M UTC')
 
-datasheet:
+datasheet: venv
 	$(PYTHON) -m malor.datasheet --label "$(SHEET_LABEL)" build/signoff/malor build/signoff/malor_core doc/datasheet.md
 	$(PYTHON) -m malor.sheet_plots --label "$(SHEET_LABEL)" build/signoff/malor doc/datasheet
 

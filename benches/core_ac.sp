@@ -9,7 +9,7 @@ vpd vpd 0 {vdd}
 
 * CORE
 * Dark input, so no DC flows in Rf and the core needs no offset loop. The finger sources go straight to ground.
-xcore iin idum om or rng vbc vbp vdd 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 malor_tia_pair
+xcore iin idum om or rng vbc vbp vdd 0 vpd 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 malor_tia_pair
 xpd vpd iin photodiode
 iac vpd iin dc 0 ac 1
 vrng rngdrv 0 0

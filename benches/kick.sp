@@ -14,7 +14,7 @@ vrng_hi rng_hi 0 0
 vrng_lo rng_lo 0 {vdd}
 
 * HIGH RANGE, KICK AT MAIN FINGER 1
-xafe_him iin_him outp_him outn_him rngpin_him iref_him vdd 0 dhim_m1 dhim_m2 dhim_m3 dhim_m4 dhim_m5 dhim_m6 dhim_m7 dhim_m8 nhim_r1 nhim_r2 nhim_r3 nhim_r4 nhim_r5 nhim_r6 nhim_r7 nhim_r8 malor_afe
+xafe_him iin_him outp_him outn_him rngpin_him iref_him vdd 0 vpd ctl_him dhim_m1 dhim_m2 dhim_m3 dhim_m4 dhim_m5 dhim_m6 dhim_m7 dhim_m8 nhim_r1 nhim_r2 nhim_r3 nhim_r4 nhim_r5 nhim_r6 nhim_r7 nhim_r8 malor_afe
 rrng_him rng_hi rngpin_him 1k
 iiref_him vdd iref_him 20u
 rirefpar_him vdd iref_him 1meg
@@ -34,7 +34,7 @@ vsense_him_8 dhim_m8 nhim_m8 0
 ikick_him 0 dhim_m1 pwl(0 0 5p 0 5.5p 0.4m 6p 0)
 
 * HIGH RANGE, KICK AT REPLICA FINGER 1
-xafe_hir iin_hir outp_hir outn_hir rngpin_hir iref_hir vdd 0 nhir_m1 nhir_m2 nhir_m3 nhir_m4 nhir_m5 nhir_m6 nhir_m7 nhir_m8 dhir_r1 dhir_r2 dhir_r3 dhir_r4 dhir_r5 dhir_r6 dhir_r7 dhir_r8 malor_afe
+xafe_hir iin_hir outp_hir outn_hir rngpin_hir iref_hir vdd 0 vpd ctl_hir nhir_m1 nhir_m2 nhir_m3 nhir_m4 nhir_m5 nhir_m6 nhir_m7 nhir_m8 dhir_r1 dhir_r2 dhir_r3 dhir_r4 dhir_r5 dhir_r6 dhir_r7 dhir_r8 malor_afe
 rrng_hir rng_hi rngpin_hir 1k
 iiref_hir vdd iref_hir 20u
 rirefpar_hir vdd iref_hir 1meg
@@ -54,7 +54,7 @@ vsense_hir_8 dhir_r8 nhir_r8 0
 ikick_hir 0 dhir_r1 pwl(0 0 5p 0 5.5p 0.4m 6p 0)
 
 * LOW RANGE, KICK AT MAIN FINGER 1
-xafe_lom iin_lom outp_lom outn_lom rngpin_lom iref_lom vdd 0 dlom_m1 dlom_m2 dlom_m3 dlom_m4 dlom_m5 dlom_m6 dlom_m7 dlom_m8 nlom_r1 nlom_r2 nlom_r3 nlom_r4 nlom_r5 nlom_r6 nlom_r7 nlom_r8 malor_afe
+xafe_lom iin_lom outp_lom outn_lom rngpin_lom iref_lom vdd 0 vpd ctl_lom dlom_m1 dlom_m2 dlom_m3 dlom_m4 dlom_m5 dlom_m6 dlom_m7 dlom_m8 nlom_r1 nlom_r2 nlom_r3 nlom_r4 nlom_r5 nlom_r6 nlom_r7 nlom_r8 malor_afe
 rrng_lom rng_lo rngpin_lom 1k
 iiref_lom vdd iref_lom 20u
 rirefpar_lom vdd iref_lom 1meg
@@ -74,7 +74,7 @@ vsense_lom_8 dlom_m8 nlom_m8 0
 ikick_lom 0 dlom_m1 pwl(0 0 5p 0 5.5p 0.4m 6p 0)
 
 * LOW RANGE, KICK AT REPLICA FINGER 1
-xafe_lor iin_lor outp_lor outn_lor rngpin_lor iref_lor vdd 0 nlor_m1 nlor_m2 nlor_m3 nlor_m4 nlor_m5 nlor_m6 nlor_m7 nlor_m8 dlor_r1 dlor_r2 dlor_r3 dlor_r4 dlor_r5 dlor_r6 dlor_r7 dlor_r8 malor_afe
+xafe_lor iin_lor outp_lor outn_lor rngpin_lor iref_lor vdd 0 vpd ctl_lor nlor_m1 nlor_m2 nlor_m3 nlor_m4 nlor_m5 nlor_m6 nlor_m7 nlor_m8 dlor_r1 dlor_r2 dlor_r3 dlor_r4 dlor_r5 dlor_r6 dlor_r7 dlor_r8 malor_afe
 rrng_lor rng_lo rngpin_lor 1k
 iiref_lor vdd iref_lor 20u
 rirefpar_lor vdd iref_lor 1meg

@@ -11,7 +11,7 @@ vpd vpd 0 {vdd}
 vrng rng 0 0
 
 * SINGLE RETURN
-xafe_single iin_single outp_single outn_single rngpin_single iref_single vdd 0 dsingle_m1 dsingle_m2 dsingle_m3 dsingle_m4 dsingle_m5 dsingle_m6 dsingle_m7 dsingle_m8 dsingle_r1 dsingle_r2 dsingle_r3 dsingle_r4 dsingle_r5 dsingle_r6 dsingle_r7 dsingle_r8 malor_afe
+xafe_single iin_single outp_single outn_single rngpin_single iref_single vdd 0 vpd ctl_single dsingle_m1 dsingle_m2 dsingle_m3 dsingle_m4 dsingle_m5 dsingle_m6 dsingle_m7 dsingle_m8 dsingle_r1 dsingle_r2 dsingle_r3 dsingle_r4 dsingle_r5 dsingle_r6 dsingle_r7 dsingle_r8 malor_afe
 rrng_single rng rngpin_single 1k
 iiref_single vdd iref_single 20u
 rirefpar_single vdd iref_single 1meg
@@ -56,7 +56,7 @@ izin_single 0 iin_single dc 0 ac 0
 izdum_single 0 xafe_single.idum dc 0 ac 0
 
 * SPLIT RETURN
-xafe_split iin_split outp_split outn_split rngpin_split iref_split vdd 0 dsplit_m1 dsplit_m2 dsplit_m3 dsplit_m4 dsplit_m5 dsplit_m6 dsplit_m7 dsplit_m8 dsplit_r1 dsplit_r2 dsplit_r3 dsplit_r4 dsplit_r5 dsplit_r6 dsplit_r7 dsplit_r8 malor_afe
+xafe_split iin_split outp_split outn_split rngpin_split iref_split vdd 0 vpd ctl_split dsplit_m1 dsplit_m2 dsplit_m3 dsplit_m4 dsplit_m5 dsplit_m6 dsplit_m7 dsplit_m8 dsplit_r1 dsplit_r2 dsplit_r3 dsplit_r4 dsplit_r5 dsplit_r6 dsplit_r7 dsplit_r8 malor_afe
 rrng_split rng rngpin_split 1k
 iiref_split vdd iref_split 20u
 rirefpar_split vdd iref_split 1meg

@@ -7,7 +7,7 @@ MALOR output offset with the offset loop closed, untrimmed
 vdd vdd 0 {vdd}
 vpd vpd 0 {vdd}
 vrng rng 0 {lowrange*vdd}
-xdut iin outp outn rng vdd 0 fixture
+xdut iin outp outn rng vdd 0 vpd fixture
 xpd vpd iin photodiode
 imean vpd iin dc {photo}
 

@@ -3,10 +3,10 @@
 .include malor_offset_loop.spice
 .include malor_bias.spice
 
-.subckt malor_afe iin outp outn rng iref vdd vss sm1 sm2 sm3 sm4 sm5 sm6 sm7 sm8 sr1 sr2 sr3 sr4 sr5 sr6 sr7 sr8
-xtia iin idum om or rng vbc vbp vdd vss sm1 sm2 sm3 sm4 sm5 sm6 sm7 sm8 sr1 sr2 sr3 sr4 sr5 sr6 sr7 sr8 malor_tia_pair
+.subckt malor_afe iin outp outn rng iref vdd vss vpd ctl sm1 sm2 sm3 sm4 sm5 sm6 sm7 sm8 sr1 sr2 sr3 sr4 sr5 sr6 sr7 sr8
+xtia iin idum om or rng vbc vbp vdd vss vpd sm1 sm2 sm3 sm4 sm5 sm6 sm7 sm8 sr1 sr2 sr3 sr4 sr5 sr6 sr7 sr8 malor_tia_pair
 xbuf om or outp outn vbs vdd vss malor_buffer
-xofs outp outn iin idum rng vbo vdd vss malor_offset_loop
+xofs outp outn iin idum rng vbo vdd vss ctl malor_offset_loop
 xbias iref vbp vbc vbs vbo vdd vss malor_bias
 
 * ESTIMATED WIRING

@@ -1,4 +1,4 @@
-.subckt malor_offset_loop outp outn iin idum rng vbo vdd vss
+.subckt malor_offset_loop outp outn iin idum rng vbo vdd vss ctl
 
 * BIAS FROM VBO
 xtail tail vbo vss vss sky130_fd_pr__nfet_01v8 w=1 l=9.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; 1.1 uA, sets gm of the pair and so the corner

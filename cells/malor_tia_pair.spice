@@ -1,4 +1,4 @@
-.subckt malor_tia_pair iin idum om or rng vbc vbp vdd vss sm1 sm2 sm3 sm4 sm5 sm6 sm7 sm8 sr1 sr2 sr3 sr4 sr5 sr6 sr7 sr8
+.subckt malor_tia_pair iin idum om or rng vbc vbp vdd vss vpd sm1 sm2 sm3 sm4 sm5 sm6 sm7 sm8 sr1 sr2 sr3 sr4 sr5 sr6 sr7 sr8
 
 * INPUT ROW
 * Eight separate instances per TIA with a source pin each, so every finger gets its own mismatch draw and the
@@ -47,5 +47,5 @@ xmsw mmid rng iin mmid sky130_fd_pr__nfet_01v8 w=24 l=0.15 ad=6.96 as=6.96 pd=48
 xrsw rmid rng idum rmid sky130_fd_pr__nfet_01v8 w=24 l=0.15 ad=6.96 as=6.96 pd=48.58 ps=48.58
 
 * DUMMY PHOTODIODE
-xcdum idum vss sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5 ; 150 fF
+xcdum idum vpd sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5 ; 150 fF, returned to the photodiode cathode so both inputs see its ripple alike
 .ends malor_tia_pair

@@ -262,13 +262,11 @@ foreach side {-1 1} {
 }
 
 # DUMMY PHOTODIODE ON IDUM
+# Its bottom plate is the vpd pin, the photodiode cathode's node.
 set side 1
 place $cdummy xcdum $x_cap_dummy $y_cap
 hwire metal4 [expr {$x_cap_f + $cf_side / 2 + 0.43}] [expr {$x_cap_dummy - 4.5}] $y_cap 0.6
 vwire metal3 22.0 [expr {$y_tap_res + 0.4}] [expr {$y_cap - 4.3}] 0.4
-via 1 22.0 $y_tap_res
-vwire metal2 22.0 [expr {$y_tap_res - 0.1}] [expr {$y_tap_res + 0.75}] 0.3
-via 2 22.0 [expr {$y_tap_res + 0.6}]
 
 # PORTS
 set side 1
@@ -281,7 +279,8 @@ port_label vbc metal2 0 38.295 6
 port_label vbp metal2 0 43.66 7
 port_label vdd metal2 0 $y_vdd 8
 port_label vss metal1 0 30.0 9
-set index 10
+port_label vpd metal3 22.0 [expr {$y_tap_res + 0.6}] 10
+set index 11
 foreach tia {m r} {
     for {set n 1} {$n <= 8} {incr n} {
         set x [dict get $finger_x s$tia$n]

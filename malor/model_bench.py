@@ -109,7 +109,7 @@ def transistor_deck(environment):
     for band, setting in RANGES.items():
         lines += ["", f"* {'HIGH' if band == 'hi' else 'LOW'} RANGE",
                   f"vrng_{band} rng_{band} 0 {setting['pin']}",
-                  f"x{band} iin_{band} outp_{band} outn_{band} rng_{band} vdd 0 fixture",
+                  f"x{band} iin_{band} outp_{band} outn_{band} rng_{band} vdd 0 vpd fixture",
                   f"xpd_{band} vpd iin_{band} photodiode",
                   f"isig_{band} vpd iin_{band} dc {setting['mean']:g} ac 1"]
     control = [".control", "set wr_singlescale", "set wr_vecnames", "op"]
@@ -133,7 +133,7 @@ def held_deck(environment, values):
         lines += [held_cells(netlist, parts, band), "",
                   f"* {'HIGH' if band == 'hi' else 'LOW'} RANGE",
                   f"vrng_{band} rng_{band} 0 {setting['pin']}",
-                  f"xheld_{band} iin_{band} outp_{band} outn_{band} rng_{band} vdd 0 fixture_held_{band}",
+                  f"xheld_{band} iin_{band} outp_{band} outn_{band} rng_{band} vdd 0 vpd fixture_held_{band}",
                   f"xpd_{band} vpd iin_{band} photodiode",
                   f"ihold_{band} vpd iin_{band} dc {setting['mean']:g}",
                   f"vhold_{band} hold_{band} 0 dc {values[f'ctl_{band}']:.9g}"]

@@ -5,8 +5,8 @@
 .include return_single.spice
 .include limiter_input.spice
 
-.subckt fixture iin outp outn rngdrv vdd vss ramp=0
-xafe iin outp outn rng iref vdd vss sm1 sm2 sm3 sm4 sm5 sm6 sm7 sm8 sr1 sr2 sr3 sr4 sr5 sr6 sr7 sr8 malor_afe
+.subckt fixture iin outp outn rngdrv vdd vss vpd ramp=0
+xafe iin outp outn rng iref vdd vss vpd ctl sm1 sm2 sm3 sm4 sm5 sm6 sm7 sm8 sr1 sr2 sr3 sr4 sr5 sr6 sr7 sr8 malor_afe
 xretm sm1 sm2 sm3 sm4 sm5 sm6 sm7 sm8 vss return_single_main
 xretr sr1 sr2 sr3 sr4 sr5 sr6 sr7 sr8 vss return_single_replica
 xlim outp outn vss limiter_input
