@@ -40,11 +40,14 @@ print bw_hi_mhz bw_lo_mhz hp_hi_khz hp_lo_khz
 
 NOISE = """
 noise v(outp_{band},outn_{band}) isig_{band} dec 50 1meg 300meg
-let noise_{band}_na = inoise_total * 1e9
-print noise_{band}_na
+set input_low = "$&inoise_total"
 setplot previous
 let density_{band} = inoise_spectrum
 wrdata {prefix}_noise_{band}.txt density_{band}
+let last = real(frequency[length(frequency) - 1])
+noise v(outp_{band},outn_{band}) isig_{band} lin 2 $&last 300meg
+let noise_{band}_na = sqrt($input_low^2 + inoise_total^2) * 1e9
+print noise_{band}_na
 """
 
 OPERATING_POINT = """
@@ -114,7 +117,7 @@ def transistor_deck(environment):
                   f"isig_{band} vpd iin_{band} dc {setting['mean']:g} ac 1"]
     control = [".control", "set wr_singlescale", "set wr_vecnames", "op"]
     for band in RANGES:
-        control += [OPERATING_POINT.format(band=band), f"let ctl_{band} = v(x{band}.xafe.xofs.{SINK_GATE})",
+        control += [OPERATING_POINT.format(band=band), f"let ctl_{band} = v(x{band}.{SINK_GATE})",
                     f"print ctl_{band}"]
     control += ["ac dec 40 1k 10g", MEASURES, "let zin_hi = v(iin_hi)", "let zin_lo = v(iin_lo)",
                 "wrdata transistor_ac.txt zt_hi zt_lo zin_hi zin_lo"]
