@@ -99,6 +99,14 @@ The plot comes from the `ac` and `eye` runs at tt of `make signoff`, on the extr
 
 The layout picture is drawn from the built GDS by `make layout-png`.
 
+## Set-up
+
+The machine needs these installed, each on PATH: `signoff`, ngspice 45, OpenVAF, Magic 8.3, Netgen and KLayout, with
+the sky130A kit under `$PDK_ROOT`, and make, patch and a python3 that has its venv module (Debian's python3-venv).
+The Makefile makes a virtual environment in `build/venv` from that python3 and installs into it the Python packages
+listed in `requirements.txt`, so the system's own Python is never asked to install anything and an empty HOME will
+do. Every target that runs Python, and signoff's post scripts and command testbenches, use that environment.
+
 ## Commands
 
 The main job, every sign-off configuration followed by the open items:
@@ -111,8 +119,7 @@ testbench parts and the resistor noise check:
     make test
 
 `make layout` builds the drawn core under `build/layout/`, and `make signoff` and `make sim` build it first.
-`.ci/run` checks for the tools, installs the Python packages and runs `make layout`, `make test` and
-`make signoff` in a clean clone with an empty HOME. It took 8.3 minutes on 8 cores, 5 of them in the planted faults.
+`.ci/run` checks for the tools and runs these two commands in a clean clone with an empty HOME. It took 8.3 minutes on 8 cores, 5 of them in the planted faults.
 
 While designing, one testbench at one corner: `make sim BENCH=eye CORNER=tt`. Before the corners count as
 closed, `make crossings` runs the short testbenches at the crossings of the ranges (ss at -40 C and 1.89 V, ff at
@@ -135,7 +142,7 @@ writes the tables of `doc/datasheet.md` and its curves under `doc/datasheet/` fr
 | OpenVAF | Compiles the Verilog-A model in each run of the `model` testbench |
 | Magic 8.3, Netgen, KLayout | The drawn core: Magic runs the layout script and the extraction, Netgen the LVS, KLayout the DRC deck and the layout picture (through `$PYTHON_EXE`) |
 | sky130A under `$PDK_ROOT` | nfet_01v8, pfet_01v8, res_high_po and cap_mim_m3_1 |
-| Python 3 with numpy and scipy, pytest; matplotlib for the plots only | Measurement code, the model fit and their tests |
+| Python 3 with numpy, scipy, matplotlib and pytest, versions in `requirements.txt`, in `build/venv` | Measurement code, the model fit, the plots and their tests |
 
 ## Files
 
