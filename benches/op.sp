@@ -1,9 +1,10 @@
-MALOR supply power, output common mode, follower source headroom and servo pair margin at the mean photocurrent, both ranges
-.include lib/fixture.spice
-.include lib/photodiode.spice
+MALOR supply power, output common mode and buffer device margins at the mean photocurrent, both ranges
+* Run by malor.op_bench, which includes the fixture and photodiode after the corner's netlist and writes the
+* buffer's device probes over the two placeholders. Each device NAME of each copy COPY comes back as
+* NAME_COPY_vdsat, NAME_COPY_margin (Vds less Vdsat) and NAME_COPY_id, taken over all of its fingers.
 
-* Each range has its own copy of the front end on its own supply source, so the
-* power of each is read from its own source over the last 100 ns.
+* Each case has its own copy of the front end on its own supply source, so the
+* power of each range is read from its own source over the last 100 ns.
 
 vpd vpd 0 {vdd}
 
@@ -29,20 +30,22 @@ xz iin_z outp_z outn_z rng_lo vdd_z 0 vpd fixture
 xpd_z vpd iin_z photodiode
 imean_z vpd iin_z pwl(0 100u 150n 100u 150.1n 0)
 
-* The source margin is Vsd less Vdsat of the follower current sources, read
-* from the devices, which the buffer keeps as drawn in its schematic.
+* LOW RANGE ONE LEVEL
+* The photocurrent steps from the mean to 200 uA at 150 ns and is held, which lowers
+* om and with it the drain of the main level-shift sink.
+vdd_one vdd_one 0 {vdd}
+xone iin_one outp_one outn_one rng_lo vdd_one 0 vpd fixture
+xpd_one vpd iin_one photodiode
+imean_one vpd iin_one pwl(0 100u 150n 100u 150.1n 200u)
+
 .control
 save v(vdd_hi) v(vdd_lo) i(vdd_hi) i(vdd_lo) v(outp_hi) v(outn_hi) v(outp_lo) v(outn_lo)
-save @m.xhi.xafe.xbuf.xcsp.msky130_fd_pr__pfet_01v8[vdsat] @m.xhi.xafe.xbuf.xcsn.msky130_fd_pr__pfet_01v8[vdsat]
-save @m.xlo.xafe.xbuf.xcsp.msky130_fd_pr__pfet_01v8[vdsat] @m.xlo.xafe.xbuf.xcsn.msky130_fd_pr__pfet_01v8[vdsat]
 save v(vdd_z) v(outp_z) v(outn_z)
-save @m.xz.xafe.xbuf.xcsp.msky130_fd_pr__pfet_01v8[vdsat] @m.xz.xafe.xbuf.xcsn.msky130_fd_pr__pfet_01v8[vdsat]
-save @m.xhi.xafe.xbuf.xfn.msky130_fd_pr__pfet_01v8[id] @m.xlo.xafe.xbuf.xfn.msky130_fd_pr__pfet_01v8[id]
-save @m.xhi.xafe.xbuf.xsa.msky130_fd_pr__nfet_01v8[vds] @m.xhi.xafe.xbuf.xsa.msky130_fd_pr__nfet_01v8[vdsat]
-save @m.xhi.xafe.xbuf.xsb.msky130_fd_pr__nfet_01v8[vds] @m.xhi.xafe.xbuf.xsb.msky130_fd_pr__nfet_01v8[vdsat]
-save @m.xlo.xafe.xbuf.xsa.msky130_fd_pr__nfet_01v8[vds] @m.xlo.xafe.xbuf.xsa.msky130_fd_pr__nfet_01v8[vdsat]
-save @m.xlo.xafe.xbuf.xsb.msky130_fd_pr__nfet_01v8[vds] @m.xlo.xafe.xbuf.xsb.msky130_fd_pr__nfet_01v8[vdsat]
+${device_saves}
 tran 0.1n 200n
+
+* DEVICE PROBES
+${device_vectors}
 
 * POWER
 let p_hi = -i(vdd_hi) * v(vdd_hi)
@@ -69,10 +72,11 @@ let out_cm_v = outn_lo_v
 print out_cm_v
 
 * SOURCE MARGIN
-let margin_p_hi = v(vdd_hi) - v(outp_hi) - @m.xhi.xafe.xbuf.xcsp.msky130_fd_pr__pfet_01v8[vdsat]
-let margin_n_hi = v(vdd_hi) - v(outn_hi) - @m.xhi.xafe.xbuf.xcsn.msky130_fd_pr__pfet_01v8[vdsat]
-let margin_p_lo = v(vdd_lo) - v(outp_lo) - @m.xlo.xafe.xbuf.xcsp.msky130_fd_pr__pfet_01v8[vdsat]
-let margin_n_lo = v(vdd_lo) - v(outn_lo) - @m.xlo.xafe.xbuf.xcsn.msky130_fd_pr__pfet_01v8[vdsat]
+* Vsd of the follower current sources is read between the supply and the output pins.
+let margin_p_hi = v(vdd_hi) - v(outp_hi) - xcsp_hi_vdsat
+let margin_n_hi = v(vdd_hi) - v(outn_hi) - xcsn_hi_vdsat
+let margin_p_lo = v(vdd_lo) - v(outp_lo) - xcsp_lo_vdsat
+let margin_n_lo = v(vdd_lo) - v(outn_lo) - xcsn_lo_vdsat
 meas tran margin_p_hi_v min margin_p_hi from=100n to=200n
 meas tran margin_n_hi_v min margin_n_hi from=100n to=200n
 meas tran margin_p_lo_v min margin_p_lo from=100n to=200n
@@ -80,23 +84,24 @@ meas tran margin_n_lo_v min margin_n_lo from=100n to=200n
 compose margins values margin_p_hi_v margin_n_hi_v margin_p_lo_v margin_n_lo_v
 let cs_margin_v = vecmin(margins)
 print cs_margin_v
-let margin_p_z = v(vdd_z) - v(outp_z) - @m.xz.xafe.xbuf.xcsp.msky130_fd_pr__pfet_01v8[vdsat]
-let margin_n_z = v(vdd_z) - v(outn_z) - @m.xz.xafe.xbuf.xcsn.msky130_fd_pr__pfet_01v8[vdsat]
+let margin_p_z = v(vdd_z) - v(outp_z) - xcsp_z_vdsat
+let margin_n_z = v(vdd_z) - v(outn_z) - xcsn_z_vdsat
 meas tran margin_p_z_v min margin_p_z from=170n to=200n
 meas tran margin_n_z_v min margin_n_z from=170n to=200n
 compose margins_zero values margin_p_z_v margin_n_z_v
 let cs_margin_zero_v = vecmin(margins_zero)
 print cs_margin_zero_v
 
-* SERVO PAIR MARGIN
-let servo_a_hi = @m.xhi.xafe.xbuf.xsa.msky130_fd_pr__nfet_01v8[vds] - @m.xhi.xafe.xbuf.xsa.msky130_fd_pr__nfet_01v8[vdsat]
-let servo_b_hi = @m.xhi.xafe.xbuf.xsb.msky130_fd_pr__nfet_01v8[vds] - @m.xhi.xafe.xbuf.xsb.msky130_fd_pr__nfet_01v8[vdsat]
-let servo_a_lo = @m.xlo.xafe.xbuf.xsa.msky130_fd_pr__nfet_01v8[vds] - @m.xlo.xafe.xbuf.xsa.msky130_fd_pr__nfet_01v8[vdsat]
-let servo_b_lo = @m.xlo.xafe.xbuf.xsb.msky130_fd_pr__nfet_01v8[vds] - @m.xlo.xafe.xbuf.xsb.msky130_fd_pr__nfet_01v8[vdsat]
-meas tran servo_a_hi_v min servo_a_hi from=100n to=200n
-meas tran servo_b_hi_v min servo_b_hi from=100n to=200n
-meas tran servo_a_lo_v min servo_a_lo from=100n to=200n
-meas tran servo_b_lo_v min servo_b_lo from=100n to=200n
+* SERVO MARGIN
+* The input pair, then its two tail sources
+meas tran servo_a_hi_v min xsa_hi_margin from=100n to=200n
+meas tran servo_b_hi_v min xsb_hi_margin from=100n to=200n
+meas tran servo_a_lo_v min xsa_lo_margin from=100n to=200n
+meas tran servo_b_lo_v min xsb_lo_margin from=100n to=200n
+meas tran tail_a_hi_v min xsta_hi_margin from=100n to=200n
+meas tran tail_b_hi_v min xstb_hi_margin from=100n to=200n
+meas tran tail_a_lo_v min xsta_lo_margin from=100n to=200n
+meas tran tail_b_lo_v min xstb_lo_margin from=100n to=200n
 let servo_pair_margin_v = servo_a_hi_v
 print servo_pair_margin_v
 let servo_pair_margin_v = servo_b_hi_v
@@ -105,10 +110,26 @@ let servo_pair_margin_v = servo_a_lo_v
 print servo_pair_margin_v
 let servo_pair_margin_v = servo_b_lo_v
 print servo_pair_margin_v
+let servo_pair_margin_v = tail_a_hi_v
+print servo_pair_margin_v
+let servo_pair_margin_v = tail_b_hi_v
+print servo_pair_margin_v
+let servo_pair_margin_v = tail_a_lo_v
+print servo_pair_margin_v
+let servo_pair_margin_v = tail_b_lo_v
+print servo_pair_margin_v
+
+* SINK MARGIN ON A LOW-RANGE ONE
+meas tran sink_n_one_v min xskn_one_margin from=170n to=200n
+meas tran sink_p_one_v min xskp_one_margin from=170n to=200n
+let sink_margin_one_v = sink_n_one_v
+print sink_margin_one_v
+let sink_margin_one_v = sink_p_one_v
+print sink_margin_one_v
 
 * FOLLOWER CURRENT
-meas tran follower_hi_a avg @m.xhi.xafe.xbuf.xfn.msky130_fd_pr__pfet_01v8[id] from=100n to=200n
-meas tran follower_lo_a avg @m.xlo.xafe.xbuf.xfn.msky130_fd_pr__pfet_01v8[id] from=100n to=200n
+meas tran follower_hi_a avg xfn_hi_id from=100n to=200n
+meas tran follower_lo_a avg xfn_lo_id from=100n to=200n
 let follower_ua = abs(follower_hi_a) * 1e6
 print follower_ua
 let follower_ua = abs(follower_lo_a) * 1e6
