@@ -1,4 +1,4 @@
-# Generates doc/malor_tia_pair_layout.png from the GDS that `make layout` writes.
+# Draws one block's layout picture in doc/ from the GDS that `make layout` writes.
 import sys
 
 import klayout.db as db

@@ -7,9 +7,9 @@ and an identical replica TIA on a dummy input sets the reference. Each TIA's inp
 finger instances whose sources return to ground through a modelled source bus and return inductance, and every
 inter-finger loop is checked by Middlebrook's double injection and by a picosecond kick.
 
-The TIA pair, the core of the design, is drawn in Magic from the kit's device generators, passes DRC and LVS,
-and is simulated from its extracted netlist (capacitance only). The buffer, the offset loop and the bias are
-hand-written SPICE subcircuits with estimated wire loads and are not drawn yet. A Verilog-A model, fitted to the
+The TIA pair, the core of the design, and the bias mirrors are drawn in Magic from the kit's device generators,
+pass DRC and LVS, and are simulated from their extracted netlists (capacitance only). The buffer and the offset
+loop are hand-written SPICE subcircuits with estimated wire loads and are not drawn yet. A Verilog-A model, fitted to the
 transistors at every corner, carries the runs that are too long for them.
 
 The datasheet, with every row at every corner, the pins, the operating conditions and the main curves, is
@@ -97,7 +97,9 @@ The plot comes from the `ac` and `eye` runs at tt of `make signoff`, on the extr
 
 ![Layout of the TIA pair](doc/malor_tia_pair_layout.png)
 
-The layout picture is drawn from the built GDS by `make layout-png`.
+![Layout of the bias](doc/malor_bias_layout.png)
+
+The layout pictures are drawn from the built GDS by `make layout-png`.
 
 ## Commands
 
@@ -110,7 +112,7 @@ testbench parts and the resistor noise check:
 
     make test
 
-`make layout` builds the drawn core under `build/layout/`, and `make signoff` and `make sim` build it first.
+`make layout` builds the drawn blocks under `build/layout/`, and `make signoff` and `make sim` build it first.
 `.ci/run` checks for the tools, installs the Python packages and runs `make layout`, `make test` and
 `make signoff` in a clean clone with an empty HOME. It took 8.3 minutes on 8 cores, 5 of them in the planted faults.
 
@@ -142,12 +144,12 @@ writes the tables of `doc/datasheet.md` and its curves under `doc/datasheet/` fr
 | Folder | Contents |
 |---|---|
 | `cells/` | `malor_tia_pair`, `malor_buffer`, `malor_offset_loop`, `malor_bias` and the parent `malor_afe` |
-| `layout/` | The Magic script that draws the core, and the script that draws its picture |
+| `layout/` | The Magic scripts that draw the core and the bias, and the script that draws their pictures |
 | `model/` | The Verilog-A model of the front end |
 | `benches/`, `benches/lib/` | Testbenches and their parts: photodiode, PRBS7 source, limiter input, source straps and bus of the drawn row with single or split return, the fixture that wires them |
-| `malor/` | Measurement code run after the testbenches (with the driving-point pole fit), the command testbenches `model` and `margins` with the model fit and the loop breaks, the PRBS7 generator, and the datasheet's tables and plots |
+| `malor/` | Measurement code run after the testbenches (with the driving-point pole fit), the command testbenches `model`, `margins` and `op` with the model fit, the loop breaks and the search for the buffer's devices in the simulated netlist, the PRBS7 generator, and the datasheet's tables and plots |
 | `tests/` | Tests of the measurement code; `tests/cases/` holds their inputs, `tests/faults/` the planted faults |
-| `signoff/` | The sign-off configurations (`malor.toml` for the whole front end, `malor_core.toml` for the drawn core), the copy of the locked limits and `pending` |
+| `signoff/` | The sign-off configurations (`malor.toml` for the whole front end, `malor_core.toml` and `malor_bias.toml` for the drawn core and bias), the copy of the locked limits and `pending` |
 | `crossings/`, `runs/` | The configurations for the crossing runs and the model runs |
 | `doc/` | Datasheet, design review table, design notes, the records of the crossing and model runs, and plots |
 
