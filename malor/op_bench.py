@@ -23,17 +23,17 @@ VALUE = re.compile(r"^\s*([a-z_][a-z0-9_]*)\s*=\s*([-+]?[0-9.]+(?:e[-+]?[0-9]+)?
 
 # FINDING THE DEVICES
 class Device:
-    """One MOS line of the buffer: drain, gate, source, body, model and total width."""
+    """One MOS line of the buffer: drain, gate, source, body, model and total width (w times m)."""
 
     def __init__(self, element):
         self.name = element.name.lower()
         self.drain, self.gate, self.source, self.body = (node.lower() for node in element.nodes)
         self.model = element.rest[0].lower()
-        widths = [word.split("=", 1)[1] for word in element.rest[1:] if word.lower().startswith("w=")]
+        values = {key.lower(): value for key, _, value in (word.partition("=") for word in element.rest[1:])}
         try:
-            self.width = float(widths[0])
-        except (IndexError, ValueError):
-            raise BadInput(f"{element.name} has no readable w") from None
+            self.width = float(values["w"]) * float(values.get("m", 1))
+        except (KeyError, ValueError):
+            raise BadInput(f"{element.name} has no readable w or m") from None
 
     def signature(self):
         return self.model, self.gate, self.body, frozenset((self.drain, self.source))

@@ -149,3 +149,39 @@ def test_log_needs_each_figure_as_often_as_printed():
             op_bench.figures(printed(short))
     with pytest.raises(BadInput):
         op_bench.figures("")
+
+
+def test_multiplier_counts_in_the_width():
+    found = find("stage_multiplied.spice")
+    assert sorted((name, sign) for name, sign, _ in found["xp"]) == [("x1", 1), ("x2", -1)]
+    with pytest.raises(BadInput, match="no readable w"):
+        op_bench.find_devices(STAGE, ".subckt stage in out bias vdd vss vt\n"
+                              "X0 out in vss vss sky130_fd_pr__nfet_01v8 w=ten l=1\n.ends stage\n", ("xn",), "stage")
+
+
+# WORST OVER FINGERS
+def evaluate(lets, values):
+    """The let lines run in order, with each probe replaced by its value in `values`."""
+    names = dict(values)
+    for line in lets.splitlines():
+        target, expression = line[len("let "):].split(" = ", 1)
+        for probe, value in values.items():
+            expression = expression.replace(probe, f"({value!r})")
+        names[target] = eval(expression, {"abs": abs}, names)
+    return names
+
+
+@pytest.mark.parametrize("first, second", [((0.5, 0.10, 2e-6), (0.3, 0.20, 3e-6)),
+                                           ((0.3, 0.20, 3e-6), (0.5, 0.10, 2e-6))])
+def test_fingers_give_the_worst_margin_and_vdsat_and_the_summed_current(first, second):
+    found = {"xn": [("x0", -1, "nfet"), ("x2", 1, "nfet")]}
+    _, lets = op_bench.probe_text(found, {"a": "xa"})
+    values = {}
+    for finger, sign, (vds, vdsat, current) in (("x0", -1, first), ("x2", 1, second)):
+        values[op_bench.probe("xa", finger, "nfet", "vds")] = sign * vds
+        values[op_bench.probe("xa", finger, "nfet", "vdsat")] = vdsat
+        values[op_bench.probe("xa", finger, "nfet", "id")] = current
+    names = evaluate(lets, values)
+    assert names["xn_a_margin"] == pytest.approx(0.1)
+    assert names["xn_a_vdsat"] == pytest.approx(0.2)
+    assert names["xn_a_id"] == pytest.approx(5e-6)

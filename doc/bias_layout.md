@@ -39,7 +39,7 @@ The pins are labelled on metal in the top cell, in the schematic's order.
 | wiring capacitance | 146 fF |
 | `input_vds` | 0.322 V at tt, 0.346 V at ss_cold, 0.280 V at ff_cold (at least 0.2) |
 
-These figures come from `signoff run signoff/malor_bias.toml` on the extracted layout (capacitance only). The other two corners read 0.373 V (ss_hot) and 0.286 V (ff_hot) in `signoff sim`.
+These figures come from `signoff run signoff/malor_bias.toml` on the extracted layout (capacitance only). In `signoff sim` on the same layout the other two corners read 0.373 V (ss_hot) and 0.286 V (ff_hot), and the crossings of the ranges read 0.354 V (ss, -40 C, 1.89 V), 0.284 V (ff, 85 C, 1.71 V), 0.358 V (typical transistors, high passives) and 0.283 V (typical transistors, low passives).
 
 ## Extracted against schematic
 
