@@ -6,7 +6,7 @@ The bias mirrors (`malor_bias`) are drawn by `layout/malor_bias.tcl`, a Magic sc
 
 ## Floorplan
 
-The block is 39.6 um wide and 32.3 um tall (1288 um^2). Both mirrors are drawn from equal fingers, so every output copies its diode by a whole number of fingers.
+The block is about 40 um wide and 32 um tall, 1288 um^2 as the sign-off measures it. Both mirrors are drawn from equal fingers, so every output copies its diode by a whole number of fingers.
 
 - The NMOS mirror on iref is one row of nine separate fingers of W = 2 um and L = 1 um at a 2 um pitch, in the order B P R B B B R P B (B for xnb on vbp, P for xnp on pref, R for the diode xnref). Both outputs are interleaved with the diode and share its centroid. The two xnp fingers are 1.95 um wide, which keeps the 3% trim of the pref current, and sit 25 nm higher so that their gate contacts line up with the others.
 - The PMOS mirror on pref is one device of 18 fingers of W = 5 um and L = 1 um in its own guard ring. The sources on the even stripes go to vdd, and the nine drain stripes are shared between the outputs in the order C S R C O C R S C (C for xpc on vbc, S for xps on vbs, O for xpo on vbo, R for the diode xpref), again symmetric about the centre.
