@@ -2,30 +2,33 @@
 
 * BIAS FROM VBO
 xtail tail vbo vss vss sky130_fd_pr__nfet_01v8 w=1 l=9.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; 1.1 uA, sets gm of the pair and so the corner
-xload ctl vbo vss vss sky130_fd_pr__nfet_01v8 w=1 l=9.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; equal to the tail
+xbfold bfold vbo vss vss sky130_fd_pr__nfet_01v8 w=1 l=9.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xbload bload vbo vss vss sky130_fd_pr__nfet_01v8 w=1 l=9.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xdfold bfold bfold vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=16 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xdload bload bload vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
-* INPUT PAIR AND MIRROR
-xinp x outp tail vss sky130_fd_pr__nfet_01v8 w=5 l=5 ad=1.45 as=1.45 pd=10.58 ps=10.58 ; 25 um2 for a 3 mV 3-sigma offset
-xinn m outn tail vss sky130_fd_pr__nfet_01v8 w=5 l=5 ad=1.45 as=1.45 pd=10.58 ps=10.58
-* The mirror runs in weak inversion, so its gm matches the pair's and its
-* threshold mismatch adds almost one for one. It is eight times the pair's area
-* for that reason, and its short length keeps Vsg low enough to leave the pair
-* 0.27 V of Vds at ss_cold.
-xmd m m vdd vdd sky130_fd_pr__pfet_01v8 w=400 l=0.5 ad=116 as=116 pd=800.58 ps=800.58
-xmo x m vdd vdd sky130_fd_pr__pfet_01v8 w=400 l=0.5 ad=116 as=116 pd=800.58 ps=800.58
+* INPUT PAIR
+xinp fp outp tail vss sky130_fd_pr__nfet_01v8 w=5 l=5 ad=1.45 as=1.45 pd=10.58 ps=10.58 ; 25 um2 for a 3 mV 3-sigma offset
+xinn fn outn tail vss sky130_fd_pr__nfet_01v8 w=5 l=5 ad=1.45 as=1.45 pd=10.58 ps=10.58
+
+* FOLDING SOURCES AND CASCODES
+xfp fp bfold vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=16 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xfn fn bfold vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=16 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xcp x vss fp vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xcn m vss fn vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* MIRROR
+xmd m m vss vss sky130_fd_pr__nfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmo x m vss vss sky130_fd_pr__nfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * SECOND STAGE
-xdrv ctl x vdd vdd sky130_fd_pr__pfet_01v8 w=800 l=0.5 ad=232 as=232 pd=1600.58 ps=1600.58 ; twice the mirror, as its load is twice a side
+xdrv ctl x vss vss sky130_fd_pr__nfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xload ctl bload vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xcc xz ctl sky130_fd_pr__cap_mim_m3_1 w=70 l=70 ; 10 pF integrating capacitor
-xrz x xz vss sky130_fd_pr__res_high_po w=0.35 l=52 ; 53 kOhm, above 1/gm of xdrv (39 to 47 kOhm), so the zero stays in the left half-plane
-* Load the OTA output with a MIM capacitor. Without it the second stage's
-* noise reaches the sink gate through about 1/gm and adds about 35 nA rms at
-* the input from 1 to 300 MHz.
+xrz x xz vss sky130_fd_pr__res_high_po w=0.35 l=52 ; 53 kOhm
 xcg ctl vss sky130_fd_pr__cap_mim_m3_1 w=32 l=32 ; 2 pF
 
 * SINK AT THE MAIN INPUT
-* The smallest W/L that still reaches 170 uA at ss_hot below 1.45 V, which
-* keeps gm, and with it the noise, as low as the range allows.
 xsink iin ctl vss vss sky130_fd_pr__nfet_01v8 w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
 * STANDING SINK AT THE REPLICA INPUT
