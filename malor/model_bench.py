@@ -114,7 +114,7 @@ def transistor_deck(environment):
                   f"isig_{band} vpd iin_{band} dc {setting['mean']:g} ac 1"]
     control = [".control", "set wr_singlescale", "set wr_vecnames", "op"]
     for band in RANGES:
-        control += [OPERATING_POINT.format(band=band), f"let ctl_{band} = v(x{band}.xafe.xofs.{SINK_GATE})",
+        control += [OPERATING_POINT.format(band=band), f"let ctl_{band} = v(x{band}.{SINK_GATE})",
                     f"print ctl_{band}"]
     control += ["ac dec 40 1k 10g", MEASURES, "let zin_hi = v(iin_hi)", "let zin_lo = v(iin_lo)",
                 "wrdata transistor_ac.txt zt_hi zt_lo zin_hi zin_lo"]
