@@ -6,7 +6,10 @@ xtaillo taillo vbo vss vss sky130_fd_pr__nfet_01v8 w=1 l=9.5 ad=0.29 as=0.29 pd=
 xswtail tail rng taillo vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xbfold bfold vbo vss vss sky130_fd_pr__nfet_01v8 w=3 l=9.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xbload bload vbo vss vss sky130_fd_pr__nfet_01v8 w=9 l=9.5 ad=2.61 as=2.61 pd=18.58 ps=18.58
-xdload bload bload vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xdload_1 bload bload vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xdload_2 bload bload vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xdload_3 bload bload vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xdload_4 bload bload vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * INPUT PAIR
 xinp_1 fp outp tail vss sky130_fd_pr__nfet_01v8 w=2.5 l=5 ad=0.725 as=0.725 pd=5.58 ps=5.58
@@ -42,7 +45,10 @@ xdrv_1 ctl x vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=
 xdrv_2 ctl x vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xdrv_3 ctl x vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xdrv_4 ctl x vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xload ctl bload vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xload_1 ctl bload vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xload_2 ctl bload vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xload_3 ctl bload vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xload_4 ctl bload vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xrz x xz vss sky130_fd_pr__res_high_po w=0.35 l=10
 xcc_1 xz ctl sky130_fd_pr__cap_mim_m3_1 w=29 l=29
 xcc_2 xz ctl sky130_fd_pr__cap_mim_m3_1 w=29 l=29
