@@ -1,6 +1,10 @@
 .subckt malor_offset_loop outp outn iin idum rng vbo vdd vss ctl
 
 * BIAS FROM VBO
+* Hold vbo to vss above about 2 MHz. It moves with the supply through the reference's 1 MOhm and the
+* bias mirrors, and every current below follows it.
+xcb_1 vbo vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcb_2 vbo vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 ; 3.6 pF in all
 xtail tail vbo vss vss sky130_fd_pr__nfet_01v8 w=1 l=9.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; 1.1 uA, sets gm of the pair and so the corner
 * The tail doubles in the low range. Its transimpedance is six times lower, so the loop there would
 * otherwise settle from power-up and range changes about twice as slowly.

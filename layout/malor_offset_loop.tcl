@@ -61,7 +61,7 @@ set column {
 # SPINES
 # Every net runs on one vertical metal3 spine beside the column, and each terminal reaches it on its own
 # metal2 stub. The pins come first, in port order.
-set spines {outp outn iin idum rng vbo vdd vss ctl tail taillo ex bfold bload x m fp fn xz}
+set spines {outp outn iin idum rng vbo vdd bload bfold vss x m fp fn tail taillo ex ctl xz}
 set spine_x0 -13.0
 set spine_pitch 1.0
 
@@ -71,6 +71,7 @@ set caps {
     xcc 29 6 xz    ctl
     xcg 30 1 ctl   vss
     xcf 30 1 bfold vdd
+    xcb 30 2 vbo   vss
 }
 
 # DRAWING HELPERS
