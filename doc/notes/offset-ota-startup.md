@@ -12,6 +12,6 @@ The first folded cut settled after power-up in 19.4 us at tt and 24.9 us at ss_h
 - The folding bias branch carries 3.2 uA.
 - A second 1.1 uA tail is switched in by rng. The low range then has twice the OTA gm, twice the slew rate and half the time constant, and `hp_lo` rises to 56 to 133 kHz, under the 200 kHz row.
 
-`startup` now reads 7.3 to 14.6 us over the five corners on the schematic (14.6 us at ss_hot), and the recovery from a high-to-low range change 5.6 to 12.3 us.
+`startup` now reads 7.3 to 14.6 us over the five corners on the schematic (14.6 us at ss_hot), and 7.9 to 15.4 us with the offset loop and the core extracted. The recovery from a high-to-low range change reads 5.9 to 12.8 us extracted.
 
 Runs: `signoff sim signoff/malor.toml startup --corner ...` on the schematic, and a copy of the `startup` testbench that saved ctl, x, m and fp, which was not kept.

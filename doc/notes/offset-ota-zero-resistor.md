@@ -9,6 +9,6 @@ With the driver moved to strong inversion for the offset (see the note on the sy
 - The second stage runs at 12 uA, so 1/gm of the driver is about 10 kOhm.
 - Rz is a res_high_po of W = 0.35 um and L = 10 um, about 9.5 kOhm, so the difference stays a few kOhm over the corners.
 
-`hp_hi` now reads 83 to 165 kHz and `hp_lo` 56 to 133 kHz over the five corners on the schematic.
+`hp_hi` now reads 83 to 165 kHz and `hp_lo` 56 to 133 kHz over the five corners on the schematic, and 80 to 156 kHz and 54 to 127 kHz extracted.
 
 Runs: `signoff sim signoff/malor.toml ac margins --corner ...` on the schematic at tt and ss_cold for each cut, then at the five corners for the fix.

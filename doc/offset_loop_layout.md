@@ -1,0 +1,109 @@
+# Drawn offset loop
+
+The offset-cancellation loop (`malor_offset_loop`) is drawn by `layout/malor_offset_loop.tcl`, a Magic script that places the kit's device generators and wires them with straight metal. `make layout` writes `build/layout/malor_offset_loop.mag`, its generated device cells and a GDS, and `make layout-png` draws `doc/malor_offset_loop_layout.png` from that GDS. The layout is never committed.
+
+![Layout of malor_offset_loop](malor_offset_loop_layout.png)
+
+## Circuit
+
+The OTA is a folded two-stage Miller amplifier whose output node and integrating capacitor are referenced to vss, like the sink they drive. The NMOS input pair (inputs at 1.26 to 1.40 V) folds into long PMOS current sources through PMOS cascodes whose gates sit on vss, and an NMOS mirror turns the two branches into a single-ended output at x. The second stage is an NMOS common-source driver on ctl with a PMOS current-source load, and 10 pF of MIM in series with Rz runs from x to ctl. Every bias is derived from vbo inside the block.
+
+| part | size | reason |
+|---|---|---|
+| input pair | 2 x (2.5 / 5 um) a side, 0.55 uA a side in the high range | 25 um2 a side for the offset row |
+| tail | 1.1 uA, doubled by rng in the low range | sets the corner; the low range settles twice as fast |
+| folding sources | 2 x (3 / 20 um) a side, 1.9 uA | strong inversion, so their mismatch reaches the input at about 0.76 |
+| mirror | 2 x (2 / 20 um) a side | strong inversion, for the same reason |
+| driver | 4 x (2 / 4 um), 12 uA | the mirror's current density keeps x near m; 1/gm near Rz |
+| load | 4 x (10 / 1 um) | Vdsat near 0.1 V with ctl at 1.48 V at ss_hot |
+| Rz | res_high_po 0.35 / 10 um, about 9.5 kOhm | close to 1/gm of the driver |
+| integrating capacitor | 6 x MIM 29 x 29 um, 10.2 pF | the high-pass corner |
+| ctl to vss | MIM 30 x 30 um, 1.8 pF | filters the second stage's noise at the sink gate |
+| bfold to vdd | MIM 30 x 30 um, 1.8 pF | holds the folding sources' Vsg above the crossover |
+| vbo to vss | 2 x MIM 30 x 30 um, 3.6 pF | holds every bias current above about 2 MHz |
+
+The sink (3 / 1 um) and the standing sink (5 uA, 20 uA in the low range) are unchanged from the signed-off front end.
+
+## Floorplan
+
+The block is 77 um wide and 370 um tall. Every transistor is a single finger in its own guard ring, and all of them stand in one column, centred on x = 0, in this order from the bottom:
+
+- the sink, the standing sink and its range switch, the tail devices and the bias mirrors from vbo;
+- the four driver fingers;
+- the NMOS mirror as md mo mo md;
+- the input pair as D P N N P D, with a dummy at each end;
+- the two cascodes;
+- the folding sources and their diode as D P N B B B B N P D, with a dummy at each end;
+- the four load-bias diodes and the four load fingers, then Rz.
+
+Each matched group keeps one orientation. The two PMOS groups each sit in one n-well drawn over the group.
+
+Every net runs on one vertical metal3 spine left of the column, at x = -13 um and then every 1 um further left. Each terminal reaches its spine on its own metal2 stub: the left diffusion stripe just above the device's middle, the right one just below, the gate on a metal1 strap above the guard ring and the guard ring along its bottom side. The spines of x and m sit between vss and the folding nets, away from the supply-driven bias lines bload and bfold. The MIM capacitors are stacked right of the column and reach their spines on metal4.
+
+## Pins
+
+The pins are labelled on their metal3 spines in the top cell, in the schematic's order.
+
+| pin | spine x (um) |
+|---|---|
+| `outp` | -13 |
+| `outn` | -14 |
+| `iin` | -15 |
+| `idum` | -16 |
+| `rng` | -17 |
+| `vbo` | -18 |
+| `vdd` | -19 |
+| `vss` | -22 |
+| `ctl` | -30 |
+
+## Checks
+
+`signoff/malor_offset_loop.toml` (kind analog) judges the block alone at tt, ss_cold and ff_hot. Its one row, `ota_offset`, reads the OTA's input offset with the loop closed through its own sink (`benches/ota_offset.sp`): the sink drains outp through 4.8 kOhm, both inputs are driven through 3 kOhm and loaded by the limiter input, and vbo comes from the project's bias cell with its 1 MOhm. The loop makes the front end's output offset equal to this offset, so the row asks for the specification's 6 mV at 3 sigma of 30 fixed-seed mismatch samples.
+
+| check | result |
+|---|---|
+| DRC, KLayout deck and Magic full rules | no violation |
+| LVS | match |
+| wiring capacitance | 2064 fF, most of it the MIM plates' own parasitics: 458 fF ctl to xz beside the 10.2 pF, 215 fF ctl to vss, 191 fF bfold to vdd |
+| `ota_offset` | -4.21 to 3.96 mV at tt, -4.23 to 3.90 mV at ss_cold, -4.19 to 3.96 mV at ff_hot (within 6 mV) |
+
+## Extracted against schematic
+
+`signoff/malor.toml` gives the block its `layout` key, so every testbench of the front end now simulates the extracted offset loop together with the extracted core. The table compares the two at tt and ss_cold, from `signoff sim signoff/malor.toml ac supply offset dcstep margins noise startup --corner tt,ss_cold`, run once as extracted and once with `--schematic`. Note that `--schematic` turns the core back into its schematic too, so the supply figures above 10 MHz and the step, which the core's path sets, move mostly with the core.
+
+| figure | tt, schematic | tt, extracted | ss_cold, schematic | ss_cold, extracted |
+|---|---|---|---|---|
+| `hp_hi_khz` | 112.1 | 106.9 | 161.2 | 154.8 |
+| `hp_lo_khz` | 76.8 | 73.3 | 132.9 | 127.3 |
+| `offset_mv`, 3 sigma of 30 samples | -3.60 to 3.17 | -1.33 to 2.76 | -3.61 to 3.16 | -1.32 to 2.70 |
+| `noise_hi_na` | 72.0 | 72.3 | 65.1 | 65.4 |
+| `pm_offset_hi_deg` / `pm_offset_lo_deg` | 87.9 / 88.2 | 87.7 / 88.1 | 89.4 / 89.0 | 89.1 / 88.8 |
+| `startup_settled_us` | 11.0 | 11.5 | 10.1 | 10.3 |
+| `supply_lf_db` | -39.0 | -34.8 | -37.6 | -33.2 |
+| `supply_hf_db` | -41.0 | -21.8 | -11.8 | -10.5 |
+| `supply_step_mv` | 0.20 | 0.79 | 2.19 | 2.81 |
+
+The wiring between the integrating capacitor's plates adds 4.5% to it, and the corner falls by about 4%. The extracted netlist orders its devices differently, so its mismatch samples are other draws, and the two offset spreads differ by more than the wiring would explain. `supply_lf_db` loses about 4 dB between the two runs, part of it to the extracted core. With the offset loop drawn but vbo not yet held by its 3.6 pF it read -31.4 dB at ss_cold (see the note on the supply path).
+
+## Front end with the drawn block
+
+Every row below holds at the five corners with the core and the offset loop both extracted, from one run of `signoff sim signoff/malor.toml ac supply offset dcstep margins noise startup op step eye model` at the five corners.
+
+| row | limit | worst | corner |
+|---|---|---|---|
+| `hp_hi` / `hp_lo` | at most 200 kHz | 156.2 / 127.3 | ff_cold / ss_cold |
+| `offset`, 3 sigma of 30 samples | within 6 mV | -1.43 to 2.85 | ss_hot |
+| `offset_loop` (dcstep undershoot) | at most 15% | 0 | every corner |
+| `pm_offset_hi` / `pm_offset_lo` | at least 45 degrees | 87.1 / 87.8 | ff_hot / ff_cold |
+| `noise_hi` | at most 150 nA rms | 79.8 | ff_hot |
+| `model_hp_hi` / `model_hp_lo` | at most 200 kHz | 156.4 / 117.5 | ff_cold / ss_cold |
+| `model_bw` | within 10% | 3.09 | ss_cold |
+| `step` | at most 15% | 5.52 | ff_hot |
+| `eye_hi` / `eye_lo` | at least 60% | 97.4 / 97.3 | ss_cold |
+| `startup` | at most 25 us | 15.4 | ss_hot |
+| `power` | at most 15 mW at tt | 7.57 | tt |
+| `supply_lf_db` | at most -30 dB | -33.2 | ss_hot |
+| `supply_hf_db` | at most -10 dB | -10.5 | ss_cold |
+| `supply_step_mv` | at most 3 mV | 2.81 | ss_cold |
+
+The in-band supply floor and the step are set outside the offset loop. With ctl held by 1 uF in a copy of the schematic at ss_cold, `supply_hf_db` reads -10.39 dB at 562 MHz and `supply_step_mv` 2.58 mV, with its peak 1 ns after the step.
