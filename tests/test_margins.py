@@ -247,4 +247,4 @@ def test_move_puts_the_sink_gate_on_a_new_net_without_a_probe():
     sink = next(line for line in text.splitlines() if line.startswith("xsink"))
     assert sink.split()[1:3] == ["iin", "hold_hi"]
     assert breaks.SOURCE not in text and breaks.SINK not in text
-    assert "xcc xz ctl" in text
+    assert "xcc_1 xz ctl" in text
