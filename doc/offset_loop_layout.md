@@ -107,3 +107,16 @@ Every row below holds at the five corners with the core and the offset loop both
 | `supply_step_mv` | at most 3 mV | 2.81 | ss_cold |
 
 The in-band supply floor and the step are set outside the offset loop. With ctl held by 1 uF in a copy of the schematic at ss_cold, `supply_hf_db` reads -10.39 dB at 562 MHz and `supply_step_mv` 2.58 mV, with its peak 1 ns after the step.
+
+## Crossings
+
+The `supply` and `startup` testbenches and the block's own `ota_offset` were run once at the crossings, with both blocks extracted (`signoff sim crossings/malor.toml supply startup --corner ...`, and `signoff sim signoff/malor_offset_loop.toml ota_offset --corner ss_cold,ff_hot --at vdd=1.89,1.71`). Every figure stays within its row.
+
+| crossing | `supply_lf_db` | `supply_hf_db` | `supply_step_mv` | `startup_settled_us` |
+|---|---|---|---|---|
+| ss_cold at 1.89 V | -32.4 | -10.1 | 2.89 | 9.8 |
+| ff_hot at 1.71 V | -36.8 | -17.7 | 0.93 | 13.6 |
+| tt, high passives | -32.7 | -10.6 | 2.84 | 11.9 |
+| tt, low passives | -36.6 | -16.8 | 0.95 | 11.3 |
+
+`supply_hf_db` at ss_cold and 1.89 V keeps only 0.1 dB to its row. That band is set by the core's dummy capacitor against the photodiode's fixed 150 fF at high capacitance, not by the offset loop. `ota_offset` reads -4.27 to 4.02 mV at 3 sigma over the four supply crossings of ss_cold and ff_hot.
