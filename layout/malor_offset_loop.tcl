@@ -60,7 +60,8 @@ set column {
 
 # SPINES
 # Every net runs on one vertical metal3 spine beside the column, and each terminal reaches it on its own
-# metal2 stub. The pins come first, in port order.
+# metal2 stub. The spines of x and m sit between vss and the folding nets, away from bload and bfold,
+# which move with the supply.
 set spines {outp outn iin idum rng vbo vdd bload bfold vss x m fp fn tail taillo ex ctl xz}
 set spine_x0 -13.0
 set spine_pitch 1.0

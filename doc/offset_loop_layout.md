@@ -119,4 +119,4 @@ The `supply` and `startup` testbenches and the block's own `ota_offset` were run
 | tt, high passives | -32.7 | -10.6 | 2.84 | 11.9 |
 | tt, low passives | -36.6 | -16.8 | 0.95 | 11.3 |
 
-`supply_hf_db` at ss_cold and 1.89 V keeps only 0.1 dB to its row. That band is set by the core's dummy capacitor against the photodiode's fixed 150 fF at high capacitance, not by the offset loop. `ota_offset` reads -4.27 to 4.02 mV at 3 sigma over the four supply crossings of ss_cold and ff_hot.
+`supply_hf_db` at ss_cold and 1.89 V keeps only 0.1 dB to its row. That band lies outside the offset loop (holding ctl at ss_cold moves it by 0.02 dB), and it is worst with high capacitors, as the dummy MIM against the photodiode's fixed 150 fF predicts. `ota_offset` reads -4.27 to 4.02 mV at 3 sigma over the four supply crossings of ss_cold and ff_hot.
