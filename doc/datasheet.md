@@ -35,6 +35,8 @@ The pins are those of `malor_afe` in `cells/malor_afe.spice`.
 | `iref` | input | bias reference current into the chip | 20 uA |
 | `vdd` | supply | supply | 1.71 to 1.89 V |
 | `vss` | supply | ground of the circuit and return of the finger sources | 0 V |
+| `vpd` | input | return of the replica's 150 fF dummy photodiode | tie to the node of the photodiode cathode |
+| `ctl` | output | the offset loop's sink gate, for a range detector | leave unconnected, about 0.6 to 0.9 V |
 | `sm1` to `sm8` | ground return | sources of the main TIA's input fingers | tied to vss through the source bus and return |
 | `sr1` to `sr8` | ground return | sources of the replica TIA's input fingers | as `sm1` to `sm8` |
 
@@ -48,7 +50,7 @@ The testbenches hold the front end in the conditions below, and every figure in 
 |---|---|
 | Supply | 1.71 to 1.89 V, 1.80 V typical |
 | Temperature | -40 to 85 C, 27 C typical |
-| Photodiode | current source with 150 fF and 100 MOhm in parallel, cathode to vdd and anode to `iin` |
+| Photodiode | current source with 150 fF and 100 MOhm in parallel, cathode and `vpd` on one source at vdd, anode to `iin` |
 | Mean photocurrent | 10 uA in the high range, 100 uA in the low range |
 | Signal swing (PRBS7, 500 Mb/s, 80 ps edges) | 20 uA pp in the high range, 200 uA pp in the low range |
 | Load on each output | limiter input pair (nfet_01v8, W = 10 um, L = 0.15 um) and 20 fF of wiring |
