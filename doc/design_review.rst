@@ -214,3 +214,85 @@ of the revised analysis (V1 to V3) was done by reading alone, before the analysi
      - The current-injection sweeps run to 100 GHz, and the return ladder holds its Q from 1 to 100 GHz.
        The locked ``finger_t`` stays on 10 MHz to 40 GHz.
      - ``loops`` (``return_q`` at 100 GHz)
+
+Review of the signed-off front end
+----------------------------------
+
+The signed-off front end was reviewed with simulations on a copy, a check of its figures by separate code on the
+raw simulator output, and a clean-clone run of ``.ci/run``. The review of the revised plan that followed added A1.
+The failing cases are the reviews' runs. Figures in the fix column come from ``signoff sim`` runs of the named
+testbench on the drawn blocks at the five corners unless the row says otherwise, and the final figures are those
+of the CI run in the datasheet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - The OTA's PMOS second stage and its Miller capacitor to the vdd-referenced first stage make ctl follow
+       the supply, so the sink current moves with it: -4.4 dB from vdd to v(outp, outn) at 1 MHz at tt and a
+       20 mV supply step moves the output by 10 to 14 mV.
+     - Serious
+     - The OTA is a folded two-stage Miller amplifier whose first-stage output, Miller capacitor and NMOS
+       driver are referenced to vss, with the folding bias decoupled to vdd and vbo to vss inside the block.
+       The low band reads -33.2 dB or less and the step 2.8 mV or less at every corner.
+     - ``supply`` (rows ``supply_lf``, ``supply_step``), ``hp_hi``, ``hp_lo``, ``offset``, ``pm_offset_hi``,
+       ``pm_offset_lo``
+   * - L2
+     - The replica's dummy returns to vss while the photodiode cathode sits on its bias, so supply ripple on the
+       cathode reaches only the main input: +3.7 dB at 1 GHz at tt with the cathode on vdd.
+     - Serious
+     - The dummy returns to the new pin vpd, tied to the cathode's node, in the schematic and the drawn core.
+       Every testbench puts the cathode and vpd on one source. The remaining floor is the dummy MIM's tolerance
+       against the photodiode's fixed 150 fF, -11.4 to -12.6 dB at the capacitor corners
+       (``doc/notes/supply-dummy-capacitor-floor.md``), and the high band reads -10.5 dB at ss_cold.
+     - ``supply`` (row ``supply_hf``), LVS of ``malor_core``
+   * - L3
+     - The servo's tails ``xsta`` and ``xstb`` are in triode, 0.152 V of Vds against 0.208 V of Vdsat at
+       ss_hot.
+     - Minor
+     - The tails are W = 16 um at a quarter of the vbs density from their own diode, and the degeneration is
+       160 kOhm. They keep 0.14 V over Vdsat at ss_hot on the drawn buffer.
+     - ``op`` (row ``servo_pair_margin`` now holds the tails too), ``margins`` (``pm_servo_hi``, ``pm_servo_lo``)
+   * - L4
+     - The level-shift sink keeps 0.028 V of Vds over Vdsat on a low-range one at ss_cold.
+     - Minor
+     - Sinks of W = 360 um and L = 3 um and followers of W = 300 um. The sink keeps 0.108 V over Vdsat on the
+       one at ss_cold.
+     - ``op`` (row ``sink_margin``, figure ``sink_margin_one_v``)
+   * - A1
+     - In the low range the sink's correction current, which nulls the raw main-to-replica mismatch, has a
+       sigma of 6.0 uA, so a detector that reads the sink would see it as photocurrent.
+     - Serious
+     - ``offset`` prints the correction current of every sample in both ranges. Level-shift resistors of
+       W = 5.73 um, larger sinks and current sources cut the buffer's raw offset from 5.3 to 1.7 mV sigma and
+       the low range's correction sigma from 7.8 to 3.8 uA at tt. The rest comes from the TIA pair's own
+       mismatch, so the third of the old spread that was aimed at was not reached
+       (``doc/notes/buffer-raw-offset.md``).
+     - ``offset`` (row ``correction_lo``)
+   * - M1
+     - ``.ci/run`` installs no matplotlib, which the datasheet tests import, and pip fails on an externally
+       managed system Python.
+     - Minor
+     - Every Python package is listed in ``requirements.txt`` and installed into ``build/venv``, made from the
+       machine's python3, which the Makefile puts first on PATH. The README has a set-up section.
+     - ``.ci/run`` on a clean clone with only the system's python3 on PATH and an empty HOME
+   * - M2
+     - The noise sweep ``dec 50 1meg 300meg`` ends at 288.4 MHz, so ``noise_hi_na`` and ``model_noise_hi`` read
+       1.6 to 1.8% low.
+     - Minor
+     - A second sweep from the decade sweep's last point to 300 MHz is added in quadrature, in ``noise`` and in
+       the ``model`` testbench's noise runs. At tt the figure moved from 71.4 to 72.7 nA on the same design.
+     - ``noise``, ``model``
+   * - M3
+     - At ss_cold in the low range the transistors' eye has unequal levels and edges and the model's does not
+       (99.3% against 97.2%).
+     - Minor
+     - Not fixed in this revision. The model's eye is not yet compared with the transistors', and the part is
+       listed in ``signoff/pending``.
+     - none yet
