@@ -110,7 +110,8 @@ layout-png: layout
 SHEET_LABEL = make signoff, $$(date -u -r build/signoff/malor/report.json '+%Y-%m-%d %H:%M UTC')
 
 datasheet: venv
-	$(PYTHON) -m malor.datasheet --label "$(SHEET_LABEL)" build/signoff/malor build/signoff/malor_core doc/datasheet.md
+	$(PYTHON) -m malor.datasheet --label "$(SHEET_LABEL)" build/signoff/malor build/signoff/malor_core \
+	  build/signoff/malor_buffer build/signoff/malor_offset_loop build/signoff/malor_bias doc/datasheet.md
 	$(PYTHON) -m malor.sheet_plots --label "$(SHEET_LABEL)" build/signoff/malor doc/datasheet
 
 clean:

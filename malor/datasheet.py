@@ -20,7 +20,8 @@ from .data import BadInput, main_guard
 BEGIN = "<!-- BEGIN GENERATED TABLES"
 END = "<!-- END GENERATED TABLES -->"
 COLUMNS = ["row", "where", "value", "unit", "netlist"]
-CELL_WORDS = {"malor_tia_pair": "core"}
+CELL_WORDS = {"malor_tia_pair": "core", "malor_buffer": "buffer", "malor_offset_loop": "offset loop",
+              "malor_bias": "bias"}
 MODEL_BENCH = "model"
 GATES_NOTHING = "stretch, gates nothing"
 PRINTED = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)")
@@ -116,7 +117,9 @@ def source_of(kind, library, drawn_cells):
     if not drawn:
         return "schematic"
     rest = [cell for cell in cells if cell not in drawn]
-    return f"extracted {describe_cells(drawn)} (C only)" + (", other blocks schematic" if rest else "")
+    if not rest:
+        return "extracted blocks (C only), block-to-block wiring estimated"
+    return f"extracted {describe_cells(drawn)} (C only), other blocks schematic"
 
 
 def read_configuration(root, name):

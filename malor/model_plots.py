@@ -17,7 +17,7 @@ from .data import BadInput, main_guard, read_table  # noqa: E402
 
 CORNERS = ["tt", "ss_cold"]
 LABELS = {"hi": "high range, 20 uA pp", "lo": "low range, 200 uA pp"}
-FOOTER = "Verilog-A model fitted to the transistors (extracted core) at each corner; drawn by malor/model_plots.py"
+FOOTER = "Verilog-A model fitted to the transistors (extracted blocks) at each corner; drawn by malor/model_plots.py"
 
 
 def long_eye(runs, out):

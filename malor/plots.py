@@ -37,7 +37,7 @@ def main():
             axis.plot(piece_time, piece, color="tab:blue", linewidth=0.4, alpha=0.5)
         axis.set(xlabel="time (ns)", ylabel="v(outp, outn) (mV)", title=f"PRBS7 eye, {label}")
         axis.grid(True, alpha=0.3)
-    figure.suptitle("MALOR at tt, extracted core with the other blocks as schematics")
+    figure.suptitle("MALOR at tt, extracted blocks")
     figure.tight_layout()
     figure.savefig(out, dpi=80)
 

@@ -23,8 +23,8 @@ from .datasheet import read_values  # noqa: E402
 
 CORNERS = ("tt", "ss_hot", "ss_cold", "ff_hot", "ff_cold")
 RANGES = {"hi": "high range", "lo": "low range"}
-TRANSISTORS = "extracted core (C only), other blocks schematic"
-MODEL = "Verilog-A model against the extracted core (C only), other blocks schematic"
+TRANSISTORS = "extracted blocks (C only), block-to-block wiring estimated"
+MODEL = "Verilog-A model against the extracted blocks (C only)"
 SIZE, DPI = (9, 5), 100
 CAPTION_SIZE = 7
 COLOURS = 64  # palette of the saved PNG, which keeps each picture to a few tens of kB

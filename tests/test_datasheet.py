@@ -114,6 +114,10 @@ def test_report_that_passes_a_missed_row_is_an_error(project):
 def test_analog_configuration_source():
     assert datasheet.source_of("analog", {"cells": ["malor_tia_pair"], "layout": "x"}, set()) == "extracted core alone"
     assert datasheet.source_of("models", {"cells": ["malor_buffer"]}, set()) == "schematic"
+    every = {"cells": ["malor_tia_pair", "malor_bias"]}
+    assert datasheet.source_of("models", every, {"malor_tia_pair", "malor_bias"}) == \
+        "extracted blocks (C only), block-to-block wiring estimated"
+    assert datasheet.source_of("models", every, {"malor_bias"}) == "extracted bias (C only), other blocks schematic"
 
 
 # BAD INPUT
