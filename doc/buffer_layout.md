@@ -1,0 +1,64 @@
+# Drawn buffer
+
+The follower block (`malor_buffer`) is drawn by `layout/malor_buffer.tcl`, a Magic script that places the kit's device generators and wires them with straight metal. `make layout` writes `build/layout/malor_buffer.mag`, its generated device cells and a GDS, and `make layout-png` draws `doc/malor_buffer_layout.png`. The layout is never committed.
+
+![Layout of malor_buffer](malor_buffer_layout.png)
+
+## Floorplan
+
+The buffer is 196 um wide and 197 um tall (38484 um^2). The devices fill the left half in four rows, the resistors of the servo stand in four columns beside them, and the capacitors fill the right half.
+
+- The level-shift sinks are one pair of stacked nfet_01v8 devices (22.5 um fingers, L = 3 um) whose drains alternate between gn and gp in the order ABBAABBA. Their diode `xnd` sits beside them with its gate row on the same line.
+- The followers are four cells placed ABBA (main, replica, replica, main), each half a follower in its own n-well, with the guard ring tied to the cell's source. Their current sources share one pfet_01v8 device whose drains alternate between outn and outp in the order ABBA, five times over. The source mirror's diode `xcsd` and its copy `xstp` sit next to it.
+- The level-shift resistors (res_high_po w = 5.73 um) are each split into two halves in series and drawn in the order D A B B A D, with a shorted dummy at each end.
+- The servo's tails and their diode `xstd` share one device (drains taila, vt, vt, tailb, tailb, vt, vt, taila). The input pair is four cells in ABBA order. The mirror loads share one device (drains da, db, db, da), and the sink driver `xps` and the target diode `xptr` (in its own n-well on rx) sit beside them.
+- The capacitors are rows of three 28.5 um units. The rows of the level shift run xcbn, xcbp, xcbp, xcbn from the bottom, so both have their centroid on the same line. The servo's xcc takes the two top rows. The bottom plates of a row are one sheet of metal3, and the top plates meet in a metal4 comb above the row.
+- Every nfet sits in its own p-tap guard ring and every pfet in its own n-tap ring. Device terminals are strapped on metal2 inside each device, and nets run on metal3 across the rows and on metal2 in the channels between them.
+
+The sizes are those of `cells/malor_buffer.spice`, which lists the halves, the capacitor units and the two dummy resistors as drawn.
+
+## Pins
+
+The pins are labelled on metal2 in the top cell, in the schematic's order.
+
+| pin | place |
+|---|---|
+| `om`, `or` | left ends of the tracks at y = 121.0 and 122.5 um |
+| `outp`, `outn` | tracks at y = 78.5 and 77.0 um, above the followers |
+| `vbs` | gate of `xcsm`, right of the current sources |
+| `vdd` | track at y = 69 um across the current sources |
+| `vss` | track at y = 5 um along the bottom edge |
+
+## Checks
+
+`signoff/malor_buffer.toml` (kind analog) judges the buffer alone at tt, ss_hot and ff_hot. Its testbench `benches/buffer_dc.sp` drives om and or from one diode-connected nfet_01v8 at the input device's Vgs, through 150 Ohm each, and loads the outputs with the limiter input. The row holds each output at 1.2 V or more, the specification's output common-mode row, because the buffer's own servo sets that level.
+
+| check | result |
+|---|---|
+| DRC, KLayout deck and Magic full rules | no violation |
+| LVS | 51 devices and 7 ports match |
+| wiring capacitance | 2602 fF, of which 446 fF lies across each level-shift capacitor and 452 fF across xcc |
+| `buffer_out_cm` | 1.333 V at tt, 1.261 V at ss_hot, 1.336 V at ff_hot (at least 1.2) |
+
+These figures come from `signoff run signoff/malor_buffer.toml` on the extracted layout (capacitance only).
+
+## Extracted against schematic
+
+`signoff/malor.toml` gives the buffer its `layout` key, so every testbench now simulates the extracted buffer beside the extracted core. The table compares the two at tt.
+
+| figure | buffer schematic | buffer extracted |
+|---|---|---|
+| `tz_hi_dbohm` | 73.78 | 73.64 |
+| `bw_hi_mhz` | 584 | 549 |
+| `tz_lo_dbohm` | 58.00 | 57.86 |
+| `bw_lo_mhz` | 1320 | 1099 |
+| `overshoot_pct` (largest) | 5.8 | 7.9 |
+| `noise_hi_na` | 72.1 | 71.9 |
+
+The core is extracted in both columns. The drawn buffer adds about 120 fF from each follower gate to vss, most of it the sinks' drains and the capacitors' bottom plates, and the bypass capacitor puts it on om. That costs 6% of the high-range bandwidth and 17% of the low range's, and adds 2 points of step overshoot. Each output carries 82 fF to vss, where 15 fF had been estimated for the n-well.
+
+With the extracted buffer every row that the testbenches judge stays met at the five corners. The worst figures are a high-range bandwidth of 436 MHz and a low-range one of 916 MHz (ss_hot), a step overshoot of 10.0% (ss_cold), an eye of 98.1% (ff_hot), a noise of 79.3 nA rms (ff_hot), an offset of 4.8 mV at 3 sigma (ss_hot), a servo phase margin of 67.7 degrees (ss_cold) and a main-loop one of 53.0 degrees (low range, ss_cold). `loops`, `kick` and `model` were run at tt and ss_hot only.
+
+The `op` testbench reads the buffer's devices by name (`@m.xafe.xbuf.xcsp...`), and the extracted netlist renames and splits them, so `op` runs only with `--schematic` until it reads the devices by their terminals. On the schematic it gives 7.70 mW at tt, outputs at 1.259 V or more (ss_hot), a source margin of 0.161 V and a servo pair margin of 0.158 V (both ss_cold).
+
+Runs: `signoff sim signoff/malor.toml ac step eye noise dcstep startup supply margins offset` at the five corners, `... loops kick model --corner tt,ss_hot`, `... op --schematic` at the five corners, and the schematic column from a copy of the configuration without the buffer's `layout` key.
