@@ -57,8 +57,8 @@ These figures come from `signoff run signoff/malor_buffer.toml` on the extracted
 
 The core is extracted in both columns. The drawn buffer adds about 120 fF from each follower gate to vss, most of it the sinks' drains and the capacitors' bottom plates, and the bypass capacitor puts it on om. That costs 6% of the high-range bandwidth and 17% of the low range's, and adds 2 points of step overshoot. Each output carries 82 fF to vss, where 15 fF had been estimated for the n-well.
 
-With the extracted buffer every row that the testbenches judge stays met at the five corners. The worst figures are a high-range bandwidth of 436 MHz and a low-range one of 916 MHz (ss_hot), a step overshoot of 10.0% (ss_cold), an eye of 98.1% (ff_hot), a noise of 79.3 nA rms (ff_hot), an offset of 4.8 mV at 3 sigma (ss_hot), a servo phase margin of 67.7 degrees (ss_cold) and a main-loop one of 53.0 degrees (low range, ss_cold). `loops`, `kick` and `model` were run at tt and ss_hot only.
+With the core, the buffer and the bias extracted, every row that the testbenches judge stays met at the five corners. The worst figures are a high-range bandwidth of 436 MHz and a low-range one of 907 MHz (ss_hot), a step overshoot of 10.2% (ss_cold), an eye of 98.1% (ff_hot), a noise of 79.1 nA rms (ff_hot), an offset of 4.8 mV at 3 sigma (ss_hot), a servo phase margin of 67.8 degrees (ss_cold) and a main-loop one of 53.1 degrees (low range, ss_cold). `loops`, `kick` and `model` were run at tt and ss_hot only, before the drawn bias came in, and met every row there.
 
-The `op` testbench reads the buffer's devices by name (`@m.xafe.xbuf.xcsp...`), and the extracted netlist renames and splits them, so `op` runs only with `--schematic` until it reads the devices by their terminals. On the schematic it gives 7.70 mW at tt, outputs at 1.259 V or more (ss_hot), a source margin of 0.161 V and a servo pair margin of 0.158 V (both ss_cold).
+The `op` testbench finds the buffer's devices by their terminals in the extracted netlist. It reads 7.32 mW at tt, outputs at 1.259 V or more (ss_hot), a source margin of 0.166 V and a sink margin on a low-range one of 0.108 V (both ss_cold), and a servo pair and tail margin of 0.142 V (ss_hot).
 
-Runs: `signoff sim signoff/malor.toml ac step eye noise dcstep startup supply margins offset` at the five corners, `... loops kick model --corner tt,ss_hot`, `... op --schematic` at the five corners, and the schematic column from a copy of the configuration without the buffer's `layout` key.
+Runs: `signoff sim signoff/malor.toml ac step eye noise dcstep startup supply margins offset` at the five corners, `... loops kick model --corner tt,ss_hot`, `... op` at the five corners, and the schematic column from a copy of the configuration without the buffer's `layout` key.

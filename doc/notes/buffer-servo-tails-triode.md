@@ -19,4 +19,6 @@ The servo's split tails `xsta` and `xstb` (W = 2 um, L = 1 um) copied the vbs di
 | `pm_servo_hi`, worst (ss_cold) | 64.1 deg | 67.3 deg |
 | servo crossover over the corners | 1.1 MHz at tt and ss_hot | 0.46 to 1.16 MHz |
 
-Runs: the tail margins come from a scratch copy of the `op` deck that printed Vds and Vdsat of the buffer's NMOS devices, on the schematic, at the five corners and at ff_hot with 1.71 V; the rest from `signoff sim signoff/malor.toml op --schematic` and `margins` at the five corners.
+The `op` testbench now reads the tails with the pair under `servo_pair_margin`. With the buffer drawn and extracted it reads 0.142 V at ss_hot and at least 0.159 V at the other corners, and `pm_servo_hi` reads 67.7 degrees at ss_cold.
+
+Runs: the tail margins in the table come from a scratch copy of the `op` deck that printed Vds and Vdsat of the buffer's NMOS devices, on the schematic, at the five corners and at ff_hot with 1.71 V; the rest from `signoff sim signoff/malor.toml op --schematic` and `margins` at the five corners.

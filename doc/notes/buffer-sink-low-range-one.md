@@ -13,4 +13,6 @@ On the one at ss_cold the sink now keeps 0.106 V over Vdsat, 0.204 V at the mean
 
 The larger devices add capacitance on the follower gates, which the bypass capacitor puts on om. The main-loop step overshoots by 9.9% at ss_cold (6.0% before) on the extracted core, against the row's 15%, and `pm_main_lo` reads 54.2 degrees (56.5 before).
 
-Runs: a scratch copy of the `op` deck with the low-range one applied at 150 ns, on the schematic at ss_cold; `signoff sim signoff/malor.toml step margins` at the five corners on the extracted core.
+`op` prints the case as `sink_margin_one_v`, held by the project's row `sink_margin` at 0.1 V or more. With the buffer drawn and extracted it reads 0.108 V at ss_cold and at least 0.26 V at the other corners, so the row is met with little margin at ss_cold.
+
+Runs: a scratch copy of the `op` deck with the low-range one applied at 150 ns, on the schematic at ss_cold; `signoff sim signoff/malor.toml step margins` at the five corners on the extracted core, and `signoff sim signoff/malor.toml op` at the five corners with the buffer extracted.
