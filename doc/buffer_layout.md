@@ -57,8 +57,10 @@ These figures come from `signoff run signoff/malor_buffer.toml` on the extracted
 
 The core is extracted in both columns. The drawn buffer adds about 120 fF from each follower gate to vss, most of it the sinks' drains and the capacitors' bottom plates, and the bypass capacitor puts it on om. That costs 6% of the high-range bandwidth and 17% of the low range's, and adds 2 points of step overshoot. Each output carries 82 fF to vss, where 15 fF had been estimated for the n-well.
 
-With the core, the buffer and the bias extracted, every row that the testbenches judge stays met at the five corners. The worst figures are a high-range bandwidth of 436 MHz and a low-range one of 907 MHz (ss_hot), a step overshoot of 10.2% (ss_cold), an eye of 98.1% (ff_hot), a noise of 79.1 nA rms (ff_hot), an offset of 4.8 mV at 3 sigma (ss_hot), a servo phase margin of 67.8 degrees (ss_cold) and a main-loop one of 53.1 degrees (low range, ss_cold). `loops`, `kick` and `model` were run at tt and ss_hot only, before the drawn bias came in, and met every row there.
+With the core, the buffer and the bias extracted, every row that the testbenches judge stays met at the five corners. The worst figures are a high-range bandwidth of 436 MHz and a low-range one of 907 MHz (ss_hot), a step overshoot of 10.2% (ss_cold), an eye of 98.1% (ff_hot), a noise of 79.1 nA rms (ff_hot), an offset of 4.8 mV at 3 sigma (ss_hot), a servo phase margin of 67.8 degrees (ss_cold) and a main-loop one of 53.1 degrees (low range, ss_cold). `loops`, `kick` and `model` were run at tt and ss_hot only, and met every row there (`model_bw` -2.6% at tt, `node_q` 1.66 at ss_hot).
 
 The `op` testbench finds the buffer's devices by their terminals in the extracted netlist. It reads 7.32 mW at tt, outputs at 1.259 V or more (ss_hot), a source margin of 0.166 V and a sink margin on a low-range one of 0.108 V (both ss_cold), and a servo pair and tail margin of 0.142 V (ss_hot).
+
+At the crossings of the ranges `op` and `step` stay met on the extracted buffer. The outputs come closest to their row at ff, 85 C and 1.71 V (1.225 V), the step overshoots by at most 8.7% there and 7.0% at ss, -40 C and 1.89 V, and with typical transistors and high or low passives every `op` row holds. These were run with `signoff sim crossings/malor.toml op step`, and `make crossings` was not rerun, so `doc/runs/crossings.txt` still records the schematic buffer.
 
 Runs: `signoff sim signoff/malor.toml ac step eye noise dcstep startup supply margins offset` at the five corners, `... loops kick model --corner tt,ss_hot`, `... op` at the five corners, and the schematic column from a copy of the configuration without the buffer's `layout` key.
