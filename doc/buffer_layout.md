@@ -61,6 +61,8 @@ With the core, the buffer and the bias extracted, every row that the testbenches
 
 The `op` testbench finds the buffer's devices by their terminals in the extracted netlist. It reads 7.32 mW at tt, outputs at 1.259 V or more (ss_hot), a source margin of 0.166 V and a sink margin on a low-range one of 0.108 V (both ss_cold), and a servo pair and tail margin of 0.142 V (ss_hot).
 
+After the offset loop was drawn as well, the whole front end was run again at the five corners with every block extracted (`ac step margins supply op offset eye noise dcstep startup`). Every row stays met. The worst figures are 434 and 898 MHz of bandwidth (ss_hot), 9.7% of step overshoot and 67.9 degrees of servo phase margin (ss_cold), a 98.0% eye and 79.9 nA rms of noise (ff_hot), an offset of 3.9 mV at 3 sigma (ss_hot), and a sink margin of 0.109 V (ss_cold).
+
 At the crossings of the ranges `op` and `step` stay met on the extracted buffer. The outputs come closest to their row at ff, 85 C and 1.71 V (1.225 V), the step overshoots by at most 8.7% there and 7.0% at ss, -40 C and 1.89 V, and with typical transistors and high or low passives every `op` row holds. These were run with `signoff sim crossings/malor.toml op step`, and `make crossings` was not rerun, so `doc/runs/crossings.txt` still records the schematic buffer.
 
 Runs: `signoff sim signoff/malor.toml ac step eye noise dcstep startup supply margins offset` at the five corners, `... loops kick model --corner tt,ss_hot`, `... op` at the five corners, and the schematic column from a copy of the configuration without the buffer's `layout` key.

@@ -23,6 +23,6 @@ The kept design has resistors of W = 5.73 um (the kit's widths are 0.35, 0.69, 1
 
 In the front end the low range's correction current now has a sigma of 4.8, 3.8 and 3.5 uA for seeds 1, 2 and 3 at tt (7.8, 8.6 and 7.2 uA before), and the high range's 0.78 uA (1.25 uA before). That is half of the spread, not the third that was aimed at. The remainder, about 3.4 uA by difference of variances, comes from the TIA pair's own mismatch (the input fingers' Vgs over the low-range feedback resistance), which the buffer cannot null.
 
-With the buffer drawn and extracted, `correction_lo_ua` has a sigma of 3.8 uA at tt (3.2 to 4.5 uA over the five corners, at most 11.3 uA at 3 sigma at tt) and `correction_hi_ua` 0.61 uA (0.53 to 0.72 uA).
+With the buffer drawn and extracted, `correction_lo_ua` has a sigma of 3.8 uA at tt (3.2 to 4.5 uA over the five corners, at most 11.3 uA at 3 sigma at tt) and `correction_hi_ua` 0.61 uA (0.53 to 0.72 uA). With the offset loop drawn too, the low range reads a sigma of 3.1 uA at tt (9.4 uA at 3 sigma, 2.6 to 3.8 uA over the corners) and the high range 0.52 uA.
 
 Runs: `signoff sim signoff/malor.toml offset --corner tt` with 30 samples and seeds 1 to 3, on the extracted core with the other blocks as schematics; the buffer figures from the `buffer_dc` testbench with 30 samples.
