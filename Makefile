@@ -52,7 +52,7 @@ crossings: venv layout
 	  for run in "ss_cold --at vdd=1.89 --out build/crossings/ss_cold_1v89" \
 	             "ff_hot --at vdd=1.71 --out build/crossings/ff_hot_1v71" \
 	             "tt_rhigh,tt_rlow --out build/crossings/tt_passives"; do \
-	    command="signoff sim crossings/malor.toml ac step op dcstep startup -j 2 --corner $$run"; \
+	    command="signoff sim crossings/malor.toml ac step op dcstep startup supply -j 2 --corner $$run"; \
 	    echo; echo "\$$ $$command"; \
 	    $$command 2>&1 || { code=$$?; status=1; echo "exit status $$code"; }; \
 	  done; exit $$status ) > doc/runs/crossings.txt; \

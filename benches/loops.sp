@@ -1,7 +1,6 @@
-MALOR inter-finger loop gains by double injection at single breaks and in modes, driving points, both ranges
+MALOR inter-finger loop gains by double injection at single breaks and in modes, driving points, both ranges, single return
 .include ../cells/malor_afe.spice
 .include lib/return_single.spice
-.include lib/return_split.spice
 .include lib/return_path.spice
 .include lib/limiter_input.spice
 .include lib/photodiode.spice
@@ -55,51 +54,6 @@ isingle_r8 0 nsingle_r8 dc 0 ac 0
 izin_single 0 iin_single dc 0 ac 0
 izdum_single 0 xafe_single.idum dc 0 ac 0
 
-* SPLIT RETURN
-xafe_split iin_split outp_split outn_split rngpin_split iref_split vdd 0 vpd ctl_split dsplit_m1 dsplit_m2 dsplit_m3 dsplit_m4 dsplit_m5 dsplit_m6 dsplit_m7 dsplit_m8 dsplit_r1 dsplit_r2 dsplit_r3 dsplit_r4 dsplit_r5 dsplit_r6 dsplit_r7 dsplit_r8 malor_afe
-rrng_split rng rngpin_split 1k
-iiref_split vdd iref_split 20u
-rirefpar_split vdd iref_split 1meg
-xpd_split vpd iin_split photodiode
-imean_split vpd iin_split dc 10u
-xlim_split outp_split outn_split 0 limiter_input
-xret_split_m nsplit_m1 nsplit_m2 nsplit_m3 nsplit_m4 nsplit_m5 nsplit_m6 nsplit_m7 nsplit_m8 0 return_split_main
-xret_split_r nsplit_r1 nsplit_r2 nsplit_r3 nsplit_r4 nsplit_r5 nsplit_r6 nsplit_r7 nsplit_r8 0 return_split_replica
-vsplit_m1 dsplit_m1 nsplit_m1 dc 0 ac 0
-isplit_m1 0 nsplit_m1 dc 0 ac 0
-vsplit_m2 dsplit_m2 nsplit_m2 dc 0 ac 0
-isplit_m2 0 nsplit_m2 dc 0 ac 0
-vsplit_m3 dsplit_m3 nsplit_m3 dc 0 ac 0
-isplit_m3 0 nsplit_m3 dc 0 ac 0
-vsplit_m4 dsplit_m4 nsplit_m4 dc 0 ac 0
-isplit_m4 0 nsplit_m4 dc 0 ac 0
-vsplit_m5 dsplit_m5 nsplit_m5 dc 0 ac 0
-isplit_m5 0 nsplit_m5 dc 0 ac 0
-vsplit_m6 dsplit_m6 nsplit_m6 dc 0 ac 0
-isplit_m6 0 nsplit_m6 dc 0 ac 0
-vsplit_m7 dsplit_m7 nsplit_m7 dc 0 ac 0
-isplit_m7 0 nsplit_m7 dc 0 ac 0
-vsplit_m8 dsplit_m8 nsplit_m8 dc 0 ac 0
-isplit_m8 0 nsplit_m8 dc 0 ac 0
-vsplit_r1 dsplit_r1 nsplit_r1 dc 0 ac 0
-isplit_r1 0 nsplit_r1 dc 0 ac 0
-vsplit_r2 dsplit_r2 nsplit_r2 dc 0 ac 0
-isplit_r2 0 nsplit_r2 dc 0 ac 0
-vsplit_r3 dsplit_r3 nsplit_r3 dc 0 ac 0
-isplit_r3 0 nsplit_r3 dc 0 ac 0
-vsplit_r4 dsplit_r4 nsplit_r4 dc 0 ac 0
-isplit_r4 0 nsplit_r4 dc 0 ac 0
-vsplit_r5 dsplit_r5 nsplit_r5 dc 0 ac 0
-isplit_r5 0 nsplit_r5 dc 0 ac 0
-vsplit_r6 dsplit_r6 nsplit_r6 dc 0 ac 0
-isplit_r6 0 nsplit_r6 dc 0 ac 0
-vsplit_r7 dsplit_r7 nsplit_r7 dc 0 ac 0
-isplit_r7 0 nsplit_r7 dc 0 ac 0
-vsplit_r8 dsplit_r8 nsplit_r8 dc 0 ac 0
-isplit_r8 0 nsplit_r8 dc 0 ac 0
-izin_split 0 iin_split dc 0 ac 0
-izdum_split 0 xafe_split.idum dc 0 ac 0
-
 * RETURN PATHS ALONE, 1 A TEST CURRENT
 xq_single q_single 0 return_path scale=1
 iq_single 0 q_single dc 0 ac 1
@@ -112,9 +66,6 @@ set wr_vecnames
 save v(nsingle_m1) v(dsingle_m1) i(vsingle_m1) v(nsingle_m2) v(dsingle_m2) i(vsingle_m2) v(nsingle_m3) v(dsingle_m3) i(vsingle_m3) v(nsingle_m4) v(dsingle_m4) i(vsingle_m4) v(nsingle_m5) v(dsingle_m5) i(vsingle_m5) v(nsingle_m6) v(dsingle_m6) i(vsingle_m6) v(nsingle_m7) v(dsingle_m7) i(vsingle_m7) v(nsingle_m8) v(dsingle_m8) i(vsingle_m8)
 save v(nsingle_r1) v(dsingle_r1) i(vsingle_r1) v(nsingle_r2) v(dsingle_r2) i(vsingle_r2) v(nsingle_r3) v(dsingle_r3) i(vsingle_r3) v(nsingle_r4) v(dsingle_r4) i(vsingle_r4) v(nsingle_r5) v(dsingle_r5) i(vsingle_r5) v(nsingle_r6) v(dsingle_r6) i(vsingle_r6) v(nsingle_r7) v(dsingle_r7) i(vsingle_r7) v(nsingle_r8) v(dsingle_r8) i(vsingle_r8)
 save v(iin_single) v(xafe_single.idum)
-save v(nsplit_m1) v(dsplit_m1) i(vsplit_m1) v(nsplit_m2) v(dsplit_m2) i(vsplit_m2) v(nsplit_m3) v(dsplit_m3) i(vsplit_m3) v(nsplit_m4) v(dsplit_m4) i(vsplit_m4) v(nsplit_m5) v(dsplit_m5) i(vsplit_m5) v(nsplit_m6) v(dsplit_m6) i(vsplit_m6) v(nsplit_m7) v(dsplit_m7) i(vsplit_m7) v(nsplit_m8) v(dsplit_m8) i(vsplit_m8)
-save v(nsplit_r1) v(dsplit_r1) i(vsplit_r1) v(nsplit_r2) v(dsplit_r2) i(vsplit_r2) v(nsplit_r3) v(dsplit_r3) i(vsplit_r3) v(nsplit_r4) v(dsplit_r4) i(vsplit_r4) v(nsplit_r5) v(dsplit_r5) i(vsplit_r5) v(nsplit_r6) v(dsplit_r6) i(vsplit_r6) v(nsplit_r7) v(dsplit_r7) i(vsplit_r7) v(nsplit_r8) v(dsplit_r8) i(vsplit_r8)
-save v(iin_split) v(xafe_split.idum)
 save v(q_single) v(q_split) v(vdd)
 
 * RETURN PATHS
@@ -139,9 +90,8 @@ foreach setting 0 1
   let mean = 10u + $setting * 90u
   alter vrng dc = $&level
   alter imean_single dc = $&mean
-  alter imean_split dc = $&mean
 
-  foreach net single split
+  foreach net single
 
     * SINGLE BREAKS
     * Both sweeps run to 100 GHz because the current run is also the source node's driving point.

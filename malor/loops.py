@@ -1,5 +1,7 @@
 """Inter-finger loop gains from Middlebrook's double injection, and pole pairs of the driving points."""
 
+import sys
+
 import numpy as np
 
 from . import polefit
@@ -130,8 +132,14 @@ def return_q(folder):
 
 
 def main():
-    folder = run_folder()
-    for network, (figure, node) in NETWORKS.items():
+    # The single return's testbench also holds the return paths alone, so its run reads their Q
+    arguments = sys.argv[1:]
+    networks = [argument for argument in arguments if argument in NETWORKS]
+    if not networks:
+        raise BadInput(f"name the return network: {' or '.join(NETWORKS)}")
+    folder = run_folder([argument for argument in arguments if argument not in NETWORKS])
+    for network in networks:
+        figure, node = NETWORKS[network]
         for range_name in RANGES:
             breaks, modes, pair = analyse(folder, range_name, network)
             emit(f"{figure}_{range_name}_breaks", breaks)
@@ -141,7 +149,8 @@ def main():
             emit(node, pair.quality)
             if not pair.stable:
                 emit(figure, UNSTABLE)
-    return_q(folder)
+    if "single" in networks:
+        return_q(folder)
 
 
 if __name__ == "__main__":

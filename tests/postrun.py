@@ -6,16 +6,17 @@ from pathlib import Path
 CASES = Path(__file__).parent / "cases"
 
 
-def run_post(module, folder):
+def run_post(module, folder, *arguments):
     """Run a post-processing module on a run folder; returns the process and its (name, value) lines."""
-    done = subprocess.run([sys.executable, "-m", f"malor.{module}", str(folder)], capture_output=True, text=True)
+    done = subprocess.run([sys.executable, "-m", f"malor.{module}", *arguments, str(folder)], capture_output=True,
+                          text=True)
     pairs = [(name, float(value)) for name, value in (line.split(" = ") for line in done.stdout.splitlines())]
     return done, pairs
 
 
-def run_values(module, folder):
+def run_values(module, folder, *arguments):
     """Run a post-processing module on a run folder; returns the process and {name: [values in order]}."""
-    done, pairs = run_post(module, folder)
+    done, pairs = run_post(module, folder, *arguments)
     values = {}
     for name, value in pairs:
         values.setdefault(name, []).append(value)

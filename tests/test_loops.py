@@ -110,7 +110,17 @@ def copy(design, tmp_path):
 
 
 def run_main(folder):
-    return run_values("loops", folder)
+    return run_values("loops", folder, "single", "split")
+
+
+def test_one_network_at_a_time(copy):
+    """The split return's testbench reads its own figures and no return Q, and a run naming no network fails."""
+    done, values = run_values("loops", copy, "split")
+    assert done.returncode == 0, done.stderr
+    assert max(values["finger_t_split"]) == pytest.approx(0.6 * 400 / 405, rel=0.03)
+    assert "finger_t" not in values and "return_q" not in values
+    done, _ = run_values("loops", copy)
+    assert done.returncode != 0 and "return network" in done.stderr
 
 
 def test_loop_gain_matches_a_known_unilateral_loop():

@@ -7,18 +7,20 @@ and an identical replica TIA on a dummy input sets the reference. Each TIA's inp
 finger instances whose sources return to ground through a modelled source bus and return inductance, and every
 inter-finger loop is checked by Middlebrook's double injection and by a picosecond kick.
 
-The TIA pair, the core of the design, and the bias mirrors are drawn in Magic from the kit's device generators,
-pass DRC and LVS, and are simulated from their extracted netlists (capacitance only). The buffer and the offset
-loop are hand-written SPICE subcircuits with estimated wire loads and are not drawn yet. A Verilog-A model, fitted to the
+All four blocks, the TIA pair, the buffer, the offset loop and the bias, are drawn in Magic from the kit's device
+generators, pass DRC and LVS in configurations of their own, and are simulated from their extracted netlists
+(capacitance only). Only the parent's block-to-block wiring is estimated. A Verilog-A model, fitted to the
 transistors at every corner, carries the runs that are too long for them.
 
 The datasheet, with every row at every corner, the pins, the operating conditions and the main curves, is
 `doc/datasheet.md`.
 
 ```
+ vpd ─── photodiode cathode (user's bias), and the return of the replica's dummy photodiode
  iin ─┬─► main TIA (M1: 8 fingers, cascode, PMOS load, Rf ‖ Cf ‖ (R2 + switch)) ─ om ─► level shift ─► PMOS SF ─ outn ─┬─► limiter
  PD   │                                                                                                                  │
-150 fF└─◄ sink ◄─ ctl ◄─ two-stage Miller OTA (integrating MIM) ◄────────── outp − outn ─────────────────────────────────┤
+150 fF└─◄ sink ◄─ ctl ◄─ folded two-stage Miller OTA, vss-referenced output ◄─ outp − outn ─────────────────────────────┤
+            └─► ctl pin, for a range detector                                                                            │
  idum ┬─◄ standing sink (5 uA, 20 uA in the low range)                                                                   │
 150 fF└─► replica TIA (identical, same range) ──────────────────── or ─► level shift ─► PMOS SF ─ outp ─┴─► limiter
  rng  ─► range switches, standing sink            common-mode servo ─► both level-shift sinks (target tracks threshold)
@@ -96,6 +98,10 @@ The plot comes from the `ac` and `eye` runs at tt of `make signoff`, on the extr
 `python3 -m malor.plots build/signoff/malor/spec doc/malor_tt.png`.
 
 ![Layout of the TIA pair](doc/malor_tia_pair_layout.png)
+
+![Layout of the buffer](doc/malor_buffer_layout.png)
+
+![Layout of the offset loop](doc/malor_offset_loop_layout.png)
 
 ![Layout of the bias](doc/malor_bias_layout.png)
 
