@@ -148,7 +148,7 @@ writes the tables of `doc/datasheet.md` and its curves under `doc/datasheet/` fr
 | `signoff` | The project's sign-off. It runs the testbenches at every corner and mismatch sample and holds each figure to the specification's limits. Only a last line of SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`. |
 | ngspice 45 | Every simulation |
 | OpenVAF | Compiles the Verilog-A model in each run of the `model` testbench |
-| Magic 8.3, Netgen, KLayout | The drawn core: Magic runs the layout script and the extraction, Netgen the LVS, KLayout the DRC deck and the layout picture (through `$PYTHON_EXE`) |
+| Magic 8.3, Netgen, KLayout | The drawn blocks: Magic runs the layout scripts and the extraction, Netgen the LVS, KLayout the DRC deck and the layout picture (through `$PYTHON_EXE`) |
 | sky130A under `$PDK_ROOT` | nfet_01v8, pfet_01v8, res_high_po and cap_mim_m3_1 |
 | Python 3 with numpy, scipy, matplotlib and pytest, versions in `requirements.txt`, in `build/venv` | Measurement code, the model fit, the plots and their tests |
 
@@ -157,12 +157,12 @@ writes the tables of `doc/datasheet.md` and its curves under `doc/datasheet/` fr
 | Folder | Contents |
 |---|---|
 | `cells/` | `malor_tia_pair`, `malor_buffer`, `malor_offset_loop`, `malor_bias` and the parent `malor_afe` |
-| `layout/` | The Magic scripts that draw the core and the bias, and the script that draws their pictures |
+| `layout/` | The Magic scripts that draw the four blocks, and the script that draws their pictures |
 | `model/` | The Verilog-A model of the front end |
 | `benches/`, `benches/lib/` | Testbenches and their parts: photodiode, PRBS7 source, limiter input, source straps and bus of the drawn row with single or split return, the fixture that wires them |
 | `malor/` | Measurement code run after the testbenches (with the driving-point pole fit), the command testbenches `model`, `margins` and `op` with the model fit, the loop breaks and the search for the buffer's devices in the simulated netlist, the PRBS7 generator, and the datasheet's tables and plots |
 | `tests/` | Tests of the measurement code; `tests/cases/` holds their inputs, `tests/faults/` the planted faults |
-| `signoff/` | The sign-off configurations (`malor.toml` for the whole front end, `malor_core.toml` and `malor_bias.toml` for the drawn core and bias), the copy of the locked limits and `pending` |
+| `signoff/` | The sign-off configurations (`malor.toml` for the whole front end, and `malor_core.toml`, `malor_buffer.toml`, `malor_offset_loop.toml` and `malor_bias.toml` for each drawn block alone), the copy of the locked limits and `pending` |
 | `crossings/`, `runs/` | The configurations for the crossing runs and the model runs |
 | `doc/` | Datasheet, design review table, design notes, the records of the crossing and model runs, and plots |
 
