@@ -35,8 +35,6 @@ UNBOUNDED = {
          "us"),
         ("dcstep", "post.log", "recover_lo_to_hi_us", "Settling to 1 mV after a change from the low to the high range",
          "us"),
-        ("loops_split", "post.log", "finger_t_split", "Largest inter-finger \\|T\\| at zero phase, split return", ""),
-        ("loops_split", "post.log", "node_q_split", "Q of the least damped driving-point pair, split return", ""),
         ("noise", "run.log", "noise_out_uv", "Output noise of v(outp, outn), high range, 1 to 300 MHz", "uV rms"),
     ],
 }
