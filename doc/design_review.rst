@@ -240,7 +240,7 @@ of the CI run in the datasheet.
      - Serious
      - The OTA is a folded two-stage Miller amplifier whose first-stage output, Miller capacitor and NMOS
        driver are referenced to vss, with the folding bias decoupled to vdd and vbo to vss inside the block.
-       The low band reads -33.2 dB or less and the step 2.8 mV or less at every corner.
+       The low band reads -33.1 dB or less and the step 2.8 mV or less at every corner.
      - ``supply`` (rows ``supply_lf``, ``supply_step``), ``hp_hi``, ``hp_lo``, ``offset``, ``pm_offset_hi``,
        ``pm_offset_lo``
    * - L2
@@ -250,7 +250,8 @@ of the CI run in the datasheet.
      - The dummy returns to the new pin vpd, tied to the cathode's node, in the schematic and the drawn core.
        Every testbench puts the cathode and vpd on one source. The remaining floor is the dummy MIM's tolerance
        against the photodiode's fixed 150 fF, -11.4 to -12.6 dB at the capacitor corners
-       (``doc/notes/supply-dummy-capacitor-floor.md``), and the high band reads -10.5 dB at ss_cold.
+       (``doc/notes/supply-dummy-capacitor-floor.md``), and the high band reads -10.6 dB at ss_cold (-10.2 dB
+       at the crossing of ss, -40 C and 1.89 V).
      - ``supply`` (row ``supply_hf``), LVS of ``malor_core``
    * - L3
      - The servo's tails ``xsta`` and ``xstb`` are in triode, 0.152 V of Vds against 0.208 V of Vdsat at

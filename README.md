@@ -32,69 +32,80 @@ The range pin is low for the high range and high for the low range.
 
 ## Results
 
-The figures below come from the CI run of `.ci/run` on a clean clone on 2026-12-23 (its `make signoff` runs
-`signoff run signoff/malor.toml` and `signoff run signoff/malor_core.toml`), on the extracted core, with the other
-three blocks simulated as schematics with estimated wire loads, and the `model_*` rows from the Verilog-A model
-fitted at each corner. Both configurations ended in SIGNOFF PASS. The sign-off's own table labels these rows "on the schematic" because those three
-blocks are not drawn. The limits are the specification's. The worst corner is over tt, ss_hot, ss_cold, ff_hot and
-ff_cold.
+The figures below come from the run of `.ci/run` on a clean clone on 2026-12-23 with only the system's python3 on
+PATH and an empty HOME (its `make signoff` runs `signoff run` on each of the five configurations in `signoff/`).
+Every block is simulated from its extracted layout (capacitance only), with the parent's block-to-block wiring
+estimated, and the `model_*` rows come from the Verilog-A model fitted at each corner. Every configuration ended in
+SIGNOFF PASS. The limits are the specification's. The worst corner is over tt, ss_hot, ss_cold, ff_hot and ff_cold.
 
 | Row | Limit | tt | Worst corner | Status |
 |---|---|---|---|---|
-| High-range transimpedance | at least 66 dBohm | 73.6 | 72.1 (ff_cold) | met |
-| High-range bandwidth | at least 200 MHz | 567 | 431 (ss_hot) | met |
+| High-range transimpedance | at least 66 dBohm | 73.7 | 72.1 (ff_cold) | met |
+| High-range bandwidth | at least 200 MHz | 544 | 434 (ss_hot) | met |
 | Low-range transimpedance | at least 54 dBohm | 57.8 | 56.2 (ff_cold) | met |
-| Low-range bandwidth | at least 300 MHz | 1300 | 1073 (ss_hot) | met |
-| High-pass corner, high / low range | at most 200 kHz | 114 / 47 | 161 / 81 (ss_cold) | met |
-| Eye opening, high / low range, PRBS7 at 500 Mb/s | at least 60% | 99.6 / 99.8 | 98.5 / 97.4 (ss_cold) | met |
-| Output offset, 3 sigma of 30 samples, worst of four cases | within 6 mV | -2.9 to 3.7 | -3.0 to 3.8 (ss_hot, ff_hot) | met |
-| Inter-finger loop gain at zero phase | at most 0.5 | 1.7e-3 | 1.7e-3 (ff_hot) | met |
-| Kick decay, every finger, both ranges | at most 1 | 1.9e-6 | 3.6e-6 (ff_cold) | met |
-| Main-loop step overshoot, and common-mode step | at most 15% | 4.8 | 6.0 (ss_cold) | met |
+| Low-range bandwidth | at least 300 MHz | 1077 | 898 (ss_hot) | met |
+| High-pass corner, high / low range | at most 200 kHz | 101 / 70 | 147 (ff_cold) / 112 (ss_cold) | met |
+| Eye opening, high / low range, PRBS7 at 500 Mb/s | at least 60% | 98.8 / 98.9 | 98.0 / 98.0 (ff_hot) | met |
+| Output offset, 3 sigma of 30 samples, worst of four cases | within 6 mV | -3.4 to 3.8 | -3.4 to 3.9 (ss_hot) | met |
+| Inter-finger loop gain at zero phase | at most 0.5 | 1.8e-3 | 1.8e-3 (ff_hot) | met |
+| Kick decay, every finger, both ranges | at most 1 | 9.2e-7 | 2.0e-5 (ff_cold) | met |
+| Main-loop step overshoot, and common-mode step | at most 15% | 8.0 | 9.7 (ss_cold) | met |
 | Offset-loop undershoot | at most 15% | 0 | 0 | met |
-| Input-referred noise, high range, 1 to 300 MHz | at most 150 nA rms | 71 | 79 (ff_hot) | met |
-| Supply power | at most 15 mW at tt | 7.5 | | met |
+| Input-referred noise, high range, 1 to 300 MHz | at most 150 nA rms | 72.7 | 79.9 (ff_hot) | met |
+| Supply power | at most 15 mW at tt | 7.4 | | met |
 | Output common mode | at least 1.2 V | 1.33 | 1.26 (ss_hot) | met |
-| Model against transistors, high-range bandwidth | within 10% | 0.2 | 2.4 (ss_hot) | met |
-| Stretch: high-range transimpedance | at least 70 dBohm | 73.6 | 72.1 (ff_cold) | met, gates nothing |
+| Model against transistors, high-range bandwidth | within 10% | -2.3 | -2.8 (ff_cold) | met |
+| Stretch: high-range transimpedance | at least 70 dBohm | 73.7 | 72.1 (ff_cold) | met, gates nothing |
 
 The project adds rows of its own for cases found in the design reviews. Each is met at every corner.
 
 | Row | Bound | tt | Worst corner |
 |---|---|---|---|
 | `tz_polarity`, sign of the transimpedance | at least 0.5 | 1 | 1 |
-| `source_headroom`, follower source margin on a low-range zero | at least 0.15 V | 0.255 | 0.171 (ss_cold) |
-| `follower_current` | at least 150 uA | 303 | 268 (ss_cold) |
-| `servo_pair_margin`, servo input pair Vds above Vdsat | at least 0.1 V | 0.383 | 0.208 (ss_cold) |
+| `source_headroom`, follower source margin on a low-range zero | at least 0.15 V | 0.250 | 0.166 (ss_cold) |
+| `sink_margin`, level-shift sinks' margin on a low-range one | at least 0.1 V | 0.285 | 0.109 (ss_cold) |
+| `follower_current` | at least 150 uA | 337 | 309 (ss_cold) |
+| `servo_pair_margin`, servo pair and tails, Vds above Vdsat | at least 0.1 V | 0.200 | 0.142 (ss_hot) |
+| `correction_lo`, low range's correction current, 3 sigma of 30 samples | within 15 uA | -9.3 to 9.5 | 11.6 (ff_cold) |
+| `supply_lf`, vdd to v(outp, outn), 10 kHz to 10 MHz, cathode and vpd on vdd | at most -30 dB | -34.8 | -33.1 (ss_cold) |
+| `supply_hf`, the same from 10 MHz to 1 GHz | at most -10 dB | -22.5 | -10.6 (ss_cold) |
+| `supply_step`, excursion after a 20 mV, 1 ns supply step | at most 3 mV | 0.77 | 2.80 (ss_cold) |
 | `return_q`, ground return at 1, 10, 40 and 100 GHz | 20 to 45 | 29.3 to 31.5 | 29.3 to 31.5 |
-| `node_q`, least damped driving-point pole pair | at most 5 | 1.46 | 1.60 (ss_hot) |
+| `node_q`, least damped driving-point pole pair | at most 5 | 1.50 | 1.65 (ss_hot) |
+| `finger_loops_split`, `node_q_split`, the same two on the split return | at most 0.5 / 5 | 1.7e-3 / 1.50 | see the datasheet |
 | `kick_swing`, kicked source in its first 20 ps | at most 5 mV | 3.5 | 3.7 (ff_hot) |
-| `kick_over_tol`, early kick peak over the solver's tolerance | at least 20 | 394 | 120 (ff_cold) |
-| `startup`, settling after power-up | at most 25 us | 9.7 | 16.2 (ff_hot) |
-| `tz_core_hi`, core alone, iin to om (`malor_core`) | at least 66 dBohm | 74.3 | 72.9 (ff_cold) |
-| `pm_main_hi`, `pm_main_lo`, main TIA phase margin | at least 45 degrees | 68.3 / 58.1 | 67.9 (ff_cold) / 56.5 (ss_cold) |
-| `pm_replica_hi`, `pm_replica_lo`, replica TIA phase margin | at least 45 degrees | 68.2 / 57.8 | 67.9 (ff_cold) / 55.8 (ss_cold) |
-| `pm_offset_hi`, `pm_offset_lo`, offset-loop phase margin | at least 45 degrees | 86.7 / 88.7 | 83.5 / 87.4 (ff_cold) |
-| `pm_servo_hi`, `pm_servo_lo`, common-mode servo phase margin | at least 45 degrees | 71.9 / 72.1 | 64.1 / 64.1 (ss_cold) |
-| `model_tz_hi`, `model_tz_lo`, model transimpedance | at least 66 / 54 dBohm | 73.6 / 57.8 | 72.1 / 56.1 (ff_cold) |
-| `model_bw_hi`, `model_bw_lo`, model bandwidth | at least 200 / 300 MHz | 568 / 1250 | 441 / 1042 (ss_hot) |
-| `model_hp_hi`, `model_hp_lo`, model high-pass corner | at most 200 kHz | 113 / 47 | 157 (ff_cold) / 76 (ss_cold) |
-| `model_noise_hi`, model input noise, 1 to 300 MHz | at most 150 nA rms | 71 | 79 (ff_hot) |
+| `kick_over_tol`, early kick peak over the solver's tolerance | at least 20 | 403 | 69 (ff_cold) |
+| `startup`, settling after power-up | at most 25 us | 11.6 | 15.6 (ss_hot) |
+| `pm_main_hi`, `pm_main_lo`, main TIA phase margin | at least 45 degrees | 60.8 / 53.9 | 59.8 (ff_cold) / 52.9 (ss_cold) |
+| `pm_replica_hi`, `pm_replica_lo`, replica TIA phase margin | at least 45 degrees | 60.5 / 53.4 | 60.0 (ff_cold) / 51.6 (ss_cold) |
+| `pm_offset_hi`, `pm_offset_lo`, offset-loop phase margin | at least 45 degrees | 87.5 / 88.0 | 87.0 (ff_hot) / 87.7 (ff_cold) |
+| `pm_servo_hi`, `pm_servo_lo`, common-mode servo phase margin | at least 45 degrees | 75.2 / 75.3 | 67.9 / 67.9 (ss_cold) |
+| `model_tz_hi`, `model_tz_lo`, model transimpedance | at least 66 / 54 dBohm | 73.6 / 57.7 | 72.0 / 56.1 (ff_cold) |
+| `model_bw_hi`, `model_bw_lo`, model bandwidth | at least 200 / 300 MHz | 531 / 1033 | 427 / 863 (ss_hot) |
+| `model_hp_hi`, `model_hp_lo`, model high-pass corner | at most 200 kHz | 99 / 68 | 144 (ff_cold) / 111 (ss_cold) |
+| `model_noise_hi`, model input noise, 1 to 300 MHz | at most 150 nA rms | 72.5 | 79.6 (ff_hot) |
 
-The `model_*` rows hold the Verilog-A model, fitted by the `model` testbench at each corner, to the specification's
-limits. The phase margins come from the `margins` testbench, which breaks each loop at a named net split out of the
-simulated netlist and measures its loop gain by double injection (`doc/margins.md`).
+Each drawn block also has a configuration of its own, of kind analog, at tt and the two corners that bind its row,
+with zero DRC errors in both the KLayout deck and Magic's full rules and an LVS match.
 
-`signoff/malor_core.toml` holds the drawn core to zero DRC errors in both the KLayout deck and Magic's full
-rules and to an LVS match (35 devices and 25 ports), at tt, ss_hot and ff_cold. Figures without a limit, such as
-the offset-loop time constants (0.9 to 4.6 us) and the recovery after a range change (up to 18.9 us from high to
-low range at ss_hot), are printed by the testbenches into each run's folder under `build/signoff/malor/spec/`.
-The stability analysis of the input fingers and its planted cases are described in `doc/finger_loops.md`, and
-the drawn core in `doc/core_layout.md`, the model and its fit in `doc/model.md`.
+| Configuration | Block | Row on the block alone | Bound | Worst corner | Area |
+|---|---|---|---|---|---|
+| `malor_core` | TIA pair | `tz_core_hi`, transimpedance iin to om | at least 66 dBohm | 72.9 (ff_cold) | 5,901 um2 |
+| `malor_buffer` | buffer | `buffer_out_cm`, each output | at least 1.2 V | 1.261 (ss_hot) | 38,484 um2 |
+| `malor_offset_loop` | offset loop | `ota_offset`, OTA input offset, 3 sigma of 30 samples | within 6 mV | -4.26 (ss_cold) | 28,500 um2 |
+| `malor_bias` | bias | `input_vds`, Vds of the input fingers | at least 0.2 V | 0.280 (ff_cold) | 1,288 um2 |
+
+The phase margins come from the `margins` testbench, which breaks each loop at a named net split out of the
+simulated netlist and measures its loop gain by double injection (`doc/margins.md`). Figures without a limit, such
+as the offset-loop time constants and the recovery after a range change, are printed by the testbenches into each
+run's folder under `build/signoff/malor/spec/` and tabulated in the datasheet. The stability analysis of the input
+fingers and its planted cases are described in `doc/finger_loops.md`, the drawn blocks in `doc/core_layout.md`,
+`doc/buffer_layout.md`, `doc/offset_loop_layout.md` and `doc/bias_layout.md`, and the model and its fit in
+`doc/model.md`.
 
 ![Transimpedance and eyes at tt](doc/malor_tt.png)
 
-The plot comes from the `ac` and `eye` runs at tt of `make signoff`, on the extracted core, drawn by
+The plot comes from the `ac` and `eye` runs at tt of that CI run, on the extracted blocks, drawn by
 `python3 -m malor.plots build/signoff/malor/spec doc/malor_tt.png`.
 
 ![Layout of the TIA pair](doc/malor_tia_pair_layout.png)
@@ -132,8 +143,9 @@ testbench parts and the resistor noise check:
 While designing, one testbench at one corner: `make sim BENCH=eye CORNER=tt`. Before the corners count as
 closed, `make crossings` runs the short testbenches at the crossings of the ranges (ss at -40 C and 1.89 V, ff at
 85 C and 1.71 V, typical transistors with high and with low passives) and records them in
-`doc/runs/crossings.txt`. Its last run, on the drawn core, met every row it runs, and the output common mode at ff,
-85 C and 1.71 V (1.222 V) came closest to its limit.
+`doc/runs/crossings.txt`. Its last run, on the drawn blocks, met every row it runs. The supply gain from 10 MHz to
+1 GHz at ss, -40 C and 1.89 V (-10.19 dB) and the output common mode at ff, 85 C and 1.71 V (1.225 V) came closest
+to their limits.
 
 `make model-runs` fits the model at tt and ss_cold (the corner of the smallest eyes) and runs on it what CI cannot
 afford: PRBS15 eyes (32767 bits) in both ranges with seeded input noise shaped to the fitted density, and a sweep of
@@ -168,5 +180,8 @@ writes the tables of `doc/datasheet.md` and its curves under `doc/datasheet/` fr
 
 ## Open items
 
-`signoff/pending` is empty: every row of the specification is met at every corner and every part is built.
-Attempts at limits that were missed on the way are recorded in `doc/attempts/`.
+`signoff/pending` lists what stays open: the model's eye is not compared with the transistors' yet, and the output
+common mode is held at 1.2 V at each corner without mismatch only. Every row of the specification is met at every
+corner. The low range's correction current was cut to half of its former spread, not the third that was aimed at,
+because the rest comes from the TIA pair's own mismatch (`doc/notes/buffer-raw-offset.md`). Attempts at limits that
+were missed on the way are recorded in `doc/attempts/`.

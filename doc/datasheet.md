@@ -8,9 +8,11 @@ ranges. Each TIA's input device is eight separate finger instances whose sources
 returned to ground by the testbench through the modelled source bus and return inductance.
 
 ```
+ vpd ─── photodiode cathode (user's bias), and the return of the replica's dummy photodiode
  iin ─┬─► main TIA (M1: 8 fingers, cascode, PMOS load, Rf ‖ Cf ‖ (R2 + switch)) ─ om ─► level shift ─► PMOS SF ─ outn ─┬─► limiter
  PD   │                                                                                                                  │
-150 fF└─◄ sink ◄─ ctl ◄─ two-stage Miller OTA (integrating MIM) ◄────────── outp − outn ─────────────────────────────────┤
+150 fF└─◄ sink ◄─ ctl ◄─ folded two-stage Miller OTA, vss-referenced output ◄─ outp − outn ─────────────────────────────┤
+            └─► ctl pin, for a range detector                                                                            │
  idum ┬─◄ standing sink (5 uA, 20 uA in the low range)                                                                   │
 150 fF└─► replica TIA (identical, same range) ──────────────────── or ─► level shift ─► PMOS SF ─ outp ─┴─► limiter
  rng  ─► range switches, standing sink            common-mode servo ─► both level-shift sinks (target tracks threshold)
@@ -18,9 +20,19 @@ returned to ground by the testbench through the modelled source bus and return i
 ```
 
 The transimpedance is v(outp, outn) over the main input current. A rise of photocurrent raises v(outp, outn), so
-a one is the high level at the limiter. The TIA pair is drawn and every figure of the front end below is
-simulated on its extracted netlist (capacitance only). The buffer, the offset loop and the bias are not drawn
-yet and are simulated as schematics with estimated wire loads.
+a one is the high level at the limiter. All four blocks are drawn, and every figure of the front end below is
+simulated on their extracted netlists (capacitance only), with only the block-to-block wiring of the parent
+estimated.
+
+## Supply rejection
+
+The front end is pseudo-differential, so it rejects the supply only where main and replica see it alike. The
+offset loop's OTA has its output node ctl, its Miller capacitor and its driver referenced to vss, like the sink they
+drive, and the replica's 150 fF dummy returns to `vpd`, which the user ties to the photodiode cathode's node. With
+the cathode and `vpd` on an unfiltered vdd (the `supply` testbench) the gain from vdd to v(outp, outn) stays below
+-30 dB up to 10 MHz and below -10 dB up to 1 GHz, and a 20 mV supply step moves the output by less than 3 mV. Above
+10 MHz the floor is set by the kit's MIM tolerance against the photodiode's own capacitance, -11.4 to -12.6 dB at the
+capacitor corners (`doc/notes/supply-dummy-capacitor-floor.md`). A filtered cathode bias removes that floor.
 
 ## Pins
 
@@ -36,7 +48,7 @@ The pins are those of `malor_afe` in `cells/malor_afe.spice`.
 | `vdd` | supply | supply | 1.71 to 1.89 V |
 | `vss` | supply | ground of the circuit and return of the finger sources | 0 V |
 | `vpd` | input | return of the replica's 150 fF dummy photodiode | tie to the node of the photodiode cathode |
-| `ctl` | output | the offset loop's sink gate, for a range detector | leave unconnected, about 0.6 to 0.9 V |
+| `ctl` | output | the offset loop's sink gate, for a range detector | leave unconnected; 0.75 to 0.81 V at the high range's 10 uA mean, 1.11 to 1.26 V at the low range's 100 uA |
 | `sm1` to `sm8` | ground return | sources of the main TIA's input fingers | tied to vss through the source bus and return |
 | `sr1` to `sr8` | ground return | sources of the replica TIA's input fingers | as `sm1` to `sm8` |
 
@@ -238,8 +250,8 @@ Run: CI run of .ci/run on a clean clone, 2026-12-23 09:52 UTC, in `build/signoff
 ## Curves
 
 Every picture was drawn by `python3 -m malor.sheet_plots` and names in its caption the run it was drawn from
-and what was simulated. They come from the sign-off run of the tables, on the extracted core (C only) with the
-other blocks as schematics, except the two pictures of the model runs, which come from the Verilog-A model.
+and what was simulated. They come from the sign-off run of the tables, on the extracted blocks (C only) with the
+block-to-block wiring estimated, except the two pictures of the model runs, which come from the Verilog-A model.
 
 ![Transimpedance against frequency](datasheet/transimpedance.png)
 
@@ -301,8 +313,15 @@ opening against input amplitude from the noise floor to overload. The pictures a
 
 ![Layout of the TIA pair](malor_tia_pair_layout.png)
 
-The drawn TIA pair, from the GDS built by `make layout` and drawn by `make layout-png`. Its DRC and LVS results
-are in the checks of `malor_core` above.
+![Layout of the buffer](malor_buffer_layout.png)
+
+![Layout of the offset loop](malor_offset_loop_layout.png)
+
+![Layout of the bias](malor_bias_layout.png)
+
+The drawn TIA pair, buffer, offset loop and bias, from the GDS built by `make layout` and drawn by
+`make layout-png`. Their DRC and LVS results are in the checks of `malor_core`, `malor_buffer`,
+`malor_offset_loop` and `malor_bias` above.
 
 ## Reproducing
 
@@ -314,7 +333,7 @@ The tables and pictures of this datasheet are then generated from those run fold
 
     make datasheet
 
-`make datasheet` runs `python3 -m malor.datasheet` on `build/signoff/malor` and `build/signoff/malor_core`, which
+`make datasheet` runs `python3 -m malor.datasheet` on `build/signoff/malor` and the four blocks' own run folders, which
 rewrites the part of this file between its two markers, and `python3 -m malor.sheet_plots` on
 `build/signoff/malor`, which writes the pictures into `doc/datasheet/`. The text outside the markers is written by
 hand and must be checked against the tables after a new run.
