@@ -160,16 +160,16 @@ The input is a current file of 50 ps steps read by the XSPICE `filesource`. It h
 - Long eyes use PRBS15 (x^15 + x^14 + 1, 32767 bits) at 500 Mb/s after 20 bits, 20 uA pp in the high range and 200 uA pp in the low range at the mean photocurrent. The opening is measured as in the `eye` testbench. The baseline wander is the peak-to-peak running mean, over 31 bits, of each sample less the mean level of its bit value.
 - The dynamic-range sweep uses eight periods of PRBS7 at 15 amplitudes in each range, from 0.05 uA to 2 mA pp in the high range and 0.2 uA to 10 mA pp in the low range. The mean photocurrent is raised to half the amplitude where that is larger, so the zero level never falls below a dark photodiode. The sensitivity is the amplitude where the opening reaches 60%, and the compression point is where the settled swing over the amplitude falls 1 dB below its value at 20 or 200 uA pp.
 
-Results of `make model-runs` on 2026-12-23 08:49 UTC (record in `doc/runs/model_runs.txt`), all from the model fitted at that corner:
+Results of `make model-runs` on 2026-12-23 20:44 UTC, with every block drawn and extracted (record in `doc/runs/model_runs.txt`), all from the model fitted at that corner:
 
 | corner | range | long eye (%) | opening (mV) | settled swing (mV) | wander (mV) | sensitivity (uA pp) | 1 dB compression (uA pp) |
 |---|---|---|---|---|---|---|---|
-| tt | high | 87.6 | 82.9 | 94.7 | 10.8 | 2.24 | 156 |
-| tt | low | 91.7 | 142.6 | 155.5 | 9.4 | 12.9 | 1094 |
-| ss_cold | high | 86.2 | 88.5 | 102.7 | 14.0 | 1.92 | 88 |
-| ss_cold | low | 91.6 | 176.3 | 192.4 | 15.7 | 10.0 | 507 |
+| tt | high | 88.1 | 83.8 | 95.1 | 10.6 | 1.71 | 191 |
+| tt | low | 90.8 | 139.4 | 153.4 | 19.2 | 10.4 | 1266 |
+| ss_cold | high | 87.1 | 90.1 | 103.4 | 14.7 | 1.48 | 110 |
+| ss_cold | low | 88.9 | 170.9 | 192.3 | 20.2 | 8.3 | 601 |
 
-The long eyes carry the seeded noise, and the long runs of PRBS15 bring out the baseline wander. The offset loop's corner of 118 to 154 kHz is a time constant of 500 to 700 bits, and the running disparity of PRBS15 over that span moves the baseline by 9 to 16 mV peak to peak. The two runs take about 2 minutes together (122 s in this run) with the two corners at once, and the bench has a time-out of 20 minutes.
+The long eyes carry the seeded noise, and the long runs of PRBS15 bring out the baseline wander. The offset loop's corner of 68 to 144 kHz at these two corners is a time constant of 550 to 1200 bits, and the running disparity of PRBS15 over that span moves the baseline by 11 to 20 mV peak to peak. The two runs took 258 s together with the two corners at once, beside a sign-off run, and the bench has a time-out of 20 minutes.
 
 ![Long eyes](model_long_eye.png)
 
