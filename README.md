@@ -138,7 +138,7 @@ testbench parts and the resistor noise check:
     make test
 
 `make layout` builds the drawn blocks under `build/layout/`, and `make signoff` and `make sim` build them first.
-`.ci/run` checks for the tools and runs these two commands in a clean clone with an empty HOME. It took 8.3 minutes on 8 cores, 5 of them in the planted faults.
+`.ci/run` checks for the tools and runs these two commands in a clean clone with an empty HOME. It took 24.5 minutes on 8 cores, 11.6 of them in the planted faults.
 
 While designing, one testbench at one corner: `make sim BENCH=eye CORNER=tt`. Before the corners count as
 closed, `make crossings` runs the short testbenches at the crossings of the ranges (ss at -40 C and 1.89 V, ff at
