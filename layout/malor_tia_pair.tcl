@@ -38,7 +38,7 @@ set y_vdd 52.83
 # and placed cells are flipped.
 set side 1
 
-proc grid {v} { return [format %.3f [expr {round($v * 200.0) / 200.0}]] }
+source [file join [file dirname [info script]] draw.tcl]
 
 proc at {x1 y1 x2 y2} {
     global side
@@ -48,27 +48,6 @@ proc at {x1 y1 x2 y2} {
     box values [grid $a]um [grid $y1]um [grid $b]um [grid $y2]um
 }
 
-proc rect {layer x1 y1 x2 y2} {
-    at $x1 $y1 $x2 $y2
-    paint $layer
-}
-
-proc hwire {layer x1 x2 y width} {
-    set h [expr {$width / 2.0}]
-    rect $layer $x1 [expr {$y - $h}] $x2 [expr {$y + $h}]
-}
-
-proc vwire {layer x y1 y2 width} {
-    set h [expr {$width / 2.0}]
-    rect $layer [expr {$x - $h}] $y1 [expr {$x + $h}] $y2
-}
-
-proc via {n x y} {
-    set h [dict get {1 0.13 2 0.14 3 0.16} $n]
-    at [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
-    sky130::via${n}_draw
-}
-
 proc tap_strip {x1 x2 y} {
     at $x1 [expr {$y - 0.1}] $x2 [expr {$y + 0.1}]
     sky130::subconn_draw
@@ -76,23 +55,11 @@ proc tap_strip {x1 x2 y} {
     sky130::mcon_draw
 }
 
-proc device {name params} {
-    set merged [dict merge [sky130::${name}_defaults] $params]
-    set merged [sky130::${name}_check $merged]
-    return [magic::gencell_makecell sky130::$name {*}$merged]
-}
-
 proc place {cell id x y {mirrored 1}} {
     global side
     set orient [expr {$side < 0 && $mirrored ? "h" : "0"}]
     getcell $cell $orient child 0 0 parent [grid [expr {$side * $x}]]um [grid $y]um
     identify $id
-}
-
-proc port_label {name layer x y index} {
-    at [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
-    label $name c $layer
-    port make $index
 }
 
 # DEVICE CELLS
