@@ -8,7 +8,9 @@ MALOR power-up: supply ramp with the photodiode at its mean current, both ranges
 * present from the start.
 
 vdd vdd 0 pwl(0 0 1u {vdd})
-vpd vpd 0 {vdd}
+
+* Cathode and vpd on the supply, so both input capacitances see the ramp
+vpd vpd vdd 0
 
 * HIGH RANGE AT 10 uA
 vrng_hi rng_hi 0 0

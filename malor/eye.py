@@ -28,6 +28,16 @@ def eye_opening(time, signal, bits, first=prbs.SKIPPED_BITS):
 
     A one is the high level; a waveform that carries the bits upside down reads as a closed eye.
     """
+    percent, phase, _ = eye_openings(time, signal, bits, first)
+    return percent, phase
+
+
+def eye_openings(time, signal, bits, first=prbs.SKIPPED_BITS):
+    """(opening in %, its phase in ns, opening about 0 V in %), each at its own best sampling phase.
+
+    The opening about 0 V is what a slicer with its threshold fixed at zero sees: twice the smaller of the lowest
+    one and minus the highest zero, so an offset of the eye's centre closes it from one side.
+    """
     bit, start = prbs.BIT_NS * 1e-9, prbs.START_NS * 1e-9
     last = len(bits)
     if time[0] > start or time[-1] < start + (last - 1 + LATEST_BITS) * bit * 0.9999:
@@ -37,18 +47,23 @@ def eye_opening(time, signal, bits, first=prbs.SKIPPED_BITS):
         raise BadInput("the bits hold no ones or no zeros")
     ones_ends = [first + index for index in longest_run_ends(list(chosen), 1)]
     zeros_ends = [first + index for index in longest_run_ends(list(chosen), 0)]
-    best = (-np.inf, 0.0, 0.0)
+    best, best_zero = (-np.inf, 0.0, 0.0), (-np.inf, 0.0)
     for phase in np.arange(PHASES) * LATEST_BITS * bit / PHASES:
         samples = np.interp(start + np.arange(first, last) * bit + phase, time, signal)
-        opening = samples[chosen == 1].min() - samples[chosen == 0].max()
-        if opening > best[0]:
+        lowest_one, highest_zero = samples[chosen == 1].min(), samples[chosen == 0].max()
+        opening = lowest_one - highest_zero
+        about_zero = 2 * min(lowest_one, -highest_zero)
+        if opening > best[0] or about_zero > best_zero[0]:
             swing = (np.interp(start + np.array(ones_ends) * bit + phase, time, signal).mean()
                      - np.interp(start + np.array(zeros_ends) * bit + phase, time, signal).mean())
-            best = (opening, swing, phase)
+            if opening > best[0]:
+                best = (opening, swing, phase)
+            if about_zero > best_zero[0]:
+                best_zero = (about_zero, swing)
     opening, swing, phase = best
-    if swing == 0:
+    if swing == 0 or best_zero[1] == 0:
         raise BadInput("the settled swing is zero")
-    return 100 * opening / abs(swing), phase * 1e9
+    return 100 * opening / abs(swing), phase * 1e9, 100 * best_zero[0] / abs(best_zero[1])
 
 
 def main():
@@ -56,9 +71,10 @@ def main():
     bits = prbs.pattern()
     for band in ("hi", "lo"):
         table = read_table(folder / f"eye_{band}.txt", need=("vdiff",))
-        percent, phase = eye_opening(table["time"], table["vdiff"], bits)
+        percent, phase, about_zero = eye_openings(table["time"], table["vdiff"], bits)
         emit(f"eye_{band}_pct", percent)
         emit(f"eye_{band}_phase_ns", phase)
+        emit(f"eye_{band}_zero_pct", about_zero)
 
 
 if __name__ == "__main__":

@@ -59,6 +59,26 @@ def test_one_weak_one_sets_the_opening_wherever_it_is(which):
     assert percent == pytest.approx(70, abs=3)
 
 
+@pytest.mark.parametrize("shift", [0.1, -0.1, 0.25, -0.25])
+def test_shifted_eye_closes_about_zero_from_either_side(shift):
+    """drive() swings +-1/2, so a first-order eye shifted by `shift` keeps its opening but loses 2 |shift| of
+    its swing about 0 V, whichever side the shift is on."""
+    signal = 0.05 * (low_pass(drive(), 0.5e-9) + shift)
+    percent, _, about_zero = eye.eye_openings(TIME, signal, BITS)
+    assert percent == pytest.approx(expected(0.5), abs=2.0)
+    assert about_zero == pytest.approx(expected(0.5) - 200 * abs(shift), abs=2.0)
+
+
+def test_centred_eye_is_as_open_about_zero():
+    percent, _, about_zero = eye.eye_openings(TIME, 0.05 * low_pass(drive(), 0.5e-9), BITS)
+    assert about_zero == pytest.approx(percent, abs=1.0)
+
+
+def test_eye_beside_zero_reads_closed_about_zero():
+    _, _, about_zero = eye.eye_openings(TIME, 0.05 * (low_pass(drive(), 0.5e-9) + 0.6), BITS)
+    assert about_zero < 0
+
+
 def write(path, time, vdiff):
     path.write_text("time vdiff\n" + "\n".join(f"{t:.12e} {v:.12e}" for t, v in zip(time, vdiff)) + "\n")
 
@@ -71,6 +91,8 @@ def test_main_reads_both_ranges(tmp_path):
     values = dict(line.split(" = ") for line in done.stdout.splitlines())
     assert float(values["eye_hi_pct"]) == pytest.approx(expected(0.5), abs=2.5)
     assert float(values["eye_lo_pct"]) == pytest.approx(expected(1.0), abs=2.5)
+    assert float(values["eye_hi_zero_pct"]) == pytest.approx(expected(0.5), abs=2.5)
+    assert float(values["eye_lo_zero_pct"]) == pytest.approx(expected(1.0), abs=2.5)
 
 
 def test_short_missing_and_garbled_fail(tmp_path):
