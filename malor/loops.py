@@ -15,6 +15,7 @@ MODES = range(8)
 INPUTS = ("iin", "idum")
 LOWEST_HZ, LOOP_HZ, NODE_HZ, POINTS_PER_DECADE = 10e6, 40e9, 100e9, 300
 RETURN_GHZ = (1, 10, 40, 100)
+RETURNS = "returns"  # the word that asks for the return paths' Q as well
 UNSTABLE = 1.0
 
 
@@ -132,15 +133,18 @@ def return_q(folder):
 
 
 def main():
-    # The single return's testbench also holds the return paths alone, so its run reads their Q
+    # Words name the return network, the ranges (both unless named), and whether the run holds the return
+    # paths alone; anything else is the run folder
     arguments = sys.argv[1:]
     networks = [argument for argument in arguments if argument in NETWORKS]
     if not networks:
         raise BadInput(f"name the return network: {' or '.join(NETWORKS)}")
-    folder = run_folder([argument for argument in arguments if argument not in NETWORKS])
+    ranges = [argument for argument in arguments if argument in RANGES] or list(RANGES)
+    words = set(NETWORKS) | set(RANGES) | {RETURNS}
+    folder = run_folder([argument for argument in arguments if argument not in words])
     for network in networks:
         figure, node = NETWORKS[network]
-        for range_name in RANGES:
+        for range_name in ranges:
             breaks, modes, pair = analyse(folder, range_name, network)
             emit(f"{figure}_{range_name}_breaks", breaks)
             emit(f"{figure}_{range_name}_modes", modes)
@@ -149,7 +153,7 @@ def main():
             emit(node, pair.quality)
             if not pair.stable:
                 emit(figure, UNSTABLE)
-    if "single" in networks:
+    if RETURNS in arguments:
         return_q(folder)
 
 

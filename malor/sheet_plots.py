@@ -177,10 +177,11 @@ def draw_noise(spec, label):
 
 
 def draw_loops(spec, label):
-    folder = corner_folder(spec, "loops", "tt")
+    folders = {"hi": corner_folder(spec, "loops", "tt"), "lo": corner_folder(spec, "loops_lo", "tt")}
     figure, axes = new_figure()
     colours = {"hi": "tab:blue", "lo": "tab:orange"}
     for band in RANGES:
+        folder = folders[band]
         prefix = f"loops_{band}_single"
         stems = [f"{prefix}_{name}" for name in loops.BREAKS]
         stems += [f"{prefix}_{tia}_mode{mode}" for tia in loops.TIAS for mode in loops.MODES]
@@ -207,7 +208,7 @@ def draw_loops(spec, label):
     decorate(axes[1], xlabel="frequency (Hz)", ylabel="|Z| (ohm)", title="driving points")
     axes[0].legend(fontsize=7)
     axes[1].legend(fontsize=7)
-    return finish(figure, label, "spec/loops at tt, single return", TRANSISTORS)
+    return finish(figure, label, "spec/loops and spec/loops_lo at tt, single return", TRANSISTORS)
 
 
 def draw_kick(spec, label):

@@ -110,7 +110,7 @@ def copy(design, tmp_path):
 
 
 def run_main(folder):
-    return run_values("loops", folder, "single", "split")
+    return run_values("loops", folder, "single", "split", "returns")
 
 
 def test_one_network_at_a_time(copy):
@@ -121,6 +121,19 @@ def test_one_network_at_a_time(copy):
     assert "finger_t" not in values and "return_q" not in values
     done, _ = run_values("loops", copy)
     assert done.returncode != 0 and "return network" in done.stderr
+
+
+@pytest.mark.parametrize("named, other", [("hi", "lo"), ("lo", "hi")])
+def test_one_range_reads_only_its_own_runs(copy, named, other):
+    """A range's testbench needs only its own files, and a worse loop in the other range's files is not read."""
+    fill_one(copy, other, "single", 0.45, 0.1)
+    for path in copy.glob(f"loops_{other}_single_*"):
+        if "m1_v" in path.name:
+            path.unlink()
+    done, values = run_values("loops", copy, "single", named)
+    assert done.returncode == 0, done.stderr
+    assert len(values["finger_t"]) == 1 and values["finger_t"][0] == pytest.approx(0.3 * 400 / 405, rel=0.03)
+    assert f"finger_t_{other}_breaks" not in values and "return_q" not in values
 
 
 def test_loop_gain_matches_a_known_unilateral_loop():
