@@ -1,6 +1,9 @@
-MALOR transimpedance, bandwidth and high-pass corner in both ranges
+MALOR transimpedance, bandwidth and high-pass corner in both ranges, with the corner at each end of each range's span
 .include lib/fixture.spice
 .include lib/photodiode.spice
+
+* The high range spans dark to 60 uA and the low range 15 to 200 uA of mean photocurrent. The corner
+* follows the sink current, so it is printed at both ends of each span as well as at the testbench mean.
 
 vdd vdd 0 {vdd}
 vpd vpd 0 {vdd}
@@ -12,6 +15,15 @@ xpd_hi vpd iin_hi photodiode
 imean_hi vpd iin_hi dc 10u
 iac_hi vpd iin_hi dc 0 ac 1
 
+xhi_dark iin_hi_dark outp_hi_dark outn_hi_dark rng_hi vdd 0 vpd fixture
+xpd_hi_dark vpd iin_hi_dark photodiode
+iac_hi_dark vpd iin_hi_dark dc 0 ac 1
+
+xhi_top iin_hi_top outp_hi_top outn_hi_top rng_hi vdd 0 vpd fixture
+xpd_hi_top vpd iin_hi_top photodiode
+imean_hi_top vpd iin_hi_top dc 60u
+iac_hi_top vpd iin_hi_top dc 0 ac 1
+
 * LOW RANGE
 vrng_lo rng_lo 0 {vdd}
 xlo iin_lo outp_lo outn_lo rng_lo vdd 0 vpd fixture
@@ -19,8 +31,20 @@ xpd_lo vpd iin_lo photodiode
 imean_lo vpd iin_lo dc 100u
 iac_lo vpd iin_lo dc 0 ac 1
 
+xlo_bottom iin_lo_bottom outp_lo_bottom outn_lo_bottom rng_lo vdd 0 vpd fixture
+xpd_lo_bottom vpd iin_lo_bottom photodiode
+imean_lo_bottom vpd iin_lo_bottom dc 15u
+iac_lo_bottom vpd iin_lo_bottom dc 0 ac 1
+
+xlo_top iin_lo_top outp_lo_top outn_lo_top rng_lo vdd 0 vpd fixture
+xpd_lo_top vpd iin_lo_top photodiode
+imean_lo_top vpd iin_lo_top dc 200u
+iac_lo_top vpd iin_lo_top dc 0 ac 1
+
 .control
 save v(outp_hi) v(outn_hi) v(outp_lo) v(outn_lo)
+save v(outp_hi_dark) v(outn_hi_dark) v(outp_hi_top) v(outn_hi_top)
+save v(outp_lo_bottom) v(outn_lo_bottom) v(outp_lo_top) v(outn_lo_top)
 ac dec 40 1k 10g
 let zt_hi = v(outp_hi) - v(outn_hi)
 let zt_lo = v(outp_lo) - v(outn_lo)
@@ -50,5 +74,31 @@ let tz_polarity = tz_hi_real / abs(tz_hi_real)
 print tz_polarity
 let tz_polarity = tz_lo_real / abs(tz_lo_real)
 print tz_polarity
+
+* CORNER AT THE ENDS OF EACH SPAN
+let zt_hi_dark_db = db(v(outp_hi_dark) - v(outn_hi_dark))
+let zt_hi_top_db = db(v(outp_hi_top) - v(outn_hi_top))
+let zt_lo_bottom_db = db(v(outp_lo_bottom) - v(outn_lo_bottom))
+let zt_lo_top_db = db(v(outp_lo_top) - v(outn_lo_top))
+meas ac mid_hi_dark find zt_hi_dark_db at=10meg
+meas ac mid_hi_top find zt_hi_top_db at=10meg
+meas ac mid_lo_bottom find zt_lo_bottom_db at=10meg
+meas ac mid_lo_top find zt_lo_top_db at=10meg
+let edge_hi_dark = mid_hi_dark - 3
+let edge_hi_top = mid_hi_top - 3
+let edge_lo_bottom = mid_lo_bottom - 3
+let edge_lo_top = mid_lo_top - 3
+meas ac hp_hi_dark_hz when zt_hi_dark_db=edge_hi_dark rise=last to=10meg
+meas ac hp_hi_top_hz when zt_hi_top_db=edge_hi_top rise=last to=10meg
+meas ac hp_lo_bottom_hz when zt_lo_bottom_db=edge_lo_bottom rise=last to=10meg
+meas ac hp_lo_top_hz when zt_lo_top_db=edge_lo_top rise=last to=10meg
+let hp_hi_khz = hp_hi_dark_hz / 1e3
+print hp_hi_khz
+let hp_hi_khz = hp_hi_top_hz / 1e3
+print hp_hi_khz
+let hp_lo_khz = hp_lo_bottom_hz / 1e3
+print hp_lo_khz
+let hp_lo_khz = hp_lo_top_hz / 1e3
+print hp_lo_khz
 .endc
 .end

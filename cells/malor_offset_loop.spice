@@ -80,9 +80,9 @@ xcc_6 xz ctl sky130_fd_pr__cap_mim_m3_1 w=29 l=29
 xcg ctl vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 ; 1.8 pF
 
 * SINK AT THE MAIN INPUT
-* The smallest W/L that still reaches 170 uA at ss_hot below 1.45 V, which
-* keeps gm, and with it the noise, as low as the range allows.
-xsink iin ctl vss vss sky130_fd_pr__nfet_01v8 w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xsink iin ctl sd vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xrs sd vss vss sky130_fd_pr__res_high_po w=0.35 l=3
+xbypass sd rng vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
 * STANDING SINK AT THE REPLICA INPUT
 xstand idum vbo vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; 5 uA, half the vbo diode
