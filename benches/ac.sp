@@ -2,7 +2,7 @@ MALOR transimpedance, bandwidth and high-pass corner in both ranges, with the co
 .include lib/fixture.spice
 .include lib/photodiode.spice
 
-* The high range spans dark to 60 uA and the low range 15 to 200 uA of mean photocurrent. The corner
+* The high range spans dark to 60 uA and the low range 15 to 250 uA of mean photocurrent. The corner
 * follows the sink current, so it is printed at both ends of each span as well as at the testbench mean.
 
 vdd vdd 0 {vdd}
@@ -38,7 +38,7 @@ iac_lo_bottom vpd iin_lo_bottom dc 0 ac 1
 
 xlo_top iin_lo_top outp_lo_top outn_lo_top rng_lo vdd 0 vpd fixture
 xpd_lo_top vpd iin_lo_top photodiode
-imean_lo_top vpd iin_lo_top dc 200u
+imean_lo_top vpd iin_lo_top dc 250u
 iac_lo_top vpd iin_lo_top dc 0 ac 1
 
 .control

@@ -6,9 +6,9 @@
 xcb_1 vbo vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xcb_2 vbo vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 ; 3.6 pF in all
 xtail tail vbo vss vss sky130_fd_pr__nfet_01v8 w=1 l=9.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; 1.1 uA, sets gm of the pair and so the corner
-* The tail doubles in the low range. Its transimpedance is six times lower, so the loop there would
-* otherwise settle from power-up and range changes about twice as slowly.
-xtaillo taillo vbo vss vss sky130_fd_pr__nfet_01v8 w=1 l=9.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* The tail grows by about 0.7 in the low range. Its transimpedance is six times lower, so the loop there would
+* otherwise settle from power-up and range changes too slowly. More would lift the corner at 250 uA.
+xtaillo taillo vbo vss vss sky130_fd_pr__nfet_01v8 w=1 l=14 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xswtail tail rng taillo vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xbfold bfold vbo vss vss sky130_fd_pr__nfet_01v8 w=3 l=9.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; 3.2 uA, 1.6 uA to each folding source
 xbload bload vbo vss vss sky130_fd_pr__nfet_01v8 w=9 l=9.5 ad=2.61 as=2.61 pd=18.58 ps=18.58 ; 12 uA, puts 1/gm of the driver near Rz
@@ -80,8 +80,11 @@ xcc_6 xz ctl sky130_fd_pr__cap_mim_m3_1 w=29 l=29
 xcg ctl vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 ; 1.8 pF
 
 * SINK AT THE MAIN INPUT
-xsink iin ctl sd vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xrs sd vss vss sky130_fd_pr__res_high_po w=0.35 l=3
+* In the high range xrs degenerates the sink, so its transconductance, and with it the loop's corner, rises
+* by about 2.3 times from dark to 60 uA instead of 4. xbypass shorts it in the low range, where 270 uA would
+* drop 0.8 V. A detector copy needs the same three devices, its resistor and switch driven alike.
+xsink iin ctl sd vss sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 ; ctl 0.1 V under vdd at 290 uA of mean, ss_hot
+xrs sd vss vss sky130_fd_pr__res_high_po w=0.35 l=3 ; about 3 kOhm, 0.2 V at 65 uA with iin near 0.8 V
 xbypass sd rng vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
 * STANDING SINK AT THE REPLICA INPUT

@@ -6,12 +6,14 @@ set top malor_offset_loop
 # terminals are: left stripe, right stripe, gate, body. Matched groups keep one orientation: the input pair
 # as D P N N P D, the mirror as D O O D, the folding sources and their diode as D P N B B B B N P D.
 set column {
-    nfet xsink    3    1    iin   vss   ctl   vss
+    nfet xsink    5    1    iin   sd    ctl   vss
+    res  xrs      0.35 3    sd    vss   -     vss
+    nfet xbypass  3    0.15 sd    vss   rng   vss
     nfet xstand   1    2    idum  vss   vbo   vss
     nfet xextra   3    2    ex    vss   vbo   vss
     nfet xsw      1    0.15 idum  ex    rng   vss
     nfet xtail    1    9.5  tail  vss   vbo   vss
-    nfet xtaillo  1    9.5  taillo vss  vbo   vss
+    nfet xtaillo  1    14   taillo vss  vbo   vss
     nfet xswtail  1    0.15 tail  taillo rng  vss
     nfet xbfold   3    9.5  bfold vss   vbo   vss
     nfet xbload   9    9.5  bload vss   vbo   vss
@@ -62,7 +64,7 @@ set column {
 # Every net runs on one vertical metal3 spine beside the column, and each terminal reaches it on its own
 # metal2 stub. The spines of x and m sit between vss and the folding nets, away from bload and bfold,
 # which move with the supply.
-set spines {outp outn iin idum rng vbo vdd bload bfold vss x m fp fn tail taillo ex ctl xz}
+set spines {outp outn iin idum rng vbo vdd bload bfold vss x m fp fn tail taillo ex ctl xz sd}
 set spine_x0 -13.0
 set spine_pitch 1.0
 
