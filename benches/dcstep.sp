@@ -5,7 +5,7 @@ MALOR offset loop recovery after a step of the mean photocurrent and after a ran
 * Every event is at 0.5 us, where malor/dcstep.py expects it. Each case has
 * its own copy of the front end and starts from its own operating point, so
 * the run is only as long as the slowest recovery (five loop time constants
-* of up to 4.6 us at ss_hot, with some margin).
+* of up to 2.9 us at ss_hot, with margin).
 
 vdd vdd 0 {vdd}
 vpd vpd 0 {vdd}

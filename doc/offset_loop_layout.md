@@ -11,7 +11,7 @@ The OTA is a folded two-stage Miller amplifier whose output node and integrating
 | part | size | reason |
 |---|---|---|
 | input pair | 2 x (2.5 / 5 um) a side, 0.55 uA a side in the high range | 25 um2 a side for the offset row |
-| tail | 1.1 uA, doubled by rng in the low range | sets the corner; the low range settles twice as fast |
+| tail | 1.1 uA, and about 0.75 uA more (1 / 14 um) switched in by rng in the low range | sets the corner; the low range settles faster and its corner stays under 150 kHz at 250 uA |
 | folding sources | 2 x (3 / 20 um) a side, 1.9 uA | strong inversion, so their mismatch reaches the input at about 0.76 |
 | mirror | 2 x (2 / 20 um) a side | strong inversion, for the same reason |
 | driver | 4 x (2 / 4 um), 12 uA | the mirror's current density keeps x near m; 1/gm near Rz |
@@ -21,14 +21,17 @@ The OTA is a folded two-stage Miller amplifier whose output node and integrating
 | ctl to vss | MIM 30 x 30 um, 1.8 pF | filters the second stage's noise at the sink gate |
 | bfold to vdd | MIM 30 x 30 um, 1.8 pF | holds the folding sources' Vsg above the crossover |
 | vbo to vss | 2 x MIM 30 x 30 um, 3.6 pF | holds every bias current above about 2 MHz |
+| sink | 5 / 1 um | keeps ctl 0.1 V under the supply at ss_hot up to about 290 uA of mean in the low range |
+| sink degeneration | res_high_po 0.35 / 3 um, about 3 kOhm | holds the loop's gain over the high range's span; 0.2 V at 65 uA |
+| degeneration bypass | 3 / 0.15 um on rng | shorts the resistor in the low range |
 
-The sink (3 / 1 um) and the standing sink (5 uA, 20 uA in the low range) are unchanged from the signed-off front end.
+The standing sink (5 uA, 20 uA in the low range) is unchanged from the signed-off front end. The sink's degeneration and the spans of mean photocurrent it serves are described in the note on the corner over the span.
 
 ## Floorplan
 
-The block is 77 um wide and 370 um tall. Every transistor is a single finger in its own guard ring, and all of them stand in one column, centred on x = 0, in this order from the bottom:
+The block is 78 um wide and 389 um tall (30,382 um2). Every transistor is a single finger in its own guard ring, and all of them stand in one column, centred on x = 0, in this order from the bottom:
 
-- the sink, the standing sink and its range switch, the tail devices and the bias mirrors from vbo;
+- the sink, its degeneration resistor and bypass switch, the standing sink and its range switch, the tail devices and the bias mirrors from vbo;
 - the four driver fingers;
 - the NMOS mirror as md mo mo md;
 - the input pair as D P N N P D, with a dummy at each end;
@@ -64,53 +67,45 @@ The pins are labelled on their metal3 spines in the top cell, in the schematic's
 |---|---|
 | DRC, KLayout deck and Magic full rules | no violation |
 | LVS | match |
-| wiring capacitance | 2064 fF, most of it the MIM plates' own parasitics: 458 fF ctl to xz beside the 10.2 pF, 215 fF ctl to vss, 191 fF bfold to vdd |
-| `ota_offset` | -4.21 to 3.96 mV at tt, -4.23 to 3.90 mV at ss_cold, -4.19 to 3.96 mV at ff_hot (within 6 mV) |
+| wiring capacitance | 2080 fF, most of it the MIM plates' own parasitics: 460 fF ctl to xz beside the 10.2 pF, 215 fF ctl to vss, 192 fF bfold to vdd |
+| `ota_offset` | -4.02 to 3.16 mV at tt, -4.06 to 3.14 mV at ss_cold, -4.00 to 3.14 mV at ff_hot (within 6 mV) |
 
 ## Extracted against schematic
 
-`signoff/malor.toml` gives the block its `layout` key, so every testbench of the front end now simulates the extracted offset loop together with the extracted core. The table compares the two at tt and ss_cold, from `signoff sim signoff/malor.toml ac supply offset dcstep margins noise startup --corner tt,ss_cold`, run once as extracted and once with `--schematic`. Note that `--schematic` turns the core back into its schematic too, so the supply figures above 10 MHz and the step, which the core's path sets, move mostly with the core.
+`signoff/malor.toml` gives the block its `layout` key, so every testbench of the front end simulates the extracted offset loop together with the other extracted blocks. The table compares the corner at the top of each span, from `signoff sim signoff/malor.toml ac --corner tt,ss_hot,ss_cold,ff_hot,ff_cold -j 2`, run once as extracted and once with `--schematic` (which turns every block back into its schematic).
 
-| figure | tt, schematic | tt, extracted | ss_cold, schematic | ss_cold, extracted |
+| corner | `hp_hi_khz` at 60 uA, schematic | extracted | `hp_lo_khz` at 250 uA, schematic | extracted |
 |---|---|---|---|---|
-| `hp_hi_khz` | 112.1 | 106.9 | 161.2 | 154.8 |
-| `hp_lo_khz` | 76.8 | 73.3 | 132.9 | 127.3 |
-| `offset_mv`, 3 sigma of 30 samples | -3.60 to 3.17 | -1.33 to 2.76 | -3.61 to 3.16 | -1.32 to 2.70 |
-| `noise_hi_na` | 72.0 | 72.3 | 65.1 | 65.4 |
-| `pm_offset_hi_deg` / `pm_offset_lo_deg` | 87.9 / 88.2 | 87.7 / 88.1 | 89.4 / 89.0 | 89.1 / 88.8 |
-| `startup_settled_us` | 11.0 | 11.5 | 10.1 | 10.3 |
-| `supply_lf_db` | -39.0 | -34.8 | -37.6 | -33.2 |
-| `supply_hf_db` | -41.0 | -21.8 | -11.8 | -10.5 |
-| `supply_step_mv` | 0.20 | 0.79 | 2.19 | 2.81 |
+| tt | 103.4 | 95.7 | 100.1 | 92.6 |
+| ss_hot | 76.3 | 71.0 | 67.7 | 62.9 |
+| ss_cold | 122.3 | 114.0 | 159.0 | 147.8 |
+| ff_hot | 92.4 | 84.7 | 75.1 | 69.0 |
+| ff_cold | 148.2 | 136.3 | 153.1 | 140.7 |
 
-The wiring between the integrating capacitor's plates adds 4.5% to it, and the corner falls by about 4%. The extracted netlist orders its devices differently, so its mismatch samples are other draws, and the two offset spreads differ by more than the wiring would explain. `supply_lf_db` loses about 4 dB between the two runs, part of it to the extracted core. With the offset loop drawn but vbo not yet held by its 3.6 pF it read -31.4 dB at ss_cold (see the note on the supply path).
+The wiring between the integrating capacitor's plates adds 4.5% to it, and with the other blocks' wiring the corner falls by about 7%.
 
 ## Front end with the drawn block
 
-Every row below holds at the five corners with the core and the offset loop both extracted, from one run of `signoff sim signoff/malor.toml ac supply offset dcstep margins noise startup op step eye model` at the five corners.
+Every row below holds at the five corners with all four blocks extracted, from `signoff sim signoff/malor.toml BENCH --corner tt,ss_hot,ss_cold,ff_hot,ff_cold -j 2` for each of `ac dcstep startup noise supply margins model`. The `offset`, `op`, `step` and `eye` testbenches were not rerun after the sink was degenerated.
 
 | row | limit | worst | corner |
 |---|---|---|---|
-| `hp_hi` / `hp_lo` | at most 200 kHz | 156.2 / 127.3 | ff_cold / ss_cold |
-| `offset`, 3 sigma of 30 samples | within 6 mV | -1.43 to 2.85 | ss_hot |
+| `hp_hi` / `hp_lo`, over each range's span | at most 200 kHz | 136.3 / 147.8 | ff_cold / ss_cold |
 | `offset_loop` (dcstep undershoot) | at most 15% | 0 | every corner |
-| `pm_offset_hi` / `pm_offset_lo` | at least 45 degrees | 87.1 / 87.8 | ff_hot / ff_cold |
-| `noise_hi` | at most 150 nA rms | 79.8 | ff_hot |
-| `model_hp_hi` / `model_hp_lo` | at most 200 kHz | 156.4 / 117.5 | ff_cold / ss_cold |
-| `model_bw` | within 10% | 3.09 | ss_cold |
-| `step` | at most 15% | 5.52 | ff_hot |
-| `eye_hi` / `eye_lo` | at least 60% | 97.4 / 97.3 | ss_cold |
-| `startup` | at most 25 us | 15.4 | ss_hot |
-| `power` | at most 15 mW at tt | 7.57 | tt |
-| `supply_lf_db` | at most -30 dB | -33.2 | ss_hot |
-| `supply_hf_db` | at most -10 dB | -10.5 | ss_cold |
-| `supply_step_mv` | at most 3 mV | 2.81 | ss_cold |
+| `pm_offset_hi` / `pm_offset_lo` | at least 45 degrees | 87.8 / 87.7 | ff_hot |
+| `noise_hi` | at most 150 nA rms | 73.4 | ff_hot |
+| `model_hp_hi` / `model_hp_lo` | at most 200 kHz | 94.0 / 114.6 | ff_cold / ss_cold |
+| `model_bw` | within 10% | -2.83 | ff_cold |
+| `startup` | at most 25 us | 14.2 | ss_hot |
+| `supply_lf_db` | at most -30 dB | -35.7 | ss_hot |
+| `supply_hf_db` | at most -10 dB | -10.6 | ss_cold |
+| `supply_step_mv` | at most 3 mV | 2.72 | ss_cold |
 
-The in-band supply floor and the step are set outside the offset loop. With ctl held by 1 uF in a copy of the schematic at ss_cold, `supply_hf_db` reads -10.39 dB at 562 MHz and `supply_step_mv` 2.58 mV, with its peak 1 ns after the step.
+The in-band supply floor and the step are set outside the offset loop. With ctl held by 1 uF in a copy of the schematic at ss_cold, `supply_hf_db` read -10.39 dB at 562 MHz and `supply_step_mv` 2.58 mV, with its peak 1 ns after the step (on the undegenerated sink).
 
 ## Crossings
 
-The `supply` and `startup` testbenches and the block's own `ota_offset` were run once at the crossings, with both blocks extracted (`signoff sim crossings/malor.toml supply startup --corner ...`, and `signoff sim signoff/malor_offset_loop.toml ota_offset --corner ss_cold,ff_hot --at vdd=1.89,1.71`). Every figure stays within its row.
+The crossings were run on the earlier sink (3 / 1 um, not degenerated), and have not been rerun since. The `supply` and `startup` testbenches and the block's own `ota_offset` were run once at the crossings, with both blocks extracted (`signoff sim crossings/malor.toml supply startup --corner ...`, and `signoff sim signoff/malor_offset_loop.toml ota_offset --corner ss_cold,ff_hot --at vdd=1.89,1.71`). Every figure stays within its row.
 
 | crossing | `supply_lf_db` | `supply_hf_db` | `supply_step_mv` | `startup_settled_us` |
 |---|---|---|---|---|
