@@ -54,6 +54,8 @@ The loop time constant at the testbench mean rises from 1.9 to 2.9 us in the hig
 
 A range controller's hold-off of 25.6 us covers it more than three times.
 
+The `margins` testbench takes the testbench means. A copy with the means at the tops of the spans (60 and 250 uA) reads the offset loop's phase margin at 89.0 / 88.4 degrees at ss_cold, 87.6 / 87.1 at ff_cold and 87.9 / 88.0 at ss_hot (high / low range), with crossovers of 74 to 148 kHz.
+
 ## Offset at the top of each span
 
 A copy of the `offset` testbench with the two top cases alone (60 uA in the high range, 250 uA in the low range) reads, at 3 sigma of 30 samples with every block extracted:
@@ -67,4 +69,4 @@ A copy of the `offset` testbench with the two top cases alone (60 uA in the high
 
 ctl sits at 1.51 V at 250 uA at ss_hot, so the loop still closes there. The committed `offset` testbench itself reads -4.87 to 5.04 mV at ss_hot (its worst corner) and `correction_lo` 13.5 uA at ff_cold, against 3.9 mV and 11.6 uA on the earlier block. That change is in the mismatch draws, not in the design. The extracted netlist numbers its devices anew, so each sample draws other values. On the schematic, where the draws stay put, the old and new blocks read the same high-range offset (-4.54 to 3.88 against -4.55 to 3.89 mV at ff_cold) and nearly the same correction current (upper 3-sigma bound 14.28 against 14.40 uA). The smaller extra tail adds about 0.1 mV to the low range's offset.
 
-Runs: the figures above are from the extracted blocks, the earlier ones from the same testbenches on a copy of the project before the change. The offset copy ran with `signoff sim` and `--samples 30` at tt, ss_hot, ss_cold and ff_hot. The sizes were chosen from `ac`, `startup` and `dcstep` runs on the schematic, and from a copy of the front end swept in `.dc` over the mean photocurrent to read ctl and iin, neither kept.
+Runs: the figures above are from the extracted blocks, the earlier ones from the same testbenches on a copy of the project before the change. The offset copy ran with `signoff sim` and `--samples 30` at tt, ss_hot, ss_cold and ff_hot, and the margins copy at ss_cold, ff_cold and ss_hot. The sizes were chosen from `ac`, `startup` and `dcstep` runs on the schematic, and from a copy of the front end swept in `.dc` over the mean photocurrent to read ctl and iin, neither kept.
