@@ -6,7 +6,7 @@
 xcb_1 vbo vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xcb_2 vbo vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 ; 3.6 pF in all
 xtail tail vbo vss vss sky130_fd_pr__nfet_01v8 w=1 l=9.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; 1.1 uA, sets gm of the pair and so the corner
-* The tail grows by about 0.7 in the low range. Its transimpedance is six times lower, so the loop there would
+* The tail grows by about 70% in the low range. Its transimpedance is six times lower, so the loop there would
 * otherwise settle from power-up and range changes too slowly. More would lift the corner at 250 uA.
 xtaillo taillo vbo vss vss sky130_fd_pr__nfet_01v8 w=1 l=14 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xswtail tail rng taillo vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
