@@ -33,6 +33,10 @@ xrm2_1 or vbc rx vss sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=2 ad=3.48 as=3.48 pd
 xrm2_2 or vbc rx vss sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=2 ad=3.48 as=3.48 pd=25 ps=25
 xrm3_1 or vbp vdd vdd sky130_fd_pr__pfet_01v8 w=64 l=0.25 nf=8 ad=9.3 as=9.3 pd=72 ps=72
 xrm3_2 or vbp vdd vdd sky130_fd_pr__pfet_01v8 w=64 l=0.25 nf=8 ad=9.3 as=9.3 pd=72 ps=72
+xmd2_1 vss vss vss vss sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=2 ad=3.48 as=3.48 pd=25 ps=25 ; dummy at the row end, beside the main half
+xmd2_2 vss vss vss vss sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=2 ad=3.48 as=3.48 pd=25 ps=25
+xmd3_1 vdd vdd vdd vdd sky130_fd_pr__pfet_01v8 w=64 l=0.25 nf=8 ad=9.3 as=9.3 pd=72 ps=72 ; dummy at the row end
+xmd3_2 vdd vdd vdd vdd sky130_fd_pr__pfet_01v8 w=64 l=0.25 nf=8 ad=9.3 as=9.3 pd=72 ps=72
 
 * FEEDBACK
 * Each half of Rf and of R2 is two units of the full element in series, and the halves are in parallel, so

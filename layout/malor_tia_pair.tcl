@@ -18,6 +18,7 @@ set x_replica 9.0         ;# replica column: cascode, load, output line and resi
 set x_main 27.0           ;# main column
 set x_input 15.0          ;# iin and idum lines from the row
 set x_drain 16.5          ;# links from the finger drain buses to the cascodes
+set x_row_dummy 34.5      ;# dummy cascode and load at each end of their rows
 set y_source_main 27.0    ;# cascode source wires
 set y_source_replica 26.3
 set y_om_cross 39.3
@@ -132,7 +133,7 @@ tap_strip -14.2 14.2 22.6
 hwire metal2 [expr {-$x_main - 0.7}] [expr {$x_main + 0.7}] 38.295 0.3
 hwire metal2 [expr {-$x_main - 1.3}] [expr {$x_main + 1.3}] 43.66 0.3
 hwire metal2 [expr {-$x_main - 7.2}] [expr {$x_main + 7.2}] $y_rng 0.3
-hwire metal2 [expr {-$x_main - 4.55}] [expr {$x_main + 4.55}] $y_vdd 0.3
+hwire metal2 [expr {-$x_row_dummy - 2.95}] [expr {$x_row_dummy + 2.95}] $y_vdd 0.3
 
 # vss spine from the input row to the resistor taps
 tap_strip [expr {-$x_main - 3.5}] [expr {$x_main + 3.5}] $y_tap_res
@@ -165,8 +166,8 @@ hwire metal2 [expr {-$x_main - 0.2}] [expr {$x_main + 0.2}] $y_om_cross 0.3
 hwire metal2 [expr {-$x_replica - 0.2}] [expr {$x_replica + 0.2}] $y_or_cross 0.3
 
 # substrate tap under the main cascodes
-tap_strip [expr {-$x_main - 0.5}] -14.2 22.6
-tap_strip 14.2 [expr {$x_main + 0.5}] 22.6
+tap_strip [expr {-$x_row_dummy - 1.0}] -14.2 22.6
+tap_strip 14.2 [expr {$x_row_dummy + 1.0}] 22.6
 
 # HALVES
 # Each side holds one half of both TIAs, the replica's next to the centre line and the main TIA's outside it,
@@ -278,6 +279,37 @@ foreach side {-1 1} {
         vwire metal4 [expr {$x - 4.0}] [expr {$y_link - 0.3}] [expr {$y_cap - $c2_side / 2 + 0.4}] 0.6
         vwire metal4 [expr {$x + 1.5}] [expr {$y_link - 0.3}] [expr {$y_cap - $cf_side / 2 + 0.4}] 0.6
     }
+}
+
+# ROW-END DUMMIES
+# The dummy cascode has every terminal on vss and the dummy load every terminal on vdd.
+foreach side {-1 1} {
+    set half [expr {$side < 0 ? 1 : 2}]
+    set x $x_row_dummy
+
+    place $cascode xmd2_$half $x $y_cascode
+    # staggered, since neighbouring via pads would be too close in metal1
+    via 1 $x 27.0
+    via 1 [expr {$x - 0.48}] 28.0
+    via 1 [expr {$x + 0.48}] 28.0
+    rect metal2 [expr {$x - 0.66}] 26.85 [expr {$x + 1.15}] 28.15
+    rect metal1 [expr {$x + 0.095}] 38.16 [expr {$x + 1.18}] 38.43
+    via 1 [expr {$x + 1.0}] 38.295
+    vwire metal2 [expr {$x + 1.0}] 25.05 38.45 0.3
+    via 1 [expr {$x + 0.8}] 25.215
+    rect metal1 [expr {$x - 0.385}] 25.2 [expr {$x - 0.095}] 25.84
+    vwire metal1 $x 22.6 25.25 0.4
+
+    place $load xmd3_$half $x $y_load
+    for {set k 0} {$k < 9} {incr k} { via 1 [expr {$x - 2.16 + 0.54 * $k}] 51.0 }
+    hwire metal2 [expr {$x - 2.34}] [expr {$x + 2.95}] 51.0 0.3
+    rect metal2 [expr {$x + 1.98}] 50.85 [expr {$x + 2.95}] [expr {$y_vdd + 0.15}]
+    rect metal1 [expr {$x - 3.3}] 43.53 [expr {$x + 1.495}] 43.795
+    rect metal1 [expr {$x - 3.3}] 52.205 [expr {$x + 2.035}] 52.47
+    rect metal1 [expr {$x - 3.3}] 43.53 [expr {$x - 3.1}] 52.945
+    rect metal1 [expr {$x - 3.3}] 52.715 [expr {$x - 2.6}] 52.945
+    via 1 [expr {$x - 2.45}] $y_vdd
+    via 1 [expr {$x + 2.45}] $y_vdd
 }
 
 # DUMMY PHOTODIODE ON IDUM
