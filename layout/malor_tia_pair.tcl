@@ -58,9 +58,9 @@ proc tap_strip {x1 x2 y} {
     sky130::mcon_draw
 }
 
-proc place {cell id x y {mirrored 1}} {
+proc place {cell id x y} {
     global side
-    set orient [expr {$side < 0 && $mirrored ? "h" : "0"}]
+    set orient [expr {$side < 0 ? "h" : "0"}]
     getcell $cell $orient child 0 0 parent [grid [expr {$side * $x}]]um [grid $y]um
     identify $id
 }

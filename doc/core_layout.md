@@ -88,5 +88,11 @@ The rows that rest on the core were run again on the new extraction, each at the
 | `hp_lo` | at most 200 kHz | all five | 112.4 (ss_cold) | 112.7 (ss_cold) |
 | `step` | at most 15% | tt, ss_cold | 9.71 (ss_cold) | 10.39 (ss_cold) |
 | `eye_hi`, `eye_lo` | at least 60% | tt, ss_cold | 98.78, 98.82 | 98.79, 98.81 |
+| `pm_main_hi`, `pm_main_lo` | at least 45 degrees | all five | 59.8 (ff_cold), 52.9 (ss_cold) | 59.9 (ff_cold), 52.9 (ff_cold) |
+| `pm_replica_hi`, `pm_replica_lo` | at least 45 degrees | all five | 60.0 (ff_cold), 51.6 (ss_cold) | 60.5 (ff_cold), 52.0 (ss_cold) |
+| `offset` | within 6 mV | all five | 3.93 (ss_hot) | -3.27 (ss_hot) |
+| `correction_lo` | within 15 uA | all five | 11.56 (ff_cold) | 13.89 (ff_cold) |
 
-The runs were `signoff sim signoff/malor.toml loops --corner tt,ss_hot,ss_cold,ff_hot,ff_cold -j 2`, the same for `kick` and `ac`, and `step` and `eye` with `--corner tt,ss_cold -j 2`, all on the extracted blocks. The main-loop overshoot rises by 0.7 points at both corners with the added capacitance on om. The gate-feed faults patch the schematic below its input row, so each was applied to a copy and run at tt only, on the patched schematic: `gate_feed_oscillates` gives `finger_loops` 1 and `kick` 2, and `gate_feed_rings` gives `node_q` 158, so both are still caught there. The split-return rows (`finger_loops_split`, `node_q_split`), the other testbenches and the faults at the other corners were not run again here.
+The runs were `signoff sim signoff/malor.toml loops --corner tt,ss_hot,ss_cold,ff_hot,ff_cold -j 2`, the same for `kick` and `ac`, `step` and `eye` with `--corner tt,ss_cold -j 2`, and `margins` and `offset` (30 mismatch samples a corner) at the same five corners in two runs each, all on the extracted blocks. The main-loop overshoot rises by 0.7 points at both corners with the added capacitance on om.
+
+`correction_lo` rises by about a fifth at every corner. The core now has more instances, so the fixed seeds hand out a different set of mismatch draws, and a 3 sigma taken from 30 samples moves by that much from one set to the next. To tell the draws from the design, `offset` was run with 300 samples at ff_cold (`--samples 300 -j 1`) on this core and on a copy of the mirrored one. The common-centroid core gives a sigma of 4.33 uA and a 3 sigma of 13.4 uA, and the mirrored core 4.56 uA and 13.7 uA, so the split does not worsen the correction current. The output offset's 3 sigma is 4.05 mV on both. The gate-feed faults patch the schematic below its input row, so each was applied to a copy and run at tt only, on the patched schematic: `gate_feed_oscillates` gives `finger_loops` 1 and `kick` 2, and `gate_feed_rings` gives `node_q` 158, so both are still caught there. The split-return rows (`finger_loops_split`, `node_q_split`), the other testbenches and the faults at the other corners were not run again here.
