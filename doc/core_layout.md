@@ -14,7 +14,7 @@ The core is 75 um wide and 94 um tall (7045 um^2). Every part of both TIAs is dr
 - Above each TIA half sits its resistor group (y = 67 um), centred on its vertical output line: an R2 dummy, the R2 pair, the Rf pair and an Rf dummy. Each pair is two units of the full element in series, and the two sides are in parallel, so Rf and R2 keep their values at every corner.
 - Each range switch half (W = 12 um) sits outside its resistor group in its own isolated p-well inside deep n-well, with the p-well tap tied to its R2 side and the deep n-well ring to vdd. The switches are at ±16 um (replica) and ±34 um (main).
 - The C2 half sits over each group's mid line and the Cf half over its input line (y = 83 um). Their top plates are joined to the output line on metal4.
-- The replica's 150 fF dummy photodiode is centred above the capacitors, so it is shared by both replica halves.
+- The replica's 150 fF dummy photodiode is centred above the capacitors, on the centre line with the centroids of both TIAs.
 - The two TIAs leave the input row on opposite sides, so metal2 wires cross the centre line to reach the halves on the far side: the cascode sources (mx at y = 27 um, rx at 26.3 um), the outputs (om at 39.3 um, or at 40.5 um) and the inputs (iin at 54.6 um, idum at 55.4 um).
 - Substrate taps above and below the input row, under the main cascodes and across the resistor groups are tied to vss on metal1, with a vss spine on the centre line.
 
