@@ -171,8 +171,8 @@ def test_written_gain_reads_back_complex(tmp_path):
 def test_main_input_gates_split_on_the_schematic():
     text, moved = breaks.split((CELLS / "malor_tia_pair.spice").read_text(), "malor_tia_pair", "iin", ("mos.gate",))
     assert moved == 8
-    assert "xmsw mmid rng iin mmid" in text  # the range switch keeps its source on iin
-    assert "xmrf om iin vss" in text
+    assert "xmsw_1 mmid1 rng iin mmid1" in text  # the range switch keeps its source on iin
+    assert "xmrf_1b mrf1 iin vss" in text
     assert text.count("iin_break") == 9
     assert f"{breaks.SOURCE} iin_break iin dc 0 ac {{{breaks.VOLTAGE}}}" in text
     assert f"{breaks.SINK} 0 iin dc 0 ac {{{breaks.CURRENT}}}" in text
