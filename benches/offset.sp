@@ -1,8 +1,9 @@
-MALOR output offset with the offset loop closed, untrimmed
-.include lib/fixture.spice
-.include lib/photodiode.spice
+MALOR output offset with the offset loop closed, untrimmed, and the buffer's margins on the same part
+* Run by malor.offset_bench, which includes the fixture and photodiode after the corner's netlist and writes the
+* buffer's device probes over the two placeholders. Each device NAME comes back as NAME_dut_margin (Vds less
+* Vdsat, the worst of its fingers).
 
-.param photo=10u lowrange=0 bump=0
+.param photo=10u lowrange=0 bump=0 hold=0 ctl_held=0 db_held=0
 
 vdd vdd 0 {vdd}
 vpd vpd 0 {vdd}
@@ -16,13 +17,25 @@ imean vpd iin dc {photo}
 * difference of the DC currents in the main and replica feedback networks.
 ibump vpd xdut.xafe.idum dc {bump}
 
-* One mismatch sample holds across alterparam and reset, so every case below
-* sees the same offsets. Each case prints under its own name, and offset_mv
-* takes the one farthest from zero, because the statistic needs one value a
-* sample and a worst case must still come through.
+* HELD LOOPS
+* The low range's one and zero levels are excursions from the mean that are too short for the offset loop or the
+* servo to follow. Their cases hold the offset loop's ctl and the servo output db at the mean case's values,
+* each through 1 Ohm that the hold parameter switches in.
+rhold_ctl xdut.ctl held_ctl {hold ? 1 : 1e12}
+vhold_ctl held_ctl 0 dc {ctl_held}
+rhold_db xdut.xafe.xbuf.db held_db {hold ? 1 : 1e12}
+vhold_db held_db 0 dc {db_held}
+
+* One mismatch sample holds across alterparam and reset, so every case below sees the same part. Each case
+* prints under its own name, and offset_mv takes the one farthest from zero, because the statistic needs one
+* value a sample and a worst case must still come through.
 .control
-save v(outp) v(outn) v(iin) v(xdut.xafe.om) v(xdut.xafe.or) v(xdut.xafe.idum)
+save v(outp) v(outn) v(iin) v(xdut.xafe.om) v(xdut.xafe.or) v(xdut.xafe.idum) v(xdut.ctl) v(xdut.xafe.xbuf.db)
+${device_saves}
+
+* HIGH RANGE AT THE MEAN
 op
+${device_vectors}
 let offset_hi_mv = (v(outp) - v(outn)) * 1000
 print offset_hi_mv
 set case_hi = "$&offset_hi_mv"
@@ -30,6 +43,16 @@ let across_main = v(xdut.xafe.om) - v(iin)
 let across_replica = v(xdut.xafe.or) - v(xdut.xafe.idum)
 set main_hi = "$&across_main"
 set replica_hi = "$&across_replica"
+let out_cm_v = v(outp)
+print out_cm_v
+let out_cm_v = v(outn)
+print out_cm_v
+let servo_pair_margin_v = xsa_dut_margin
+print servo_pair_margin_v
+let servo_pair_margin_v = xsb_dut_margin
+print servo_pair_margin_v
+let servo_pair_margin_v = xst_dut_margin
+print servo_pair_margin_v
 
 * CORRECTION CURRENT, HIGH RANGE
 alterparam bump=1u
@@ -40,12 +63,17 @@ let correction_hi_ua = ($main_hi - $replica_hi) / resistance * 1e6
 print correction_hi_ua
 alterparam bump=0
 
+* DARK, BOTH RANGES
 alterparam photo=0
 reset
 op
 let offset_dark_hi_mv = (v(outp) - v(outn)) * 1000
 print offset_dark_hi_mv
 set case_dark_hi = "$&offset_dark_hi_mv"
+let out_cm_v = v(outp)
+print out_cm_v
+let out_cm_v = v(outn)
+print out_cm_v
 
 alterparam lowrange=1
 reset
@@ -53,10 +81,16 @@ op
 let offset_dark_lo_mv = (v(outp) - v(outn)) * 1000
 print offset_dark_lo_mv
 set case_dark_lo = "$&offset_dark_lo_mv"
+let out_cm_v = v(outp)
+print out_cm_v
+let out_cm_v = v(outn)
+print out_cm_v
 
+* LOW RANGE AT THE MEAN
 alterparam photo=100u
 reset
 op
+${device_vectors}
 let offset_lo_mv = (v(outp) - v(outn)) * 1000
 print offset_lo_mv
 set case_lo = "$&offset_lo_mv"
@@ -64,6 +98,20 @@ let across_main = v(xdut.xafe.om) - v(iin)
 let across_replica = v(xdut.xafe.or) - v(xdut.xafe.idum)
 set main_lo = "$&across_main"
 set replica_lo = "$&across_replica"
+let out_cm_v = v(outp)
+print out_cm_v
+let out_cm_v = v(outn)
+print out_cm_v
+let servo_pair_margin_v = xsa_dut_margin
+print servo_pair_margin_v
+let servo_pair_margin_v = xsb_dut_margin
+print servo_pair_margin_v
+let servo_pair_margin_v = xst_dut_margin
+print servo_pair_margin_v
+let ctl_mean = v(xdut.ctl)
+let db_mean = v(xdut.xafe.xbuf.db)
+set ctl_lo = "$&ctl_mean"
+set db_lo = "$&db_mean"
 
 * CORRECTION CURRENT, LOW RANGE
 alterparam bump=5u
@@ -72,6 +120,33 @@ op
 let resistance = ($replica_lo - (v(xdut.xafe.or) - v(xdut.xafe.idum))) / 5u
 let correction_lo_ua = ($main_lo - $replica_lo) / resistance * 1e6
 print correction_lo_ua
+alterparam bump=0
+
+* LOW RANGE ZERO LEVEL, LOOPS HELD
+* The photocurrent is zero and outn sits high, which takes Vsd from the follower current sources.
+alterparam hold=1
+alterparam ctl_held=$ctl_lo
+alterparam db_held=$db_lo
+alterparam photo=0
+reset
+op
+${device_vectors}
+let cs_margin_zero_v = xcsp_dut_margin
+print cs_margin_zero_v
+let cs_margin_zero_v = xcsn_dut_margin
+print cs_margin_zero_v
+
+* LOW RANGE ONE LEVEL, LOOPS HELD
+* The photocurrent is 200 uA and om sits low, which takes Vds from the main level-shift sink.
+alterparam photo=200u
+reset
+op
+${device_vectors}
+let sink_margin_one_v = xskn_dut_margin
+print sink_margin_one_v
+let sink_margin_one_v = xskp_dut_margin
+print sink_margin_one_v
+alterparam hold=0
 
 * WORST CASE
 let offset_mv = $case_lo

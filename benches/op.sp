@@ -93,15 +93,13 @@ let cs_margin_zero_v = vecmin(margins_zero)
 print cs_margin_zero_v
 
 * SERVO MARGIN
-* The input pair, then its two tail sources
+* The input pair, then its tail source
 meas tran servo_a_hi_v min xsa_hi_margin from=100n to=200n
 meas tran servo_b_hi_v min xsb_hi_margin from=100n to=200n
 meas tran servo_a_lo_v min xsa_lo_margin from=100n to=200n
 meas tran servo_b_lo_v min xsb_lo_margin from=100n to=200n
-meas tran tail_a_hi_v min xsta_hi_margin from=100n to=200n
-meas tran tail_b_hi_v min xstb_hi_margin from=100n to=200n
-meas tran tail_a_lo_v min xsta_lo_margin from=100n to=200n
-meas tran tail_b_lo_v min xstb_lo_margin from=100n to=200n
+meas tran tail_hi_v min xst_hi_margin from=100n to=200n
+meas tran tail_lo_v min xst_lo_margin from=100n to=200n
 let servo_pair_margin_v = servo_a_hi_v
 print servo_pair_margin_v
 let servo_pair_margin_v = servo_b_hi_v
@@ -110,13 +108,9 @@ let servo_pair_margin_v = servo_a_lo_v
 print servo_pair_margin_v
 let servo_pair_margin_v = servo_b_lo_v
 print servo_pair_margin_v
-let servo_pair_margin_v = tail_a_hi_v
+let servo_pair_margin_v = tail_hi_v
 print servo_pair_margin_v
-let servo_pair_margin_v = tail_b_hi_v
-print servo_pair_margin_v
-let servo_pair_margin_v = tail_a_lo_v
-print servo_pair_margin_v
-let servo_pair_margin_v = tail_b_lo_v
+let servo_pair_margin_v = tail_lo_v
 print servo_pair_margin_v
 
 * SINK MARGIN ON A LOW-RANGE ONE

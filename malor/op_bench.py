@@ -12,11 +12,11 @@ TEMPLATE = deck.BENCHES / "op.sp"
 PARTS = [deck.BENCHES / "lib" / "fixture.spice", deck.BENCHES / "lib" / "photodiode.spice"]
 INSTANCE = "xafe.xbuf"  # path of the buffer below each copy of the fixture
 COPIES = ("hi", "lo", "z", "one")
-DEVICES = ("xcsp", "xcsn", "xfn", "xsa", "xsb", "xsta", "xstb", "xskn", "xskp")
+DEVICES = ("xcsp", "xcsn", "xfn", "xsa", "xsb", "xst", "xskn", "xskp")
 WIDTH_TOLERANCE = 0.01  # as LVS, after fingers are merged
 
 # Figures and how many values the deck prints of each
-FIGURES = {"power_mw": 2, "out_cm_v": 4, "cs_margin_v": 1, "cs_margin_zero_v": 1, "servo_pair_margin_v": 8,
+FIGURES = {"power_mw": 2, "out_cm_v": 4, "cs_margin_v": 1, "cs_margin_zero_v": 1, "servo_pair_margin_v": 6,
            "sink_margin_one_v": 2, "follower_ua": 2}
 VALUE = re.compile(r"^\s*([a-z_][a-z0-9_]*)\s*=\s*([-+]?[0-9.]+(?:e[-+]?[0-9]+)?)\s*$", re.IGNORECASE)
 
@@ -135,13 +135,13 @@ def filled(found, template=TEMPLATE):
     return lines[0], body
 
 
-def figures(log):
-    """[(name, value)] of the figures in the order printed, each printed exactly as often as FIGURES says."""
+def figures(log, counts=FIGURES, bench="op"):
+    """[(name, value)] of the figures in the order printed, each printed exactly as often as `counts` says."""
     values = [(match.group(1).lower(), float(match.group(2))) for line in log.splitlines()
-              if (match := VALUE.match(line)) and match.group(1).lower() in FIGURES]
-    for name, count in FIGURES.items():
+              if (match := VALUE.match(line)) and match.group(1).lower() in counts]
+    for name, count in counts.items():
         if (printed := sum(1 for found, _ in values if found == name)) != count:
-            raise BadInput(f"the op deck printed {name} {printed} times, not {count}")
+            raise BadInput(f"the {bench} deck printed {name} {printed} times, not {count}")
     return values
 
 

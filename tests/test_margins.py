@@ -184,7 +184,7 @@ def test_sink_and_servo_gates_split_on_the_schematic():
     assert moved == 1
     text, moved = breaks.split((CELLS / "malor_buffer.spice").read_text(), "malor_buffer", "cm", ("mos.gate",))
     assert moved == 1
-    assert "xsb db cm_break tailb vss" in text
+    assert "xsb db cm_break tail vss" in text
 
 
 def test_gates_split_on_the_extracted_form():
