@@ -62,8 +62,8 @@ xstd vt vt vss vss sky130_fd_pr__nfet_01v8 w=32 l=2 nf=8 ad=4.64 as=5.8 pd=34.32
 xst tail vt vss vss sky130_fd_pr__nfet_01v8 w=1.6 l=2 ad=0.464 as=0.464 pd=3.78 ps=3.78 ; 0.9 uA, a twentieth of xstd
 xsa da ref tail vss sky130_fd_pr__nfet_01v8 w=4 l=8 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 ; long for matching and a Vgs that leaves the pair its Vds
 xsb db cm tail vss sky130_fd_pr__nfet_01v8 w=4 l=8 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
-xla da da vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=4 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 ; weak inversion, for a low Vsg
-xlb db da vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=4 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+xla da da vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=4 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74 ; weak inversion, for a low Vsg
+xlb db da vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=4 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74
 * 10 pF, dominant pole
 xcc1 db vdd sky130_fd_pr__cap_mim_m3_1 w=28.5 l=28.5
 xcc2 db vdd sky130_fd_pr__cap_mim_m3_1 w=28.5 l=28.5

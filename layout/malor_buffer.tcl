@@ -66,12 +66,14 @@ set csm [device sky130_fd_pr__nfet_01v8 {w 4 l 1 nf 1 guard 1 viagl 100}]
 set ptr [device sky130_fd_pr__pfet_01v8 {w 3 l 0.15 nf 1 guard 1 viagl 100}]
 set sink [device sky130_fd_pr__nfet_01v8 {w 22.5 l 3 nf 16 guard 1 viagl 100}]
 set nd [device sky130_fd_pr__nfet_01v8 {w 24 l 3 nf 6 guard 1 viagl 100}]
-set tails [device sky130_fd_pr__nfet_01v8 {w 4 l 2 nf 16 guard 1 viagl 100}]
-set pair [device sky130_fd_pr__nfet_01v8 {w 4 l 2 nf 1 guard 1 viagl 100}]
-set loads [device sky130_fd_pr__pfet_01v8 {w 10 l 0.5 nf 8 guard 1 viagl 100}]
+set std [device sky130_fd_pr__nfet_01v8 {w 4 l 2 nf 8 guard 1 viagl 100}]
+set tail [device sky130_fd_pr__nfet_01v8 {w 1.6 l 2 nf 1 guard 1 viagl 100}]
+set pair [device sky130_fd_pr__nfet_01v8 {w 2 l 8 nf 1 guard 1 viagl 100}]
+set loads [device sky130_fd_pr__pfet_01v8 {w 2 l 4 nf 8 guard 1 viagl 100}]
+set ps [device sky130_fd_pr__pfet_01v8 {w 10 l 0.5 nf 16 guard 1 viagl 100}]
 set lsr [device sky130_fd_pr__res_high_po_5p73 [list w 5.73 l $ls_length guard 0]]
 set mim [device sky130_fd_pr__cap_mim_m3_1 [list w $mim_side l $mim_side]]
-foreach length {40 77 81 24 47 44.6} {
+foreach length {40 81 24 47 44.6} {
     set r35($length) [device sky130_fd_pr__res_high_po_0p35 [list w 0.35 l $length guard 0]]
 }
 
@@ -246,78 +248,57 @@ via 2 26.5 52.0
 hwire metal2 0.5 97.5 121.0 0.3
 hwire metal2 0.5 196.0 122.5 0.3
 
-# ROW 4: SERVO AMPLIFIER
+# ROW 4: SERVO TAIL AND PAIR
 set y_row4 136.0
 
-# tails and their diode share one device: drains taila, vt, vt, tailb, tailb, vt, vt, taila
-set x_tails 20.0
-place $tails xst $x_tails $y_row4
-gate_bars $x_tails $y_row4 16 4 2
-set evens {}
-for {set k 0} {$k <= 16} {incr k 2} { lappend evens $k }
-strap $x_tails $y_row4 16 2 $evens 134.4
-strap $x_tails $y_row4 16 2 {3 5 11 13} 135.4
-strap $x_tails $y_row4 16 2 {1 15} 136.4
-strap $x_tails $y_row4 16 2 {7 9} 137.4
-hwire metal2 [sx $x_tails 16 2 15] 36.7 136.4 0.3
-ring_via $x_tails 19.1 n 134.4
-set xg [gx $x_tails 16 2 5]
-set y [gate_via $x_tails $y_row4 16 4 2 5 1]
+# tail diode xstd, drains on the odd stripes and tied to its gate
+set x_std 11.0
+place $std xstd $x_std $y_row4
+gate_bars $x_std $y_row4 8 4 2
+strap $x_std $y_row4 8 2 {0 2 4 6 8} 134.4
+strap $x_std $y_row4 8 2 {1 3 5 7} 137.4
+ring_via $x_std 9.94 n 134.4
+set xg [gx $x_std 8 2 3]
+set y [gate_via $x_std $y_row4 8 4 2 3 1]
 via 2 $xg $y
-riser $xg 135.4 151.0
-riser 36.5 136.4 143.0
-riser 21.0 137.4 144.0
+riser $xg 137.4 151.0
 
-# servo pair, ABBA
-foreach {x kind} {44.0 A 49.0 B 54.0 B 59.0 A} {
+# tail xst
+set x_st 25.0
+place $tail xst $x_st $y_row4
+gate_bars $x_st $y_row4 1 1.6 2
+ring_via $x_st 1.925 n 134.4
+set xs [sx $x_st 1 2 0]
+via 1 $xs 135.5
+vwire metal2 $xs 134.4 135.5 0.3
+set xd [sx $x_st 1 2 1]
+via 1 $xd 136.4
+riser $xd 136.4 143.0
+set y [gate_via $x_st $y_row4 1 1.6 2 0 1]
+via 2 $x_st $y
+riser $x_st $y 151.0
+
+# servo pair, ABBA, each cell one finger of L = 8 um
+foreach {x kind} {34.0 A 45.0 B 56.0 B 67.0 A} {
     place $pair xs[string tolower $kind][expr {$x < 50 ? 1 : 2}] $x $y_row4
-    gate_bars $x $y_row4 1 4 2
-    ring_via $x 1.925 n 134.4
-    set xs [sx $x 1 2 0]
-    set xd [sx $x 1 2 1]
-    via 1 $xs 135.0
-    via 1 $xd 136.0
-    set y [gate_via $x $y_row4 1 4 2 0 1]
+    gate_bars $x $y_row4 1 2 8
+    ring_via $x 4.925 n 134.4
+    set xs [sx $x 1 8 0]
+    set xd [sx $x 1 8 1]
+    via 1 $xs 135.4
+    via 1 $xd 136.6
+    set y [gate_via $x $y_row4 1 2 8 0 1]
     via 2 $x $y
+    riser $xs 135.4 143.0
     if {$kind eq "A"} {
-        riser $xs 135.0 143.0
-        riser $xd 136.0 145.0
+        riser $xd 136.6 145.0
         riser $x $y 147.0
     } else {
-        riser $xs 135.0 144.0
-        riser $xd 136.0 146.0
+        riser $xd 136.6 146.0
         riser $x $y 148.0
     }
 }
 hwire metal2 1.0 82.65 134.4 0.3
-
-# mirror loads (drains da, db, db, da) and the sink driver
-set x_loads 67.0
-place $loads xl $x_loads $y_row4
-gate_bars $x_loads $y_row4 8 10 0.5
-strap $x_loads $y_row4 8 0.5 {0 2 4 6 8} 139.0
-strap $x_loads $y_row4 8 0.5 {1 7} 133.0
-strap $x_loads $y_row4 8 0.5 {3 5} 135.0
-ring_via $x_loads 3.995 p 139.0
-set xg [gx $x_loads 8 0.5 3]
-set y [gate_via $x_loads $y_row4 8 10 0.5 3 1]
-via 2 $xg $y
-riser $xg 133.0 145.0
-hwire metal2 66.0 68.2 135.0 0.3
-riser 68.0 135.0 146.0
-
-set x_ps 77.5
-place $loads xps $x_ps $y_row4
-gate_bars $x_ps $y_row4 8 10 0.5
-strap $x_ps $y_row4 8 0.5 {0 2 4 6 8} 139.0
-strap $x_ps $y_row4 8 0.5 {1 3 5 7} 133.0
-ring_via $x_ps 3.995 p 139.0
-set xg [gx $x_ps 8 0.5 3]
-set y [gate_via $x_ps $y_row4 8 10 0.5 3 1]
-via 2 $xg $y
-riser $xg $y 146.0
-riser 78.5 133.0 150.0
-hwire metal2 63.0 88.15 139.0 0.3
 
 # target diode (xptr) in its own n-well, body and source on rx
 set x_ptr 84.0
@@ -332,28 +313,63 @@ via 1 [sx $x_ptr 1 0.15 1] 135.0
 ring_via $x_ptr 1.055 p 135.0
 hwire metal2 83.0 93.65 135.0 0.3
 
+# ROW 5: SERVO LOADS AND SINK DRIVER
+set y_row5 162.0
+
+# mirror loads, drains da, db, db, da, gates on da
+set x_loads 20.0
+place $loads xl $x_loads $y_row5
+gate_bars $x_loads $y_row5 8 2 4
+strap $x_loads $y_row5 8 4 {0 2 4 6 8} 161.3
+strap $x_loads $y_row5 8 4 {1 7} 161.95
+strap $x_loads $y_row5 8 4 {3 5} 162.6
+set ring [ring_via $x_loads 17.995 p 161.3]
+hwire metal2 [expr {$ring - 0.15}] [sx $x_loads 8 4 0] 161.3 0.3
+set xg [gx $x_loads 8 4 0]
+set y [gate_via $x_loads $y_row5 8 2 4 0 1]
+via 2 $xg $y
+riser $xg 145.0 $y
+riser [sx $x_loads 8 4 1] 145.0 161.95
+riser [sx $x_loads 8 4 3] 146.0 162.6
+riser [sx $x_loads 8 4 8] 152.0 161.3
+
+# sink driver xps, drains on vsk
+set x_ps 50.0
+place $ps xps $x_ps $y_row5
+gate_bars $x_ps $y_row5 16 10 0.5
+set evens {}
+for {set k 0} {$k <= 16} {incr k 2} { lappend evens $k }
+strap $x_ps $y_row5 16 0.5 $evens 158.0
+strap $x_ps $y_row5 16 0.5 {1 3 5 7 9 11 13 15} 166.0
+set ring [ring_via $x_ps 7.155 p 158.0]
+hwire metal2 [expr {$ring - 0.15}] [sx $x_ps 16 0.5 0] 158.0 0.3
+set xg [gx $x_ps 16 0.5 9]
+set y [gate_via $x_ps $y_row5 16 10 0.5 9 -1]
+via 2 $xg $y
+riser $xg 146.0 $y
+riser [sx $x_ps 16 0.5 0] 152.0 158.0
+riser [sx $x_ps 16 0.5 15] 150.0 166.0
+
 # SERVO TRACKS
-hwire metal2 36.3 89.2 143.0 0.3      ;# taila
-hwire metal2 20.8 91.7 144.0 0.3      ;# tailb
-hwire metal2 44.9 66.8 145.0 0.3      ;# da
-hwire metal2 49.9 97.7 146.0 0.3      ;# db
-hwire metal2 43.8 95.45 147.0 0.3     ;# ref
-hwire metal2 48.8 92.95 148.0 0.3     ;# cm
-hwire metal2 61.8 78.7 150.0 0.3      ;# vsk
-hwire metal2 14.0 82.0 151.0 0.3      ;# vt
+hwire metal2 25.9 63.1 143.0 0.3      ;# tail
+hwire metal2 4.7 71.3 145.0 0.3       ;# da
+hwire metal2 15.5 97.7 146.0 0.3      ;# db
+hwire metal2 33.8 95.45 147.0 0.3     ;# ref
+hwire metal2 44.8 92.95 148.0 0.3     ;# cm
+hwire metal2 55.3 62.2 150.0 0.3      ;# vsk
+hwire metal2 9.65 82.0 151.0 0.3      ;# vt
 riser 62.0 $y_vsk 150.0
 
-# vdd between the rows and to the servo capacitor
+# vdd between the rows, to the servo capacitor and up to row 5
 riser 86.5 69.0 139.0
+hwire metal2 86.3 88.2 139.0 0.3
 riser 88.0 139.0 152.0
-hwire metal2 87.8 131.2 152.0 0.3
+hwire metal2 36.9 131.2 152.0 0.3
 
-# SENSE, TARGET AND DEGENERATION RESISTORS
-# Columns of res_high_po w=0.35 beside the capacitors: xrdg in two halves, then the sense and target chains.
+# SENSE AND TARGET RESISTORS
+# Columns of res_high_po w=0.35 beside the capacitors
 place $r35(40) xrcp 89.0 25.0
 place $r35(40) xrcn 91.5 25.0
-place $r35(77) xrdg1 89.0 101.0
-place $r35(77) xrdg2 91.5 101.0
 place $r35(81) xrcg 94.0 47.0
 place $r35(47) xrtb 94.0 118.0
 place $r35(24) xrta 96.5 76.0
@@ -374,13 +390,6 @@ via 1 94.0 5.3
 via 1 94.0 88.5
 hwire metal2 92.6 94.13 88.5 0.3
 via 2 92.75 88.5
-
-# xrdg halves joined at the bottom, taila and tailb at the top
-rect metal1 89.0 61.3 91.5 61.7
-via 1 89.0 140.5
-riser 89.0 140.5 143.0
-via 1 91.5 140.5
-riser 91.5 140.5 144.0
 
 # target: xrta from vdd, xrtb to rx, xrtc to vss, all meeting at ref
 via 1 96.5 63.0
