@@ -6,9 +6,9 @@ xfn vss gn outn outn sky130_fd_pr__pfet_01v8 w=300 l=0.2 nf=20 ad=43.5 as=52.2 p
 xfp vss gp outp outp sky130_fd_pr__pfet_01v8 w=300 l=0.2 nf=20 ad=43.5 as=52.2 pd=303.5 ps=364.2
 
 * CURRENT SOURCES
-xcsn outn vcs vdd vdd sky130_fd_pr__pfet_01v8 w=300 l=0.6 nf=20 ad=43.5 as=43.5 pd=303.5 ps=303.5 ; 0.3 mA, low Vdsat, long for matching
+xcsn outn vcs vdd vdd sky130_fd_pr__pfet_01v8 w=300 l=0.6 nf=20 ad=43.5 as=43.5 pd=303.5 ps=303.5 ; 0.25 mA, low Vdsat, long for matching
 xcsp outp vcs vdd vdd sky130_fd_pr__pfet_01v8 w=300 l=0.6 nf=20 ad=43.5 as=43.5 pd=303.5 ps=303.5
-xcsd vcs vcs vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.6 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16 ; ratio 19, trimmed for Vsd of the sources
+xcsd vcs vcs vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.6 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16 ; ratio 15, which leaves Vsg of the followers and Vdsat of the sources low enough for both margins at ss_cold
 xcsm vcs vbs vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.6 ps=8.6 ; copy of the vbs diode, 20 uA
 
 * LEVEL SHIFT
@@ -51,13 +51,13 @@ xrcn outn cm vss sky130_fd_pr__res_high_po w=0.35 l=40
 xrcg cm vss vss sky130_fd_pr__res_high_po w=0.35 l=81 ; 82 kOhm
 xrta vdd ref vss sky130_fd_pr__res_high_po w=0.35 l=24 ; 25 kOhm
 xrtb ref rx vss sky130_fd_pr__res_high_po w=0.35 l=47 ; 48 kOhm
-xrtc ref vss vss sky130_fd_pr__res_high_po w=0.35 l=44.6 ; 46 kOhm
+xrtc ref vss vss sky130_fd_pr__res_high_po w=0.35 l=45.6 ; 47 kOhm, trimmed up from 46 to centre the outputs between the sink and source margins at ss_cold
 xptr vss vss rx rx sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.6 ps=6.6 ; 3 uA/um
 
 * SERVO AMPLIFIER
 * A plain pair in weak inversion on one tail, so its offset is that of the pair and loads alone. Its gm into the
 * 10 pF at db sets the crossover near 1 MHz, below the 4 MHz pole of the level shift.
-xstp vt vcs vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.6 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16 ; copy of xcsd, 20 uA
+xstp vt vcs vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.6 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16 ; copy of xcsd, 20 uA
 xstd vt vt vss vss sky130_fd_pr__nfet_01v8 w=32 l=2 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9
 xst tail vt vss vss sky130_fd_pr__nfet_01v8 w=1.6 l=2 ad=0.464 as=0.464 pd=3.78 ps=3.78 ; 0.9 uA, a twentieth of xstd
 xsa da ref tail vss sky130_fd_pr__nfet_01v8 w=4 l=8 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 ; long for matching and a Vgs that leaves the pair its Vds

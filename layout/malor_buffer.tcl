@@ -61,7 +61,7 @@ proc ring_via {xc hw type y} {
 # DEVICE CELLS
 set fol [device sky130_fd_pr__pfet_01v8 {w 15 l 0.2 nf 10 guard 1 viagl 100}]
 set cs [device sky130_fd_pr__pfet_01v8 {w 15 l 0.6 nf 40 guard 1 viagl 100}]
-set csd [device sky130_fd_pr__pfet_01v8 {w 8 l 0.6 nf 2 guard 1 viagl 100}]
+set csd [device sky130_fd_pr__pfet_01v8 {w 10 l 0.6 nf 2 guard 1 viagl 100}]
 set csm [device sky130_fd_pr__nfet_01v8 {w 4 l 1 nf 1 guard 1 viagl 100}]
 set ptr [device sky130_fd_pr__pfet_01v8 {w 3 l 0.15 nf 1 guard 1 viagl 100}]
 set sink [device sky130_fd_pr__nfet_01v8 {w 22.5 l 3 nf 16 guard 1 viagl 100}]
@@ -73,7 +73,7 @@ set loads [device sky130_fd_pr__pfet_01v8 {w 2 l 4 nf 8 guard 1 viagl 100}]
 set ps [device sky130_fd_pr__pfet_01v8 {w 10 l 0.5 nf 16 guard 1 viagl 100}]
 set lsr [device sky130_fd_pr__res_high_po_5p73 [list w 5.73 l $ls_length guard 0]]
 set mim [device sky130_fd_pr__cap_mim_m3_1 [list w $mim_side l $mim_side]]
-foreach length {40 81 24 47 44.6} {
+foreach length {40 81 24 47 45.6} {
     set r35($length) [device sky130_fd_pr__res_high_po_0p35 [list w 0.35 l $length guard 0]]
 }
 
@@ -165,15 +165,15 @@ riser 46.0 61.0 78.5
 # source mirror diode (xcsd) and the copy that feeds the tail diode (xstp)
 foreach {x id} {75.5 xcsd 80.5 xstp} {
     place $csd $id $x $y_row2
-    gate_bars $x $y_row2 2 8 0.6
+    gate_bars $x $y_row2 2 10 0.6
     strap $x $y_row2 2 0.6 {0 2} 69.0
     ring_via $x 1.725 p 69.0
     set xg [gx $x 2 0.6 0]
     foreach side {-1 1} {
-        set y [gate_via $x $y_row2 2 8 0.6 0 $side]
+        set y [gate_via $x $y_row2 2 10 0.6 0 $side]
         via 2 $xg $y
     }
-    riser $xg 53.5 [expr {$y_row2 + [pad_y 8 0.6 1]}]
+    riser $xg 53.5 [expr {$y_row2 + [pad_y 10 0.6 1]}]
 }
 hwire metal2 34.0 96.65 69.0 0.3
 via 1 75.5 65.0
@@ -373,7 +373,7 @@ place $r35(40) xrcn 91.5 25.0
 place $r35(81) xrcg 94.0 47.0
 place $r35(47) xrtb 94.0 118.0
 place $r35(24) xrta 96.5 76.0
-place $r35(44.6) xrtc 96.5 118.0
+place $r35(45.6) xrtc 96.5 118.5
 
 # xrcp and xrcn: outputs at the bottom, cm at the top
 via 1 89.0 4.0
@@ -401,9 +401,9 @@ riser 95.25 94.1 147.0
 via 1 94.0 142.5
 hwire metal2 93.5 94.13 142.5 0.3
 vwire metal2 93.5 134.85 142.65 0.3
-via 1 96.5 141.3
-hwire metal2 96.0 96.63 141.3 0.3
-riser 96.0 5.0 141.3
+via 1 96.5 142.3
+hwire metal2 96.0 96.63 142.3 0.3
+riser 96.0 5.0 142.3
 
 # CAPACITORS
 # Rows of three units: xcbn, xcbp, xcbp, xcbn for the level shift, then two rows of xcc. Each row's bottom
