@@ -6,12 +6,12 @@ The follower block (`malor_buffer`) is drawn by `layout/malor_buffer.tcl`, a Mag
 
 ## Floorplan
 
-The buffer is 196 um wide and 197 um tall (38484 um^2). The devices fill the left half in four rows, the resistors of the servo stand in four columns beside them, and the capacitors fill the right half.
+The buffer is 196 um wide and 197 um tall (38484 um^2). The devices fill the left half in five rows, the sense and target resistors stand in columns beside them, and the capacitors fill the right half.
 
 - The level-shift sinks are one pair of stacked nfet_01v8 devices (22.5 um fingers, L = 3 um) whose drains alternate between gn and gp in the order ABBAABBA. Their diode `xnd` sits beside them with its gate row on the same line.
 - The followers are four cells placed ABBA (main, replica, replica, main), each half a follower in its own n-well, with the guard ring tied to the cell's source. Their current sources share one pfet_01v8 device whose drains alternate between outn and outp in the order ABBA, five times over. The source mirror's diode `xcsd` and its copy `xstp` sit next to it.
 - The level-shift resistors (res_high_po w = 5.73 um) are each split into two halves in series and drawn in the order D A B B A D, with a shorted dummy at each end.
-- The servo's tails and their diode `xstd` share one device (drains taila, vt, vt, tailb, tailb, vt, vt, taila). The input pair is four cells in ABBA order. The mirror loads share one device (drains da, db, db, da), and the sink driver `xps` and the target diode `xptr` (in its own n-well on rx) sit beside them.
+- The servo's fourth row holds the tail diode `xstd`, the tail `xst` and the input pair, four cells of one L = 8 um finger in ABBA order, with the target diode `xptr` (in its own n-well on rx) at its end. The fifth row, above the servo's tracks, holds the mirror loads, one device whose drains run da, db, db, da, and the sink driver `xps`.
 - The capacitors are rows of three 28.5 um units. The rows of the level shift run xcbn, xcbp, xcbp, xcbn from the bottom, so both have their centroid on the same line. The servo's xcc takes the two top rows. The bottom plates of a row are one sheet of metal3, and the top plates meet in a metal4 comb above the row.
 - Every nfet sits in its own p-tap guard ring and every pfet in its own n-tap ring. Device terminals are strapped on metal2 inside each device, and nets run on metal3 across the rows and on metal2 in the channels between them.
 
@@ -36,9 +36,9 @@ The pins are labelled on metal2 in the top cell, in the schematic's order.
 | check | result |
 |---|---|
 | DRC, KLayout deck and Magic full rules | no violation |
-| LVS | 51 devices and 7 ports match |
-| wiring capacitance | 2602 fF, of which 446 fF lies across each level-shift capacitor and 452 fF across xcc |
-| `buffer_out_cm` | 1.333 V at tt, 1.261 V at ss_hot, 1.336 V at ff_hot (at least 1.2) |
+| LVS | 48 devices and 7 ports match |
+| wiring capacitance | 2639 fF, of which 446 and 444 fF lie across the level-shift capacitors and 454 fF across xcc |
+| `buffer_out_cm` | 1.334 V at tt, 1.261 V at ss_hot, 1.342 V at ff_hot (at least 1.2) |
 
 These figures come from `signoff run signoff/malor_buffer.toml` on the extracted layout (capacitance only).
 

@@ -14,3 +14,5 @@ With the final 10 pF bypass the crossover is 0.7 to 1.8 MHz and the phase margin
 Runs: crossover, phase margin and peaking come from block-level injection decks of the buffer on the schematic, which were not kept; the overshoot from `signoff sim signoff/malor.toml step` at the five corners on the schematic.
 
 The 6 pF was later raised to 10 pF, when the input pair was taken out of triode at ss_cold and the loop gained speed (see the note on the servo pair in triode).
+
+The degeneration and the split tails were later replaced by a plain pair on one tail, because the degenerated pair's own offset moved the output level by tens of millivolts (see the note on the servo offset).

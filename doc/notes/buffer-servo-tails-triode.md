@@ -22,3 +22,5 @@ The servo's split tails `xsta` and `xstb` (W = 2 um, L = 1 um) copied the vbs di
 The `op` testbench now reads the tails with the pair under `servo_pair_margin`. With the buffer drawn and extracted it reads 0.142 V at ss_hot and at least 0.159 V at the other corners, and `pm_servo_hi` reads 67.7 degrees at ss_cold.
 
 Runs: the tail margins in the table come from a scratch copy of the `op` deck that printed Vds and Vdsat of the buffer's NMOS devices, on the schematic, at the five corners and at ff_hot with 1.71 V; the rest from `signoff sim signoff/malor.toml op --schematic` and `margins` at the five corners.
+
+The degeneration and the split tails were later replaced by a plain pair on one tail, because the degenerated pair's own offset moved the output level by tens of millivolts (see the note on the servo offset).
