@@ -64,13 +64,14 @@ xsa da ref tail vss sky130_fd_pr__nfet_01v8 w=4 l=8 nf=2 ad=0.58 as=1.16 pd=4.58
 xsb db cm tail vss sky130_fd_pr__nfet_01v8 w=4 l=8 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
 xla da da vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=4 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74 ; weak inversion, for a low Vsg
 xlb db da vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=4 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74
-* 10 pF, dominant pole
+* 10 pF, dominant pole. Half of it returns to vss, so db powers up near mid-supply, close to where it settles,
+* rather than at vdd, from where the 0.9 uA tail took 17 us to slew it at ss_cold.
 xcc1 db vdd sky130_fd_pr__cap_mim_m3_1 w=28.5 l=28.5
 xcc2 db vdd sky130_fd_pr__cap_mim_m3_1 w=28.5 l=28.5
 xcc3 db vdd sky130_fd_pr__cap_mim_m3_1 w=28.5 l=28.5
-xcc4 db vdd sky130_fd_pr__cap_mim_m3_1 w=28.5 l=28.5
-xcc5 db vdd sky130_fd_pr__cap_mim_m3_1 w=28.5 l=28.5
-xcc6 db vdd sky130_fd_pr__cap_mim_m3_1 w=28.5 l=28.5
+xcc4 db vss sky130_fd_pr__cap_mim_m3_1 w=28.5 l=28.5
+xcc5 db vss sky130_fd_pr__cap_mim_m3_1 w=28.5 l=28.5
+xcc6 db vss sky130_fd_pr__cap_mim_m3_1 w=28.5 l=28.5
 
 * SINK GATE DRIVE
 * xnd is 2.5 times smaller than a sink rather than 5, so its 1/gm keeps the pole of the sink gates well

@@ -442,13 +442,15 @@ via 2 196.0 122.5
 via 3 196.0 122.5
 rect metal3 195.7 122.2 196.3 122.8
 
-# xcc: db on the combs, vdd on the bottom plates
-rect metal3 190.0 162.0 194.3 167.0
+# xcc: db on the combs, vdd on the bottom plates of the lower row and vss on those of the upper row
 vwire metal4 97.5 145.8 196.6 0.6
 via 2 97.5 146.0
 via 3 97.5 146.0
 rect metal3 97.2 145.7 97.8 146.3
 via 2 131.05 152.0
+riser 1.2 134.4 191.0
+hwire metal2 1.0 131.2 191.0 0.3
+via 2 131.05 191.0
 
 # PORTS
 port_label om metal2 1.0 121.0 1
