@@ -12,7 +12,7 @@ The buffer is 196 um wide and 197 um tall (38484 um^2). The devices fill the lef
 - The followers are four cells placed ABBA (main, replica, replica, main), each half a follower in its own n-well, with the guard ring tied to the cell's source. Their current sources share one pfet_01v8 device whose drains alternate between outn and outp in the order ABBA, five times over. The source mirror's diode `xcsd` and its copy `xstp` sit next to it.
 - The level-shift resistors (res_high_po w = 5.73 um) are each split into two halves in series and drawn in the order D A B B A D, with a shorted dummy at each end.
 - The servo's fourth row holds the tail diode `xstd`, the tail `xst` and the input pair, four cells of one L = 8 um finger in ABBA order, with the target diode `xptr` (in its own n-well on rx) at its end. The fifth row, above the servo's tracks, holds the mirror loads, one device whose drains run da, db, db, da, and the sink driver `xps`.
-- The capacitors are rows of three 28.5 um units. The rows of the level shift run xcbn, xcbp, xcbp, xcbn from the bottom, so both have their centroid on the same line. The servo's xcc takes the two top rows. The bottom plates of a row are one sheet of metal3, and the top plates meet in a metal4 comb above the row.
+- The capacitors are rows of three 28.5 um units. The rows of the level shift run xcbn, xcbp, xcbp, xcbn from the bottom, so both have their centroid on the same line. The servo's xcc takes the two top rows, the lower with its bottom plates on vdd and the upper on vss. The bottom plates of a row are one sheet of metal3, and the top plates meet in a metal4 comb above the row.
 - Every nfet sits in its own p-tap guard ring and every pfet in its own n-tap ring. Device terminals are strapped on metal2 inside each device, and nets run on metal3 across the rows and on metal2 in the channels between them.
 
 The sizes are those of `cells/malor_buffer.spice`, which lists the halves, the capacitor units and the two dummy resistors as drawn.
@@ -41,6 +41,35 @@ The pins are labelled on metal2 in the top cell, in the schematic's order.
 | `buffer_out_cm` | 1.334 V at tt, 1.261 V at ss_hot, 1.342 V at ff_hot (at least 1.2) |
 
 These figures come from `signoff run signoff/malor_buffer.toml` on the extracted layout (capacitance only).
+
+## Servo redrawn
+
+The servo amplifier was redrawn without its degeneration resistors (see `doc/notes/buffer-servo-offset.md`), the followers run at 0.25 mA, and half of the servo capacitor returns to vss. With every block extracted, the rows read as follows at the five corners.
+
+| row | bound | tt | worst |
+|---|---|---|---|
+| `out_cm` (`op`) | at least 1.2 V | 1.334 | 1.261 (ss_hot) |
+| `source_headroom` | at least 0.15 V | 0.259 | 0.176 (ss_cold) |
+| `sink_margin` | at least 0.1 V | 0.303 | 0.120 (ss_cold) |
+| `follower_current` | at least 150 uA | 272 | 250 (ss_cold) |
+| `servo_pair_margin` | at least 0.1 V | 0.274 | 0.159 (ss_cold) |
+| `pm_servo_hi`, `pm_servo_lo` | at least 45 degrees | 71.3 / 71.5 | 60.0 / 60.0 (ss_cold) |
+| `step` | at most 15% | 5.9 | 8.0 (ss_cold) |
+| `startup` | at most 25 us | 11.4 | 15.3 (ss_hot) |
+| `supply_lf`, `supply_hf`, `supply_step` | -30 dB, -10 dB, 3 mV | -34.8, -22.6, 0.76 | -32.4, -10.7, 2.77 (ss_cold) |
+
+The `offset` testbench judges the output level and the margins on each of its 30 samples, every case on one instance, with the low-range one and zero levels taken with the offset loop's ctl and the servo output db held at their mean-case values. The worst samples are below.
+
+| row | bound | tt | ss_hot | ss_cold | ff_hot | ff_cold |
+|---|---|---|---|---|---|---|
+| `out_cm_samples` | at least 1.2 V | 1.324 | 1.252 | 1.319 | 1.331 | 1.399 |
+| `source_headroom_samples` | at least 0.15 V | 0.246 | 0.198 | 0.163 | 0.324 | 0.294 |
+| `sink_margin_samples` | at least 0.1 V | 0.291 | 0.270 | 0.109 | 0.471 | 0.306 |
+| `servo_pair_margin_samples` | at least 0.1 V | 0.261 | 0.209 | 0.152 | 0.280 | 0.265 |
+
+The offset row reads 4.44 mV at 3 sigma (ss_hot) and `correction_lo` 12.7 uA (ff_cold) on these samples.
+
+Runs: `signoff sim signoff/malor.toml op margins step startup supply offset --corner tt,ss_hot,ss_cold,ff_hot,ff_cold -j 2` and `signoff run signoff/malor_buffer.toml`, on the extracted layout. The figures in the rest of this section come from the first drawing of the buffer.
 
 ## Extracted against schematic
 

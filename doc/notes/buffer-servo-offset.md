@@ -26,6 +26,6 @@ The table gives the servo's own offset, v(cm) less v(ref), and the output level 
 
 Most of the remaining 5.5 mV of output spread comes from the target and sense resistors (w = 0.35 um) and the small target diode `xptr`. In the same testbench, resistors twice as wide took it to 4.3 mV, which the resistor columns of the drawing could not hold without a new floorplan.
 
-In the front end on the extracted blocks, `pm_servo_hi` reads 60.0 degrees at ss_cold (67.9 before) and at least 71.3 degrees elsewhere, and the common-mode step overshoots by at most 8.0%. The slower amplifier costs start-up time: its 0.72 uA tail at ss_cold slews db through 10 pF at about 0.07 V/us, and `startup` reads 22.5 us there (at most 16.5 us at the other corners), against the row's 25 us.
+In the front end on the extracted blocks, `pm_servo_hi` reads 60.0 degrees at ss_cold (67.9 before) and at least 71.3 degrees elsewhere, and the common-mode step overshoots by at most 8.0%. The amplifier's small tail slowed the start-up, which half of its capacitor returned to vss then restored (see the note on the servo start-up).
 
 Runs: the buffer-alone figures come from a scratch copy of the `buffer_dc` testbench with the loop broken at the gate of xsb and 30 seeds at each corner, on the schematic, which was not kept. The front-end figures come from `signoff sim signoff/malor.toml op margins step startup supply --corner tt,ss_hot,ss_cold,ff_hot,ff_cold -j 2` on the extracted blocks.
