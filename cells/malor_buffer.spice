@@ -8,7 +8,7 @@ xfp vss gp outp outp sky130_fd_pr__pfet_01v8 w=300 l=0.2 nf=20 ad=43.5 as=52.2 p
 * CURRENT SOURCES
 xcsn outn vcs vdd vdd sky130_fd_pr__pfet_01v8 w=300 l=0.6 nf=20 ad=43.5 as=43.5 pd=303.5 ps=303.5 ; 0.25 mA, low Vdsat, long for matching
 xcsp outp vcs vdd vdd sky130_fd_pr__pfet_01v8 w=300 l=0.6 nf=20 ad=43.5 as=43.5 pd=303.5 ps=303.5
-xcsd vcs vcs vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.6 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16 ; ratio 15, which leaves Vsg of the followers and Vdsat of the sources low enough for both margins at ss_cold
+xcsd vcs vcs vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.6 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16 ; ratio 15, for a low follower Vsg and source Vdsat at ss_cold
 xcsm vcs vbs vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.6 ps=8.6 ; copy of the vbs diode, 20 uA
 
 * LEVEL SHIFT
@@ -51,7 +51,7 @@ xrcn outn cm vss sky130_fd_pr__res_high_po w=0.35 l=40
 xrcg cm vss vss sky130_fd_pr__res_high_po w=0.35 l=81 ; 82 kOhm
 xrta vdd ref vss sky130_fd_pr__res_high_po w=0.35 l=24 ; 25 kOhm
 xrtb ref rx vss sky130_fd_pr__res_high_po w=0.35 l=47 ; 48 kOhm
-xrtc ref vss vss sky130_fd_pr__res_high_po w=0.35 l=45.6 ; 47 kOhm, trimmed up from 46 to centre the outputs between the sink and source margins at ss_cold
+xrtc ref vss vss sky130_fd_pr__res_high_po w=0.35 l=45.6 ; 47 kOhm, centres the outputs between the sink and source margins at ss_cold
 xptr vss vss rx rx sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.6 ps=6.6 ; 3 uA/um
 
 * SERVO AMPLIFIER
@@ -65,7 +65,7 @@ xsb db cm tail vss sky130_fd_pr__nfet_01v8 w=4 l=8 nf=2 ad=0.58 as=1.16 pd=4.58 
 xla da da vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=4 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74 ; weak inversion, for a low Vsg
 xlb db da vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=4 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74
 * 10 pF, dominant pole. Half of it returns to vss, so db powers up near mid-supply, close to where it settles,
-* rather than at vdd, from where the 0.9 uA tail took 17 us to slew it at ss_cold.
+* rather than at vdd, from which the small tail took 17 us to slew it at ss_cold.
 xcc1 db vdd sky130_fd_pr__cap_mim_m3_1 w=28.5 l=28.5
 xcc2 db vdd sky130_fd_pr__cap_mim_m3_1 w=28.5 l=28.5
 xcc3 db vdd sky130_fd_pr__cap_mim_m3_1 w=28.5 l=28.5

@@ -69,7 +69,9 @@ The `offset` testbench judges the output level and the margins on each of its 30
 
 The offset row reads 4.44 mV at 3 sigma (ss_hot) and `correction_lo` 12.7 uA (ff_cold) on these samples.
 
-Runs: `signoff sim signoff/malor.toml op margins step startup supply offset --corner tt,ss_hot,ss_cold,ff_hot,ff_cold -j 2` and `signoff run signoff/malor_buffer.toml`, on the extracted layout. The figures in the rest of this section come from the first drawing of the buffer.
+The lower follower current costs some bandwidth. `bw_hi` reads 422 MHz and `bw_lo` 841 MHz at ss_hot (434 and 898 MHz before), while `tz_hi` reads 72.1 dBohm (ff_cold), `noise_hi` 79.9 nA rms and the eyes 98.0% (ff_hot), and the high-pass corners 147 kHz (ff_cold) and 112 kHz (ss_cold), as before.
+
+Runs: `signoff sim signoff/malor.toml op margins step startup supply offset ac noise eye dcstep --corner tt,ss_hot,ss_cold,ff_hot,ff_cold -j 2` and `signoff run signoff/malor_buffer.toml`, on the extracted layout. The figures in the rest of this section come from the first drawing of the buffer.
 
 ## Extracted against schematic
 
