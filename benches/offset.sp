@@ -142,11 +142,25 @@ let sink_margin_one_v = xskp_dut_margin
 print sink_margin_one_v
 alter rhold_ctl=1e12
 alter rhold_db=1e12
-alter imean dc=100u
+
+* TOP OF EACH SPAN
+* The low range spans 15 to 250 uA of mean photocurrent and the high range dark to 60 uA.
+alter imean dc=250u
+op
+let offset_top_lo_mv = (v(outp) - v(outn)) * 1000
+print offset_top_lo_mv
+set case_top_lo = "$&offset_top_lo_mv"
+
+alter vrng dc=0
+alter imean dc=60u
+op
+let offset_top_hi_mv = (v(outp) - v(outn)) * 1000
+print offset_top_hi_mv
+set case_top_hi = "$&offset_top_hi_mv"
 
 * WORST CASE
 let offset_mv = $case_lo
-foreach case $case_hi $case_dark_hi $case_dark_lo
+foreach case $case_hi $case_dark_hi $case_dark_lo $case_top_lo $case_top_hi
   let other = $case
   if abs(other) > abs(offset_mv)
     let offset_mv = other

@@ -10,7 +10,7 @@ PLACEHOLDERS = ("${device_saves}", "${device_vectors}")
 
 # Figures and how many values the deck prints of each
 FIGURES = {"offset_hi_mv": 1, "correction_hi_ua": 1, "offset_dark_hi_mv": 1, "offset_dark_lo_mv": 1,
-           "offset_lo_mv": 1, "correction_lo_ua": 1, "offset_mv": 1, "out_cm_v": 8, "servo_pair_margin_v": 6,
+           "offset_lo_mv": 1, "correction_lo_ua": 1, "offset_top_lo_mv": 1, "offset_top_hi_mv": 1, "offset_mv": 1, "out_cm_v": 8, "servo_pair_margin_v": 6,
            "cs_margin_zero_v": 2, "sink_margin_one_v": 2}
 
 

@@ -27,7 +27,7 @@ def test_template_takes_every_probe_in_each_case():
 def test_every_case_alters_the_one_instance():
     _, body = offset_bench.filled(found())
     assert "reset" not in body.lower().replace("* ", "")
-    assert body.count("\nop\n") == 8
+    assert body.count("\nop\n") == 10
     assert body.count("xdut ") == 1
 
 
