@@ -28,10 +28,12 @@ sources: venv
 	mkdir -p build/generated
 	$(PYTHON) -m malor.prbs build/generated/prbs7.spice
 	$(PYTHON) -m malor.loops_deck build/generated
+	$(PYTHON) -m malor.kick_deck build/generated
 
 update: sources
 	cp build/generated/prbs7.spice benches/lib/prbs7.spice
 	cp build/generated/loops.sp build/generated/loops_lo.sp build/generated/loops_split.sp benches/
+	cp build/generated/kick.sp build/generated/kick_lo.sp benches/
 
 test: sources
 	$(PYTHON) -m pytest -q tests

@@ -101,12 +101,15 @@ def runaway(tables, log):
 
 
 def main():
-    folder = run_folder()
+    # Words name the ranges that the run holds (both unless named); anything else is the run folder
+    arguments = sys.argv[1:]
+    ranges = [argument for argument in arguments if argument in RANGES] or list(RANGES)
+    folder = run_folder([argument for argument in arguments if argument not in RANGES])
     reltol = deck_reltol(folder)
     if not np.isclose(reltol, RELTOL):
         raise BadInput(f"the run used reltol {reltol:g}, not the kick's {RELTOL:g}")
     tables = {(range_name, tia): read_table(folder / f"kick_{range_name}_{tia}.txt", need=FINGERS + ["source", "bias", "ended"])
-              for range_name in RANGES for tia in TIAS}
+              for range_name in ranges for tia in TIAS}
     log = folder / "run.log"
     if not log.is_file():
         raise BadInput(f"{log} is missing")

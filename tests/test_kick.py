@@ -88,6 +88,17 @@ def test_main_prints_every_finger_of_both_ranges(tmp_path):
     assert len(values["kick_over_tol"]) == 4 and min(values["kick_over_tol"]) > 50
 
 
+@pytest.mark.parametrize("named, other", [("hi", "lo"), ("lo", "hi")])
+def test_one_range_reads_only_its_own_files(tmp_path, named, other):
+    """A range's testbench needs only its own files, and a sustained mode in the other range's is not read."""
+    write_run(tmp_path, sustained={(other, "m")})
+    (tmp_path / f"kick_{other}_r.txt").unlink()
+    done, values = run_values("kick", tmp_path, named)
+    assert done.returncode == 0, done.stderr
+    assert len(values["kick_decay"]) == 16 and max(values["kick_decay"]) < 1e-3
+    assert len(values["kick_swing_mv"]) == 2
+
+
 def test_mode_shared_by_all_fingers_is_not_cancelled(tmp_path):
     write_run(tmp_path, sustained={("hi", "m")})
     done, values = run_main(tmp_path)

@@ -63,7 +63,8 @@ The testbenches hold the front end in the conditions below, and every figure in 
 | Supply | 1.71 to 1.89 V, 1.80 V typical |
 | Temperature | -40 to 85 C, 27 C typical |
 | Photodiode | current source with 150 fF and 100 MOhm in parallel, cathode and `vpd` on one source at vdd, anode to `iin` |
-| Mean photocurrent | 10 uA in the high range, 100 uA in the low range |
+| Mean photocurrent, testbench | 10 uA in the high range, 100 uA in the low range |
+| Span of mean photocurrent | dark to 60 uA in the high range, 15 to 250 uA in the low range; `ac` takes the high-pass corner at both ends of each span, and `offset` the offset at the top of each |
 | Signal swing (PRBS7, 500 Mb/s, 80 ps edges) | 20 uA pp in the high range, 200 uA pp in the low range |
 | Load on each output | limiter input pair (nfet_01v8, W = 10 um, L = 0.15 um) and 20 fF of wiring |
 | Range pin | driven through 1 kOhm, 0 V for the high range and vdd for the low range |
