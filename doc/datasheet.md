@@ -87,7 +87,8 @@ The tables below are generated from the last sign-off run. The limits are the sp
 the distance of a value to its nearest bound, in the row's unit, and is positive when the bound is met. Where a
 corner holds several values (both ranges, both TIAs, every finger or output), the cell gives their range and the
 margin of the worst of them. The offset row gives, at each corner, the mean minus and plus three standard
-deviations of 30 fixed-seed mismatch samples, each the worst of four cases (both ranges, lit and dark). A stretch
+deviations of 30 fixed-seed mismatch samples, each the worst of six cases (both ranges lit and dark, and the
+top of each range's span). The buffer's margins and output level are held on every one of the same samples. A stretch
 row gates nothing, and an open row is listed with the reason that the project's open items give for it. The
 figures that no row holds, such as the offset-loop time constants and the recovery after a range change, are
 read from the testbench logs of the same run and follow the rows.

@@ -12,8 +12,11 @@ three-section R-L ladder fitted by `python3 -m malor.return_fit` for Q between 2
 
 ## Method
 
-`benches/loops.sp` holds both returns side by side and runs every sweep in both ranges in one ngspice session.
-The low range is set by driving rng to the supply and raising the mean photocurrent to 100 uA. Each break is a
+The single return is swept by `benches/loops.sp` in the high range and by `benches/loops_lo.sp` in the low range,
+and the split return by `benches/loops_split.sp` in both. The three decks are written from one text by
+`python3 -m malor.loops_deck`, so they differ only in the return and the ranges. The high range's deck also sweeps
+the return paths alone. The split by range keeps the planted loop faults, which show in the high range, to half of
+the sweeps. The low range is set by driving rng to the supply and raising the mean photocurrent to 100 uA. Each break is a
 voltage source in series with the finger source and a current source into its return side. `malor/loops.py`
 takes the device side as the forward side of the loop and the return side as its return:
 
@@ -72,7 +75,8 @@ removed and the modes and driving points above replace it.
 ## Kick
 
 `benches/kick.sp` injects a 1 ps, 0.4 mA triangle into the source of finger 1 of one TIA and runs 10 ns from the
-operating point. Four copies of the front end are kicked at once, one per range and TIA. `kick_decay` is the
+operating point. Two copies of the front end are kicked at once, one per TIA, and `benches/kick_lo.sp` does the
+same in the low range (both written by `python3 -m malor.kick_deck`). `kick_decay` is the
 peak of each finger current less its final average from 8 to 10 ns over its peak from 0.1 to 1 ns, and reads 2
 unless that ratio is below 0.5.
 
@@ -86,8 +90,10 @@ unless that ratio is below 0.5.
 
 ## Results on the drawn core
 
-The figures come from the CI run of `make signoff` on the extracted core (capacitance only), with the other
-blocks as schematics. Each column is the worst of the two ranges.
+The figures come from the CI run of `make signoff` on the first drawn core (mirror halves, capacitance only),
+with the other blocks as schematics. Each column is the worst of the two ranges. The core drawn in full common
+centroid reads within 4% of them on the loop gains and driving points, and its largest `kick_decay` is 6.6e-5 at
+ff_cold, still below the solver's floor (`doc/core_layout.md`). The datasheet gives its figures from the latest run.
 
 | corner | finger_t breaks | finger_t modes | finger_t_split | node_q | node_q at | kick_decay max | kick_swing_mv | kick_over_tol |
 |---|---|---|---|---|---|---|---|---|
