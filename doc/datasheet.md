@@ -52,7 +52,8 @@ The pins are those of `malor_afe` in `cells/malor_afe.spice`.
 | `sm1` to `sm8` | ground return | sources of the main TIA's input fingers | tied to vss through the source bus and return |
 | `sr1` to `sr8` | ground return | sources of the replica TIA's input fingers | as `sm1` to `sm8` |
 
-The replica's dummy input `idum` is internal and carries its own 150 fF.
+The replica's dummy input `idum` is internal and carries its own 150 fF. The levels of `ctl` come from an operating point of the
+front end on the extracted blocks at the five corners, run once outside CI with a scratch deck that was not kept.
 
 ## Operating conditions
 
