@@ -23,4 +23,11 @@ The held cases of `offset` agree with the transient of `op` on the nominal part.
 
 With the lower follower current the largest step overshoot is 8.0% (ss_cold), and the supply rows read -33.1 dB, -10.7 dB and 2.78 mV at worst (ss_cold), against -33.1 dB, -10.6 dB and 2.80 mV before.
 
+With the common-centroid core and the degenerated offset-loop sink merged, the samples draw other values, and the
+whole sign-off run (`make signoff`) read the sink margin at 0.1001 V in the worst sample at ss_cold against 0.1621 V
+for the source margin. `xrtc` was then lengthened from 45.6 to 46.1 um (47.5 kOhm), which lifts the outputs by about
+8 mV at ss_cold and shares the window again: the worst samples read 0.1084 V (sink) and 0.1544 V (source), and the
+lowest output level 1.253 V at ss_hot (`signoff sim signoff/malor.toml offset op --corner ss_cold,ss_hot -j 2`,
+extracted blocks). `signoff run signoff/malor_buffer.toml` stays in SIGNOFF PASS.
+
 Runs: `signoff sim signoff/malor.toml offset --corner ss_cold -j 2` and `... op offset --corner ss_cold --samples 0` on the extracted blocks before the fix; the comparison of the two testbenches from `... offset op --samples 0 --schematic` at the five corners; after the fix, `... offset --corner tt,ss_hot,ss_cold,ff_hot,ff_cold -j 2` and `... op ...` at the five corners on the extracted blocks.
