@@ -337,7 +337,7 @@ drawn blocks at the five corners, recorded in the notes that each row names.
      - The servo pair runs in weak inversion on one tail with no degeneration, its gm into the 10 pF sets the
        crossover, and pair and loads are drawn ABBA. Its offset falls from 31 to 39 mV to 1.5 mV sigma
        (``doc/notes/buffer-servo-offset.md``). The followers run at 0.25 mA at ss_cold and the target is lifted
-       by 8 mV, so both margins hold over the samples (``doc/notes/buffer-margins-over-mismatch.md``). Half of
+       by about 16 mV, so both margins hold over the samples (``doc/notes/buffer-margins-over-mismatch.md``). Half of
        the servo capacitor returns to vss to keep the start-up (``doc/notes/buffer-servo-startup.md``).
        ``offset`` runs every case on one instance and holds ctl and the servo output at the mean's values for
        the one and zero levels.
