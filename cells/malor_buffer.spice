@@ -51,7 +51,7 @@ xrcn outn cm vss sky130_fd_pr__res_high_po w=0.35 l=40
 xrcg cm vss vss sky130_fd_pr__res_high_po w=0.35 l=81 ; 82 kOhm
 xrta vdd ref vss sky130_fd_pr__res_high_po w=0.35 l=24 ; 25 kOhm
 xrtb ref rx vss sky130_fd_pr__res_high_po w=0.35 l=47 ; 48 kOhm
-xrtc ref vss vss sky130_fd_pr__res_high_po w=0.35 l=46.1 ; 47.5 kOhm, centres the outputs between the sink and source margins at ss_cold
+xrtc ref vss vss sky130_fd_pr__res_high_po w=0.35 l=45.6 ; 47 kOhm, centres the outputs between the sink and source margins at ss_cold
 xptr vss vss rx rx sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.6 ps=6.6 ; 3 uA/um
 
 * SERVO AMPLIFIER

@@ -73,7 +73,7 @@ set loads [device sky130_fd_pr__pfet_01v8 {w 2 l 4 nf 8 guard 1 viagl 100}]
 set ps [device sky130_fd_pr__pfet_01v8 {w 10 l 0.5 nf 16 guard 1 viagl 100}]
 set lsr [device sky130_fd_pr__res_high_po_5p73 [list w 5.73 l $ls_length guard 0]]
 set mim [device sky130_fd_pr__cap_mim_m3_1 [list w $mim_side l $mim_side]]
-foreach length {40 81 24 47 46.1} {
+foreach length {40 81 24 47 45.6} {
     set r35($length) [device sky130_fd_pr__res_high_po_0p35 [list w 0.35 l $length guard 0]]
 }
 
@@ -373,7 +373,7 @@ place $r35(40) xrcn 91.5 25.0
 place $r35(81) xrcg 94.0 47.0
 place $r35(47) xrtb 94.0 118.0
 place $r35(24) xrta 96.5 76.0
-place $r35(46.1) xrtc 96.5 118.5
+place $r35(45.6) xrtc 96.5 118.5
 
 # xrcp and xrcn: outputs at the bottom, cm at the top
 via 1 89.0 4.0

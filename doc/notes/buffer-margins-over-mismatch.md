@@ -25,9 +25,13 @@ With the lower follower current the largest step overshoot is 8.0% (ss_cold), an
 
 With the common-centroid core and the degenerated offset-loop sink merged, the samples draw other values, and the
 whole sign-off run (`make signoff`) read the sink margin at 0.1001 V in the worst sample at ss_cold against 0.1621 V
-for the source margin. `xrtc` was then lengthened from 45.6 to 46.1 um (47.5 kOhm), which lifts the outputs by about
-8 mV at ss_cold and shares the window again: the worst samples read 0.1084 V (sink) and 0.1544 V (source), and the
-lowest output level 1.253 V at ss_hot (`signoff sim signoff/malor.toml offset op --corner ss_cold,ss_hot -j 2`,
-extracted blocks). `signoff run signoff/malor_buffer.toml` stays in SIGNOFF PASS.
+for the source margin. Lengthening `xrtc` from 45.6 to 46.1 um (47.5 kOhm) lifted the outputs by about 8 mV at
+ss_cold and shared the window again: 0.1084 V (sink) and 0.1544 V (source) in the worst samples, with the lowest
+output level at 1.253 V at ss_hot (`signoff sim signoff/malor.toml offset op --corner ss_cold,ss_hot -j 2`,
+extracted blocks). That change was not kept. Magic names each generated device cell by a hash of its parameters,
+so the longer resistor reordered the extracted buffer, its devices drew other mismatch values, and on those draws
+the clean-clone `.ci/run` read `correction_lo` at -16.1 uA (3 sigma, ff_cold) against its 15 uA row. The design
+keeps 45.6 um, and both the sink margin over the samples and `correction_lo` are listed as open in
+`signoff/pending`, because each holds its row on the fixed draws by less than its own sampling spread.
 
 Runs: `signoff sim signoff/malor.toml offset --corner ss_cold -j 2` and `... op offset --corner ss_cold --samples 0` on the extracted blocks before the fix; the comparison of the two testbenches from `... offset op --samples 0 --schematic` at the five corners; after the fix, `... offset --corner tt,ss_hot,ss_cold,ff_hot,ff_cold -j 2` and `... op ...` at the five corners on the extracted blocks.
