@@ -179,6 +179,10 @@ def read_values(path):
             if not math.isfinite(value):
                 raise BadInput(f"{path}, line {line}: the value is not finite")
             corner, _, qualifier = record["where"].partition(",")
+            # A row held on every mismatch sample gives each sample's value at "CORNER sample N"
+            corner, sample, number = corner.partition(" sample ")
+            if sample:
+                qualifier = f"sample {number.strip()}"
             if not corner.strip() or not record["row"]:
                 raise BadInput(f"{path}, line {line}: no row or corner")
             values.setdefault(record["row"], []).append(Value(corner.strip(), qualifier.strip(), value,
@@ -265,7 +269,11 @@ def judge(row, configuration, values, pending, item):
     for value in values:
         if value.corner not in row.corners:
             raise BadInput(f"row {row.name} has a value at {value.corner}, which it does not hold")
-        if value.qualifier != qualifier:
+        if row.samples and not row.statistic:
+            if value.qualifier not in {f"sample {index}" for index in range(1, row.samples + 1)}:
+                raise BadInput(f"row {row.name} at {value.corner}: {value.qualifier or 'no sample'} where one of "
+                               f"its {row.samples} samples was expected")
+        elif value.qualifier != qualifier:
             raise BadInput(f"row {row.name} at {value.corner}: {value.qualifier or 'no statistic'} where "
                            f"{qualifier or 'no statistic'} was expected")
         if value.unit != row.unit:
@@ -379,6 +387,8 @@ def configuration_tables(folder, configuration, report, results, label):
         for result in chosen:
             row = result.row
             statistic = f", {row.statistic} of {row.samples} samples" if row.statistic else ""
+            if row.samples and not row.statistic and "samples" not in quantity(row):
+                statistic = f", every one of {row.samples} samples"
             worst = "" if result.worst_value is None else show(result.worst_value)
             distance = "" if result.worst_margin is None else show_margin(result.worst_margin)
             lines.append(f"| `{row.name}` | {quantity(row)}{statistic} | {limit_text(row)} | {worst} | "

@@ -82,6 +82,20 @@ def test_three_sigma_row_reads_per_corner(project):
     assert datasheet.corner_cell(offset, "tt") == "-2.9 to 3.8 (+2.2)"
 
 
+def test_row_on_every_sample_reads_each_sample(project):
+    headroom = results(project)["headroom_samples"]
+    assert headroom.values["tt"] == [0.24, 0.21, 0.26] and headroom.values["slow"] == [0.16, 0.14, 0.18]
+    assert (headroom.worst_corner, headroom.worst_margin) == ("slow", pytest.approx(-0.01))
+    assert headroom.status == "missed"
+
+
+@pytest.mark.parametrize("where", ["tt sample 4", "tt", "tt, 3sigma of 3 samples"])
+def test_sample_value_that_does_not_fit_its_row_fails(project, where):
+    rewrite(values_file(project), lambda text: text.replace("headroom_samples,tt sample 2,", f'headroom_samples,"{where}",'))
+    with pytest.raises(BadInput, match="headroom_samples"):
+        results(project)
+
+
 def test_missed_open_stretch_and_sources(project):
     found = results(project)
     assert found["delay"].status == "missed"

@@ -14,3 +14,12 @@ figure = "op.margin_v"
 min = 0.15
 unit = "V"
 about = "current source margin: the text after the colon is an explanation"
+
+[[spec]]
+name = "headroom_samples"
+figure = "offset.margin_v"
+min = 0.15
+unit = "V"
+samples = 3
+corners = ["tt", "slow"]
+about = "current source margin on every mismatch sample"

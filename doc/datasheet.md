@@ -94,161 +94,183 @@ row gates nothing, and an open row is listed with the reason that the project's 
 figures that no row holds, such as the offset-loop time constants and the recovery after a range change, are
 read from the testbench logs of the same run and follow the rows.
 
-<!-- BEGIN GENERATED TABLES: written by malor/datasheet.py from CI run of .ci/run on a clean clone, 2026-12-23 21:08 UTC (build/signoff/malor, build/signoff/malor_core, build/signoff/malor_buffer, build/signoff/malor_offset_loop, build/signoff/malor_bias); edit the text outside these markers -->
+<!-- BEGIN GENERATED TABLES: written by malor/datasheet.py from CI run of .ci/run on a clean clone, 2026-12-24 02:24 UTC (build/signoff/malor, build/signoff/malor_core, build/signoff/malor_buffer, build/signoff/malor_offset_loop, build/signoff/malor_bias); edit the text outside these markers -->
 
 ### Configuration `malor`
 
-Run: CI run of .ci/run on a clean clone, 2026-12-23 21:08 UTC, in `build/signoff/malor`. Verdict of the run: PASS. Its figures come from the extracted blocks (C only), block-to-block wiring estimated, except those of rows whose source is the model.
+Run: CI run of .ci/run on a clean clone, 2026-12-24 02:24 UTC, in `build/signoff/malor`. Verdict of the run: PASS. Its figures come from the extracted blocks (C only), block-to-block wiring estimated, except those of rows whose source is the model.
 
 #### The specification's rows
 
 | Row | Quantity | Limit | Worst | Corner | Margin | Status | Source |
 |---|---|---|---|---|---|---|---|
-| `tz_hi` | High range transimpedance | at least 66 dBohm | 72.15 | ff_cold | +6.146 | met | extracted blocks (C only), block-to-block wiring estimated |
-| `bw_hi` | High range -3 dB bandwidth | at least 200 MHz | 434.2 | ss_hot | +234.2 | met | extracted blocks (C only), block-to-block wiring estimated |
-| `tz_lo` | Low range transimpedance | at least 54 dBohm | 56.19 | ff_cold | +2.187 | met | extracted blocks (C only), block-to-block wiring estimated |
-| `bw_lo` | Low range -3 dB bandwidth | at least 300 MHz | 898.3 | ss_hot | +598.3 | met | extracted blocks (C only), block-to-block wiring estimated |
-| `tz_hi_stretch` | High range transimpedance, keeping bw_hi | at least 70 dBohm | 72.15 | ff_cold | +2.146 | met, stretch, gates nothing | extracted blocks (C only), block-to-block wiring estimated |
-| `hp_hi` | High-pass corner, high range | at most 200 kHz | 147.3 | ff_cold | +52.74 | met | extracted blocks (C only), block-to-block wiring estimated |
-| `hp_lo` | High-pass corner, low range | at most 200 kHz | 112.4 | ss_cold | +87.6 | met | extracted blocks (C only), block-to-block wiring estimated |
-| `eye_hi_tt` | Vertical eye opening over settled swing, high range, typical | at least 60 % | 98.78 | tt | +38.78 | met | extracted blocks (C only), block-to-block wiring estimated |
-| `eye_lo_tt` | Vertical eye opening over settled swing, low range, typical | at least 60 % | 98.87 | tt | +38.87 | met | extracted blocks (C only), block-to-block wiring estimated |
-| `eye_hi` | Vertical eye opening over settled swing, high range | at least 60 % | 98.04 | ff_hot | +38.04 | met | extracted blocks (C only), block-to-block wiring estimated |
-| `eye_lo` | Vertical eye opening over settled swing, low range | at least 60 % | 98.03 | ff_hot | +38.03 | met | extracted blocks (C only), block-to-block wiring estimated |
-| `offset` | Differential output offset, loop closed, untrimmed, 3sigma of 30 samples | -6 to 6 mV | 3.926 | ss_hot | +2.074 | met | extracted blocks (C only), block-to-block wiring estimated |
-| `finger_loops` | Largest \|T\| of any inter-finger loop where its phase crosses zero | at most 0.5 | 0.001757 | ff_hot | +0.4982 | met | extracted blocks (C only), block-to-block wiring estimated |
-| `kick` | Each finger current after a picosecond kick: late envelope over early envelope (below 1 is decaying) | at most 1 | 1.996e-05 | ff_cold | +1 | met | extracted blocks (C only), block-to-block wiring estimated |
-| `step` | Main-loop step overshoot, both ranges | at most 15 % | 9.71 | ss_cold | +5.29 | met | extracted blocks (C only), block-to-block wiring estimated |
+| `tz_hi` | High range transimpedance | at least 66 dBohm | 72.12 | ff_cold | +6.123 | met | extracted blocks (C only), block-to-block wiring estimated |
+| `bw_hi` | High range -3 dB bandwidth | at least 200 MHz | 412.7 | ss_hot | +212.7 | met | extracted blocks (C only), block-to-block wiring estimated |
+| `tz_lo` | Low range transimpedance | at least 54 dBohm | 56.19 | ff_cold | +2.191 | met | extracted blocks (C only), block-to-block wiring estimated |
+| `bw_lo` | Low range -3 dB bandwidth | at least 300 MHz | 827.8 | ss_hot | +527.8 | met | extracted blocks (C only), block-to-block wiring estimated |
+| `tz_hi_stretch` | High range transimpedance, keeping bw_hi | at least 70 dBohm | 72.12 | ff_cold | +2.123 | met, stretch, gates nothing | extracted blocks (C only), block-to-block wiring estimated |
+| `hp_hi` | High-pass corner, high range | at most 200 kHz | 136.1 | ff_cold | +63.87 | met | extracted blocks (C only), block-to-block wiring estimated |
+| `hp_lo` | High-pass corner, low range | at most 200 kHz | 148 | ss_cold | +52.03 | met | extracted blocks (C only), block-to-block wiring estimated |
+| `eye_hi_tt` | Vertical eye opening over settled swing, high range, typical | at least 60 % | 99.01 | tt | +39.01 | met | extracted blocks (C only), block-to-block wiring estimated |
+| `eye_lo_tt` | Vertical eye opening over settled swing, low range, typical | at least 60 % | 98.77 | tt | +38.77 | met | extracted blocks (C only), block-to-block wiring estimated |
+| `eye_hi` | Vertical eye opening over settled swing, high range | at least 60 % | 98.19 | ff_hot | +38.19 | met | extracted blocks (C only), block-to-block wiring estimated |
+| `eye_lo` | Vertical eye opening over settled swing, low range | at least 60 % | 97.89 | ff_hot | +37.89 | met | extracted blocks (C only), block-to-block wiring estimated |
+| `offset` | Differential output offset, loop closed, untrimmed, 3sigma of 30 samples | -6 to 6 mV | 4.81 | ss_hot | +1.19 | met | extracted blocks (C only), block-to-block wiring estimated |
+| `finger_loops` | Largest \|T\| of any inter-finger loop where its phase crosses zero | at most 0.5 | 0.001788 | tt | +0.4982 | met | extracted blocks (C only), block-to-block wiring estimated |
+| `kick` | Each finger current after a picosecond kick: late envelope over early envelope (below 1 is decaying) | at most 1 | 7.001e-06 | ff_cold | +1 | met | extracted blocks (C only), block-to-block wiring estimated |
+| `step` | Main-loop step overshoot, both ranges | at most 15 % | 8.776 | ss_cold | +6.224 | met | extracted blocks (C only), block-to-block wiring estimated |
 | `offset_loop` | Offset-cancellation loop: undershoot of the recovery after a step of the mean photocurrent, both ranges | at most 15 % | 0 | tt | +15 | met | extracted blocks (C only), block-to-block wiring estimated |
-| `noise_hi` | Input-referred noise, high range, 1 to 300 MHz, estimated from .noise | at most 150 nA rms | 79.86 | ff_hot | +70.14 | met | extracted blocks (C only), block-to-block wiring estimated |
-| `power` | Supply power | at most 15 mW | 7.372 | tt | +7.628 | met | extracted blocks (C only), block-to-block wiring estimated |
-| `out_cm` | Buffer output common mode, each output | at least 1.2 V | 1.259 | ss_hot | +0.05921 | met | extracted blocks (C only), block-to-block wiring estimated |
-| `model_bw` | Model minus transistor high-range bandwidth, over the transistor's | -10 to 10 % | -2.787 | ff_cold | +7.213 | met | model |
+| `noise_hi` | Input-referred noise, high range, 1 to 300 MHz, estimated from .noise | at most 150 nA rms | 73.58 | ff_hot | +76.42 | met | extracted blocks (C only), block-to-block wiring estimated |
+| `power` | Supply power | at most 15 mW | 7.104 | tt | +7.896 | met | extracted blocks (C only), block-to-block wiring estimated |
+| `out_cm` | Buffer output common mode, each output | at least 1.2 V | 1.261 | ss_hot | +0.06133 | met | extracted blocks (C only), block-to-block wiring estimated |
+| `model_bw` | Model minus transistor high-range bandwidth, over the transistor's | -10 to 10 % | -3.044 | ff_cold | +6.956 | met | model |
 
 | Row | tt | ss_hot | ss_cold | ff_hot | ff_cold |
 |---|---|---|---|---|---|
-| `tz_hi` | 73.67 (+7.673) | 74.97 (+8.966) | 74.5 (+8.503) | 72.49 (+6.49) | 72.15 (+6.146) |
-| `bw_hi` | 544.1 (+344.1) | 434.2 (+234.2) | 480.4 (+280.4) | 592 (+392) | 714.9 (+514.9) |
-| `tz_lo` | 57.84 (+3.843) | 59.4 (+5.403) | 59.9 (+5.898) | 56.4 (+2.401) | 56.19 (+2.187) |
-| `bw_lo` | 1077 (+776.6) | 898.3 (+598.3) | 1015 (+714.9) | 1134 (+834.5) | 1394 (+1094) |
-| `tz_hi_stretch` | 73.67 (+3.673) | 74.97 (+4.966) | 74.5 (+4.503) | 72.49 (+2.49) | 72.15 (+2.146) |
-| `hp_hi` | 101.4 (+98.59) | 76.07 (+123.9) | 138.1 (+61.94) | 82.09 (+117.9) | 147.3 (+52.74) |
-| `hp_lo` | 69.6 (+130.4) | 51.32 (+148.7) | 112.4 (+87.6) | 51.83 (+148.2) | 102.8 (+97.24) |
-| `eye_hi_tt` | 98.78 (+38.78) |  |  |  |  |
-| `eye_lo_tt` | 98.87 (+38.87) |  |  |  |  |
-| `eye_hi` | 98.78 (+38.78) | 98.92 (+38.92) | 98.85 (+38.85) | 98.04 (+38.04) | 98.71 (+38.71) |
-| `eye_lo` | 98.87 (+38.87) | 99.12 (+39.12) | 98.82 (+38.82) | 98.03 (+38.03) | 98.75 (+38.75) |
-| `offset` | -3.397 to 3.819 (+2.181) | -3.41 to 3.926 (+2.074) | -3.436 to 3.813 (+2.187) | -3.438 to 3.801 (+2.199) | -3.411 to 3.739 (+2.261) |
-| `finger_loops` | 0.001752 to 0.001753 (+0.4982) | 0.001725 to 0.001726 (+0.4983) | 0.001713 to 0.001716 (+0.4983) | 0.001755 to 0.001757 (+0.4982) | 0.001673 to 0.001691 (+0.4983) |
-| `kick` | 1.762e-07 to 9.174e-07 (+1) | 2.39e-08 to 5.327e-08 (+1) | 4.827e-07 to 1.099e-06 (+1) | 8.925e-07 to 2.449e-06 (+1) | 3.235e-06 to 1.996e-05 (+1) |
-| `step` | 0 to 7.969 (+7.031) | 0 to 6.544 (+8.456) | 2.463 to 9.71 (+5.29) | 0 to 8.251 (+6.749) | 0.09 to 8.07 (+6.93) |
+| `tz_hi` | 73.66 (+7.657) | 74.95 (+8.954) | 74.48 (+8.48) | 72.48 (+6.48) | 72.12 (+6.123) |
+| `bw_hi` | 518.6 (+318.6) | 412.7 (+212.7) | 461.6 (+261.6) | 561.8 (+361.8) | 682.6 (+482.6) |
+| `tz_lo` | 57.85 (+3.849) | 59.42 (+5.417) | 59.94 (+5.936) | 56.41 (+2.406) | 56.19 (+2.191) |
+| `bw_lo` | 999.8 (+699.8) | 827.8 (+527.8) | 951.6 (+651.6) | 1051 (+750.9) | 1301 (+1001) |
+| `tz_hi_stretch` | 73.66 (+3.657) | 74.95 (+4.954) | 74.48 (+4.48) | 72.48 (+2.48) | 72.12 (+2.123) |
+| `hp_hi` | 41.84 to 95.53 (+104.5) | 31.4 to 70.85 (+129.2) | 49.58 to 113.8 (+86.24) | 37.2 to 84.63 (+115.4) | 58.97 to 136.1 (+63.87) |
+| `hp_lo` | 45.89 to 92.54 (+107.5) | 35.54 to 62.91 (+137.1) | 70.2 to 148 (+52.03) | 36.58 to 68.93 (+131.1) | 65.35 to 140.6 (+59.39) |
+| `eye_hi_tt` | 99.01 (+39.01) |  |  |  |  |
+| `eye_lo_tt` | 98.77 (+38.77) |  |  |  |  |
+| `eye_hi` | 99.01 (+39.01) | 99.08 (+39.08) | 99.19 (+39.19) | 98.19 (+38.19) | 98.94 (+38.94) |
+| `eye_lo` | 98.77 (+38.77) | 98.92 (+38.92) | 98.79 (+38.79) | 97.89 (+37.89) | 98.64 (+38.64) |
+| `offset` | -4.601 to 4.66 (+1.34) | -4.757 to 4.81 (+1.19) | -4.573 to 4.609 (+1.391) | -4.612 to 4.661 (+1.339) | -4.481 to 4.542 (+1.458) |
+| `finger_loops` | 0.001788 (+0.4982) | 0.001767 (+0.4982) | 0.001751 (+0.4982) | 0.001786 (+0.4982) | 0.001699 (+0.4983) |
+| `kick` | 4.282e-07 to 4.732e-07 (+1) | 8.81e-08 to 1.232e-07 (+1) | 7.98e-08 to 3.874e-07 (+1) | 7.489e-07 to 9.661e-07 (+1) | 5.905e-06 to 7.001e-06 (+1) |
+| `step` | 0.0106 to 6.714 (+8.286) | 0 to 5.338 (+9.662) | 4.542 to 8.776 (+6.224) | 0 to 8.428 (+6.572) | 1.425 to 7.542 (+7.458) |
 | `offset_loop` | 0 (+15) | 0 (+15) | 0 (+15) | 0 (+15) | 0 (+15) |
-| `noise_hi` | 72.74 (+77.26) | 73.82 (+76.18) | 65.98 (+84.02) | 79.86 (+70.14) | 71.57 (+78.43) |
-| `power` | 7.366 to 7.372 (+7.628) |  |  |  |  |
-| `out_cm` | 1.332 to 1.333 (+0.1323) | 1.259 (+0.05921) | 1.329 (+0.1292) | 1.335 (+0.1347) | 1.408 (+0.2076) |
-| `model_bw` | -2.328 (+7.672) | -1.58 (+8.42) | -1.555 (+8.445) | -2.619 (+7.381) | -2.787 (+7.213) |
+| `noise_hi` | 65.58 (+84.42) | 66.86 (+83.14) | 57.39 (+92.61) | 73.58 (+76.42) | 63.63 (+86.37) |
+| `power` | 7.098 to 7.104 (+7.896) |  |  |  |  |
+| `out_cm` | 1.334 (+0.1343) | 1.261 (+0.06133) | 1.329 (+0.1288) | 1.342 (+0.1416) | 1.41 (+0.2097) |
+| `model_bw` | -2.664 (+7.336) | -1.921 (+8.079) | -1.899 (+8.101) | -2.923 (+7.077) | -3.044 (+6.956) |
 
 #### The project's own rows
 
 | Row | Quantity | Limit | Worst | Corner | Margin | Status | Source |
 |---|---|---|---|---|---|---|---|
 | `tz_polarity` | Sign of the mid-band transimpedance, both ranges | at least 0.5 | 1 | tt | +0.5 | met | extracted blocks (C only), block-to-block wiring estimated |
-| `source_headroom` | Follower current source Vsd above Vdsat with the low-range zero level applied | at least 0.15 V | 0.166 | ss_cold | +0.01596 | met | extracted blocks (C only), block-to-block wiring estimated |
-| `sink_margin` | Level-shift sinks Vds above Vdsat on a low-range one (100 to 200 uA), both sinks | at least 0.1 V | 0.1089 | ss_cold | +0.008905 | met | extracted blocks (C only), block-to-block wiring estimated |
-| `follower_current` | Follower current, both ranges | at least 150 uA | 308.7 | ss_cold | +158.7 | met | extracted blocks (C only), block-to-block wiring estimated |
+| `source_headroom` | Follower current source Vsd above Vdsat with the low-range zero level applied | at least 0.15 V | 0.1753 | ss_cold | +0.02526 | met | extracted blocks (C only), block-to-block wiring estimated |
+| `sink_margin` | Level-shift sinks Vds above Vdsat on a low-range one (100 to 200 uA), both sinks | at least 0.1 V | 0.1194 | ss_cold | +0.01937 | met | extracted blocks (C only), block-to-block wiring estimated |
+| `follower_current` | Follower current, both ranges | at least 150 uA | 250 | ss_cold | +99.99 | met | extracted blocks (C only), block-to-block wiring estimated |
 | `return_q` | Ground-return Q at 1, 10, 40 and 100 GHz, both returns | 20 to 45 | 29.29 | tt | +9.292 | met | extracted blocks (C only), block-to-block wiring estimated |
-| `node_q` | Q of the least damped pole pair fitted at any finger source or TIA input, single return, both ranges | at most 5 | 1.655 | ss_hot | +3.345 | met | extracted blocks (C only), block-to-block wiring estimated |
-| `finger_loops_split` | Largest \|T\| of any inter-finger loop where its phase crosses zero, split return of two 0.44 nH halves, both ranges | at most 0.5 | 0.001739 | ff_hot | +0.4983 | met | extracted blocks (C only), block-to-block wiring estimated |
-| `node_q_split` | Q of the least damped pole pair fitted at any finger source or TIA input, split return, both ranges | at most 5 | 1.656 | ss_hot | +3.344 | met | extracted blocks (C only), block-to-block wiring estimated |
-| `kick_swing` | Kicked finger source swing in its first 20 ps, both ranges and both TIAs | at most 5 mV | 3.72 | ff_hot | +1.28 | met | extracted blocks (C only), block-to-block wiring estimated |
-| `kick_over_tol` | Early finger peak after the kick over the solver's current tolerance (reltol 1e-7 of the finger bias plus abstol) | at least 20 | 69.09 | ff_cold | +49.09 | met | extracted blocks (C only), block-to-block wiring estimated |
-| `startup` | Time after a 1 us supply ramp until the outputs hold within 2 mV (differential) and 10 mV (mean) of balance, both ranges | at most 25 us | 15.56 | ss_hot | +9.44 | met | extracted blocks (C only), block-to-block wiring estimated |
-| `servo_pair_margin` | Common-mode servo input pair and its tail sources xsta and xstb, Vds above Vdsat, both ranges | at least 0.1 V | 0.1422 | ss_hot | +0.04224 | met | extracted blocks (C only), block-to-block wiring estimated |
-| `correction_lo` | Low range: current that the offset loop's sink carries beyond the photocurrent and the standing sink, 3 sigma about the mean of 30 samples, 3sigma of 30 samples | -15 to 15 uA | 11.56 | ff_cold | +3.445 | met | extracted blocks (C only), block-to-block wiring estimated |
-| `supply_lf` | Largest gain from vdd to v(outp, outn), 10 kHz to 10 MHz | at most -30 dB | -33.13 | ss_cold | +3.132 | met | extracted blocks (C only), block-to-block wiring estimated |
-| `supply_hf` | Largest gain from vdd to v(outp, outn), 10 MHz to 1 GHz, where the dummy capacitor's tolerance against the photodiode's fixed 150 fF sets a floor of -11.4 to -12.6 dB at the capacitor corners | at most -10 dB | -10.59 | ss_cold | +0.5929 | met | extracted blocks (C only), block-to-block wiring estimated |
-| `supply_step` | Largest differential excursion after a 20 mV supply step with a 1 ns edge | at most 3 mV | 2.8 | ss_cold | +0.1995 | met | extracted blocks (C only), block-to-block wiring estimated |
-| `pm_main_hi` | Main TIA loop, high range, broken at the gates of the eight input fingers on iin | at least 45 deg | 59.81 | ff_cold | +14.81 | met | extracted blocks (C only), block-to-block wiring estimated |
-| `pm_main_lo` | Main TIA loop, low range, broken at the gates of the eight input fingers on iin | at least 45 deg | 52.94 | ss_cold | +7.941 | met | extracted blocks (C only), block-to-block wiring estimated |
-| `pm_replica_hi` | Replica TIA loop, high range, broken at the gates of the eight input fingers on idum | at least 45 deg | 60 | ff_cold | +15 | met | extracted blocks (C only), block-to-block wiring estimated |
-| `pm_replica_lo` | Replica TIA loop, low range, broken at the gates of the eight input fingers on idum | at least 45 deg | 51.65 | ss_cold | +6.646 | met | extracted blocks (C only), block-to-block wiring estimated |
-| `pm_offset_hi` | Offset-cancellation loop, high range, broken at the gate of the input sink xsink on ctl | at least 45 deg | 87.01 | ff_hot | +42.01 | met | extracted blocks (C only), block-to-block wiring estimated |
-| `pm_offset_lo` | Offset-cancellation loop, low range, broken at the gate of the input sink xsink on ctl | at least 45 deg | 87.69 | ff_cold | +42.69 | met | extracted blocks (C only), block-to-block wiring estimated |
-| `pm_servo_hi` | Common-mode servo, high range, broken at the gate of the servo pair device xsb on cm | at least 45 deg | 67.85 | ss_cold | +22.85 | met | extracted blocks (C only), block-to-block wiring estimated |
-| `pm_servo_lo` | Common-mode servo, low range, broken at the gate of the servo pair device xsb on cm | at least 45 deg | 67.9 | ss_cold | +22.9 | met | extracted blocks (C only), block-to-block wiring estimated |
-| `model_tz_hi` | High range transimpedance of the model fitted at that corner | at least 66 dBohm | 72.04 | ff_cold | +6.037 | met | model |
-| `model_bw_hi` | High range -3 dB bandwidth of the model fitted at that corner | at least 200 MHz | 427.3 | ss_hot | +227.3 | met | model |
-| `model_tz_lo` | Low range transimpedance of the model fitted at that corner | at least 54 dBohm | 56.06 | ff_cold | +2.058 | met | model |
-| `model_bw_lo` | Low range -3 dB bandwidth of the model fitted at that corner | at least 300 MHz | 862.9 | ss_hot | +562.9 | met | model |
-| `model_hp_hi` | High-pass corner, high range, of the model fitted at that corner | at most 200 kHz | 144.1 | ff_cold | +55.9 | met | model |
-| `model_hp_lo` | High-pass corner, low range, of the model fitted at that corner | at most 200 kHz | 111 | ss_cold | +89.03 | met | model |
-| `model_noise_hi` | Input-referred noise, high range, 1 to 300 MHz, from .noise of the model fitted at that corner | at most 150 nA rms | 79.62 | ff_hot | +70.38 | met | model |
+| `node_q` | Q of the least damped pole pair fitted at any finger source or TIA input, single return, high range | at most 5 | 1.647 | ss_hot | +3.353 | met | extracted blocks (C only), block-to-block wiring estimated |
+| `finger_loops_lo` | Largest \|T\| of any inter-finger loop where its phase crosses zero, single return, low range | at most 0.5 | 0.001788 | tt | +0.4982 | met | extracted blocks (C only), block-to-block wiring estimated |
+| `node_q_lo` | Q of the least damped pole pair fitted at any finger source or TIA input, single return, low range | at most 5 | 1.642 | ss_hot | +3.358 | met | extracted blocks (C only), block-to-block wiring estimated |
+| `finger_loops_split` | Largest \|T\| of any inter-finger loop where its phase crosses zero, split return of two 0.44 nH halves, both ranges | at most 0.5 | 0.001771 | tt | +0.4982 | met | extracted blocks (C only), block-to-block wiring estimated |
+| `node_q_split` | Q of the least damped pole pair fitted at any finger source or TIA input, split return, both ranges | at most 5 | 1.648 | ss_hot | +3.352 | met | extracted blocks (C only), block-to-block wiring estimated |
+| `kick_swing` | Kicked finger source swing in its first 20 ps, high range, both TIAs | at most 5 mV | 3.712 | ff_hot | +1.288 | met | extracted blocks (C only), block-to-block wiring estimated |
+| `kick_over_tol` | High range, early finger peak after the kick over the solver's current tolerance (reltol 1e-7 of the finger bias plus abstol) | at least 20 | 65.67 | ff_cold | +45.67 | met | extracted blocks (C only), block-to-block wiring estimated |
+| `kick_lo` | Low range: each finger current after a picosecond kick, late envelope over early envelope (below 1 is decaying) | at most 1 | 3.678e-06 | ff_cold | +1 | met | extracted blocks (C only), block-to-block wiring estimated |
+| `kick_swing_lo` | Low range, both TIAs: kicked finger source swing in its first 20 ps | at most 5 mV | 3.709 | ff_hot | +1.291 | met | extracted blocks (C only), block-to-block wiring estimated |
+| `kick_over_tol_lo` | Low range: early finger peak after the kick over the solver's current tolerance | at least 20 | 155.9 | ff_cold | +135.9 | met | extracted blocks (C only), block-to-block wiring estimated |
+| `startup` | Time after a 1 us supply ramp until the outputs hold within 2 mV (differential) and 10 mV (mean) of balance, both ranges | at most 25 us | 13.92 | ss_hot | +11.08 | met | extracted blocks (C only), block-to-block wiring estimated |
+| `servo_pair_margin` | Common-mode servo input pair and its tail source xst, Vds above Vdsat, both ranges | at least 0.1 V | 0.1593 | ss_cold | +0.0593 | met | extracted blocks (C only), block-to-block wiring estimated |
+| `eye_hi_zero` | High range, PRBS7 at 20 uA pp | at least 60 % | 97.52 | ff_hot | +37.52 | met | extracted blocks (C only), block-to-block wiring estimated |
+| `eye_lo_zero` | Low range, PRBS7 at 200 uA pp | at least 60 % | 96.97 | ff_cold | +36.97 | met | extracted blocks (C only), block-to-block wiring estimated |
+| `correction_lo` | Low range: current that the offset loop's sink carries beyond the photocurrent and the standing sink, 3 sigma about the mean of 30 samples, 3sigma of 30 samples | -15 to 15 uA | -14.26 | ff_cold | +0.7444 | met | extracted blocks (C only), block-to-block wiring estimated |
+| `supply_lf` | Largest gain from vdd to v(outp, outn), 10 kHz to 10 MHz | at most -30 dB | -36.15 | ss_hot | +6.153 | met | extracted blocks (C only), block-to-block wiring estimated |
+| `supply_hf` | Largest gain from vdd to v(outp, outn), 10 MHz to 1 GHz, where the dummy capacitor's tolerance against the photodiode's fixed 150 fF sets a floor of -11.4 to -12.6 dB at the capacitor corners | at most -10 dB | -12.14 | ss_cold | +2.137 | met | extracted blocks (C only), block-to-block wiring estimated |
+| `supply_step` | Largest differential excursion after a 20 mV supply step with a 1 ns edge | at most 3 mV | 2.386 | ss_cold | +0.6144 | met | extracted blocks (C only), block-to-block wiring estimated |
+| `pm_main_hi` | Main TIA loop, high range, broken at the gates of the eight input fingers on iin | at least 45 deg | 59.27 | ff_cold | +14.27 | met | extracted blocks (C only), block-to-block wiring estimated |
+| `pm_main_lo` | Main TIA loop, low range, broken at the gates of the eight input fingers on iin | at least 45 deg | 52.72 | ss_cold | +7.716 | met | extracted blocks (C only), block-to-block wiring estimated |
+| `pm_replica_hi` | Replica TIA loop, high range, broken at the gates of the eight input fingers on idum | at least 45 deg | 59.98 | ff_cold | +14.98 | met | extracted blocks (C only), block-to-block wiring estimated |
+| `pm_replica_lo` | Replica TIA loop, low range, broken at the gates of the eight input fingers on idum | at least 45 deg | 51.79 | ss_cold | +6.791 | met | extracted blocks (C only), block-to-block wiring estimated |
+| `pm_offset_hi` | Offset-cancellation loop, high range, broken at the gate of the input sink xsink on ctl | at least 45 deg | 87.81 | ff_hot | +42.81 | met | extracted blocks (C only), block-to-block wiring estimated |
+| `pm_offset_lo` | Offset-cancellation loop, low range, broken at the gate of the input sink xsink on ctl | at least 45 deg | 87.74 | ff_hot | +42.74 | met | extracted blocks (C only), block-to-block wiring estimated |
+| `pm_servo_hi` | Common-mode servo, high range, broken at the gate of the servo pair device xsb on cm | at least 45 deg | 59.96 | ss_cold | +14.96 | met | extracted blocks (C only), block-to-block wiring estimated |
+| `pm_servo_lo` | Common-mode servo, low range, broken at the gate of the servo pair device xsb on cm | at least 45 deg | 60.05 | ss_cold | +15.05 | met | extracted blocks (C only), block-to-block wiring estimated |
+| `model_tz_hi` | High range transimpedance of the model fitted at that corner | at least 66 dBohm | 72.01 | ff_cold | +6.009 | met | model |
+| `model_bw_hi` | High range -3 dB bandwidth of the model fitted at that corner | at least 200 MHz | 404.8 | ss_hot | +204.8 | met | model |
+| `model_tz_lo` | Low range transimpedance of the model fitted at that corner | at least 54 dBohm | 56.05 | ff_cold | +2.051 | met | model |
+| `model_bw_lo` | Low range -3 dB bandwidth of the model fitted at that corner | at least 300 MHz | 793.9 | ss_hot | +493.9 | met | model |
+| `model_hp_hi` | High-pass corner, high range, of the model fitted at that corner | at most 200 kHz | 93.71 | ff_cold | +106.3 | met | model |
+| `model_hp_lo` | High-pass corner, low range, of the model fitted at that corner | at most 200 kHz | 114.7 | ss_cold | +85.27 | met | model |
+| `model_noise_hi` | Input-referred noise, high range, 1 to 300 MHz, from .noise of the model fitted at that corner | at most 150 nA rms | 73.4 | ff_hot | +76.6 | met | model |
+| `out_cm_samples` | Each output, both ranges, at the mean and dark, every one of 30 samples | at least 1.2 V | 1.251 | ss_hot | +0.051 | met | extracted blocks (C only), block-to-block wiring estimated |
+| `source_headroom_samples` | Both follower current sources, Vsd above Vdsat on a low-range zero, on every one of 30 samples | at least 0.15 V | 0.1621 | ss_cold | +0.01211 | met | extracted blocks (C only), block-to-block wiring estimated |
+| `sink_margin_samples` | Both level-shift sinks, Vds above Vdsat on a low-range one, on every one of 30 samples | at least 0.1 V | 0.1001 | ss_cold | +0.000139 | met | extracted blocks (C only), block-to-block wiring estimated |
+| `servo_pair_margin_samples` | Servo pair and tail, Vds above Vdsat at the mean photocurrent, both ranges, on every one of 30 samples | at least 0.1 V | 0.1524 | ss_cold | +0.05236 | met | extracted blocks (C only), block-to-block wiring estimated |
 
 | Row | tt | ss_hot | ss_cold | ff_hot | ff_cold |
 |---|---|---|---|---|---|
 | `tz_polarity` | 1 (+0.5) | 1 (+0.5) | 1 (+0.5) | 1 (+0.5) | 1 (+0.5) |
-| `source_headroom` | 0.2496 (+0.09957) | 0.2011 (+0.05113) | 0.166 (+0.01596) | 0.331 (+0.181) | 0.2985 (+0.1485) |
-| `sink_margin` | 0.285 to 0.3661 (+0.185) | 0.2618 to 0.3588 (+0.1618) | 0.1089 to 0.2081 (+0.008905) | 0.4566 to 0.5265 (+0.3566) | 0.3038 to 0.3709 (+0.2038) |
-| `follower_current` | 336.7 (+186.7) | 339.3 (+189.3) | 308.7 (+158.7) | 358.6 (+208.6) | 329.6 (+179.6) |
+| `source_headroom` | 0.2587 (+0.1087) | 0.2112 (+0.06124) | 0.1753 (+0.02526) | 0.3361 (+0.1861) | 0.3057 (+0.1557) |
+| `sink_margin` | 0.3025 to 0.3838 (+0.2025) | 0.2822 to 0.3795 (+0.1822) | 0.1194 to 0.2189 (+0.01937) | 0.4832 to 0.5536 (+0.3832) | 0.318 to 0.3852 (+0.218) |
+| `follower_current` | 272.5 (+122.5) | 274 (+124) | 250 (+99.99) | 290.1 (+140.1) | 267.4 (+117.4) |
 | `return_q` | 29.29 to 31.46 (+9.292) | 29.29 to 31.46 (+9.292) | 29.29 to 31.46 (+9.292) | 29.29 to 31.46 (+9.292) | 29.29 to 31.46 (+9.292) |
-| `node_q` | 1.484 to 1.504 (+3.496) | 1.648 to 1.655 (+3.345) | 1.47 to 1.472 (+3.528) | 1.458 to 1.494 (+3.506) | 1.1 to 1.143 (+3.857) |
-| `finger_loops_split` | 0.001734 to 0.001736 (+0.4983) | 0.001708 (+0.4983) | 0.001696 to 0.001699 (+0.4983) | 0.001738 to 0.001739 (+0.4983) | 0.001656 to 0.001674 (+0.4983) |
-| `node_q_split` | 1.486 to 1.505 (+3.495) | 1.649 to 1.656 (+3.344) | 1.471 to 1.473 (+3.527) | 1.462 to 1.498 (+3.502) | 1.103 to 1.146 (+3.854) |
-| `kick_swing` | 2.843 to 3.504 (+1.496) | 2.62 to 3.27 (+1.73) | 2.695 to 3.342 (+1.658) | 3.046 to 3.72 (+1.28) | 3.009 to 3.672 (+1.328) |
-| `kick_over_tol` | 403.4 to 477.5 (+383.4) | 1029 to 1146 (+1009) | 553 to 634.7 (+533) | 166.3 to 221.4 (+146.3) | 69.09 to 170.6 (+49.09) |
-| `startup` | 5.952 to 11.55 (+13.45) | 7.51 to 15.56 (+9.44) | 6.283 to 10.33 (+14.67) | 6.47 to 13.47 (+11.53) | 4.504 to 8.054 (+16.95) |
-| `servo_pair_margin` | 0.2001 to 0.3848 (+0.1001) | 0.1422 to 0.4052 (+0.04224) | 0.1595 to 0.2285 (+0.05954) | 0.217 to 0.5344 (+0.117) | 0.2575 to 0.3559 (+0.1575) |
-| `correction_lo` | -9.253 to 9.48 (+5.52) | -7.741 to 7.915 (+7.085) | -8.765 to 9.089 (+5.911) | -9.624 to 9.769 (+5.231) | -11.13 to 11.56 (+3.445) |
-| `supply_lf` | -42.82 to -34.82 (+4.82) | -42.27 to -33.21 (+3.211) | -40.54 to -33.13 (+3.132) | -44.93 to -36.83 (+6.83) | -43.62 to -36.36 (+6.358) |
-| `supply_hf` | -30.36 to -22.46 (+12.46) | -19.02 to -10.97 (+0.9666) | -17.05 to -10.59 (+0.5929) | -28.05 to -17.55 (+7.546) | -26.95 to -16.2 (+6.204) |
-| `supply_step` | 0.202 to 0.7674 (+2.233) | 0.6701 to 2.761 (+0.2393) | 0.7521 to 2.8 (+0.1995) | 0.1358 to 0.9136 (+2.086) | 0.1671 to 0.9248 (+2.075) |
-| `pm_main_hi` | 60.77 (+15.77) | 63.24 (+18.24) | 63.14 (+18.14) | 60.34 (+15.34) | 59.81 (+14.81) |
-| `pm_main_lo` | 53.89 (+8.893) | 55.1 (+10.1) | 52.94 (+7.941) | 54.01 (+9.007) | 53.11 (+8.114) |
-| `pm_replica_hi` | 60.53 (+15.53) | 62.59 (+17.59) | 62.45 (+17.45) | 60.5 (+15.5) | 60 (+15) |
-| `pm_replica_lo` | 53.37 (+8.367) | 53.89 (+8.887) | 51.65 (+6.646) | 53.92 (+8.92) | 53.18 (+8.18) |
-| `pm_offset_hi` | 87.53 (+42.53) | 87.8 (+42.8) | 88.83 (+43.83) | 87.01 (+42.01) | 87.39 (+42.39) |
-| `pm_offset_lo` | 87.96 (+42.96) | 88.24 (+43.24) | 88.55 (+43.55) | 87.79 (+42.79) | 87.69 (+42.69) |
-| `pm_servo_hi` | 75.19 (+30.19) | 76.31 (+31.31) | 67.85 (+22.85) | 82.1 (+37.1) | 72.99 (+27.99) |
-| `pm_servo_lo` | 75.34 (+30.34) | 76.47 (+31.47) | 67.9 (+22.9) | 82.39 (+37.39) | 73.13 (+28.13) |
-| `model_tz_hi` | 73.58 (+7.58) | 74.89 (+8.886) | 74.43 (+8.434) | 72.38 (+6.384) | 72.04 (+6.037) |
-| `model_bw_hi` | 531.4 (+331.4) | 427.3 (+227.3) | 472.9 (+272.9) | 576.5 (+376.5) | 694.9 (+494.9) |
-| `model_tz_lo` | 57.72 (+3.724) | 59.3 (+5.301) | 59.82 (+5.816) | 56.26 (+2.261) | 56.06 (+2.058) |
-| `model_bw_lo` | 1033 (+732.5) | 862.9 (+562.9) | 976.7 (+676.7) | 1086 (+785.5) | 1336 (+1036) |
-| `model_hp_hi` | 99.42 (+100.6) | 74.75 (+125.3) | 135.5 (+64.51) | 80.26 (+119.7) | 144.1 (+55.9) |
-| `model_hp_lo` | 67.88 (+132.1) | 50.16 (+149.8) | 111 (+89.03) | 50.33 (+149.7) | 100 (+99.99) |
-| `model_noise_hi` | 72.46 (+77.54) | 73.67 (+76.33) | 65.78 (+84.22) | 79.62 (+70.38) | 71.03 (+78.97) |
+| `node_q` | 1.496 (+3.504) | 1.647 (+3.353) | 1.462 (+3.538) | 1.491 (+3.509) | 1.14 (+3.86) |
+| `finger_loops_lo` | 0.001788 (+0.4982) | 0.001768 (+0.4982) | 0.001754 (+0.4982) | 0.001787 (+0.4982) | 0.001715 (+0.4983) |
+| `node_q_lo` | 1.479 (+3.521) | 1.642 (+3.358) | 1.465 (+3.535) | 1.457 (+3.543) | 1.099 (+3.901) |
+| `finger_loops_split` | 0.00177 to 0.001771 (+0.4982) | 0.00175 (+0.4983) | 0.001733 to 0.001736 (+0.4983) | 0.001768 to 0.001769 (+0.4982) | 0.001681 to 0.001699 (+0.4983) |
+| `node_q_split` | 1.482 to 1.497 (+3.503) | 1.643 to 1.648 (+3.352) | 1.463 to 1.466 (+3.534) | 1.46 to 1.495 (+3.505) | 1.102 to 1.143 (+3.857) |
+| `kick_swing` | 2.841 to 3.497 (+1.503) | 2.617 to 3.264 (+1.736) | 2.692 to 3.336 (+1.664) | 3.045 to 3.712 (+1.288) | 3.009 to 3.665 (+1.335) |
+| `kick_over_tol` | 439 to 468 (+419) | 1051 to 1119 (+1031) | 567 to 613.2 (+547) | 214.2 to 222.7 (+194.2) | 65.67 to 67.34 (+45.67) |
+| `kick_lo` | 9.989e-07 to 1.149e-06 (+1) | 2.492e-07 to 2.721e-07 (+1) | 1.407e-06 to 1.541e-06 (+1) | 2.095e-06 to 3.008e-06 (+1) | 2.867e-06 to 3.678e-06 (+1) |
+| `kick_swing_lo` | 2.839 to 3.496 (+1.504) | 2.617 to 3.263 (+1.737) | 2.692 to 3.336 (+1.664) | 3.041 to 3.709 (+1.291) | 3.004 to 3.661 (+1.339) |
+| `kick_over_tol_lo` | 395.8 to 421.4 (+375.8) | 1019 to 1077 (+998.6) | 543.6 to 588.5 (+523.6) | 168.4 to 188.1 (+148.4) | 155.9 to 157.8 (+135.9) |
+| `startup` | 7.675 to 10.43 (+14.57) | 9.718 to 13.92 (+11.08) | 9.274 to 9.924 (+15.08) | 7.833 to 11.88 (+13.12) | 5.886 to 7.386 (+17.61) |
+| `servo_pair_margin` | 0.2737 to 0.3576 (+0.1737) | 0.2214 to 0.3917 (+0.1214) | 0.1593 to 0.2519 (+0.0593) | 0.2934 to 0.5611 (+0.1934) | 0.2722 to 0.3251 (+0.1722) |
+| `eye_hi_zero` | 98.11 (+38.11) | 98.4 (+38.4) | 98.27 (+38.27) | 97.52 (+37.52) | 97.68 (+37.68) |
+| `eye_lo_zero` | 97.4 (+37.4) | 97.64 (+37.64) | 97.17 (+37.17) | 97.34 (+37.34) | 96.97 (+36.97) |
+| `correction_lo` | -11.91 to 9.61 (+3.092) | -9.988 to 8.138 (+5.012) | -10.54 to 8.353 (+4.457) | -13.04 to 10.76 (+1.961) | -14.26 to 11.36 (+0.7444) |
+| `supply_lf` | -41.69 to -38.76 (+8.757) | -41.46 to -36.15 (+6.153) | -38.5 to -36.65 (+6.649) | -43.59 to -40.17 (+10.17) | -41.24 to -39.84 (+9.836) |
+| `supply_hf` | -34.73 to -28.56 (+18.56) | -20.72 to -12.56 (+2.558) | -18.58 to -12.14 (+2.137) | -27.14 to -16.11 (+6.105) | -25.77 to -14.64 (+4.637) |
+| `supply_step` | 0.1858 to 0.4618 (+2.538) | 0.6105 to 2.365 (+0.6353) | 0.7055 to 2.386 (+0.6144) | 0.153 to 1.109 (+1.891) | 0.201 to 1.165 (+1.835) |
+| `pm_main_hi` | 60.31 (+15.31) | 62.99 (+17.99) | 62.87 (+17.87) | 59.79 (+14.79) | 59.27 (+14.27) |
+| `pm_main_lo` | 53.73 (+8.728) | 55.05 (+10.05) | 52.72 (+7.716) | 53.81 (+8.807) | 52.83 (+7.834) |
+| `pm_replica_hi` | 60.58 (+15.58) | 62.79 (+17.79) | 62.66 (+17.66) | 60.42 (+15.42) | 59.98 (+14.98) |
+| `pm_replica_lo` | 53.54 (+8.542) | 54.25 (+9.252) | 51.79 (+6.791) | 54.05 (+9.049) | 53.18 (+8.181) |
+| `pm_offset_hi` | 88.34 (+43.34) | 88.5 (+43.5) | 89.29 (+44.29) | 87.81 (+42.81) | 88.31 (+43.31) |
+| `pm_offset_lo` | 88 (+43) | 88.26 (+43.26) | 88.72 (+43.72) | 87.74 (+42.74) | 87.78 (+42.78) |
+| `pm_servo_hi` | 71.28 (+26.28) | 74 (+29) | 59.96 (+14.96) | 79.99 (+34.99) | 66.86 (+21.86) |
+| `pm_servo_lo` | 71.52 (+26.52) | 74.21 (+29.21) | 60.05 (+15.05) | 80.29 (+35.29) | 67.12 (+22.12) |
+| `model_tz_hi` | 73.56 (+7.56) | 74.87 (+8.871) | 74.41 (+8.406) | 72.37 (+6.367) | 72.01 (+6.009) |
+| `model_bw_hi` | 504.8 (+304.8) | 404.8 (+204.8) | 452.8 (+252.8) | 545.4 (+345.4) | 661.8 (+461.8) |
+| `model_tz_lo` | 57.72 (+3.719) | 59.31 (+5.306) | 59.84 (+5.843) | 56.26 (+2.255) | 56.05 (+2.051) |
+| `model_bw_lo` | 955.3 (+655.3) | 793.9 (+493.9) | 913 (+613) | 1001 (+701.4) | 1242 (+941.5) |
+| `model_hp_hi` | 67.16 (+132.8) | 51.22 (+148.8) | 80.4 (+119.6) | 59.16 (+140.8) | 93.71 (+106.3) |
+| `model_hp_lo` | 71.8 (+128.2) | 53.35 (+146.7) | 114.7 (+85.27) | 55.13 (+144.9) | 105.8 (+94.17) |
+| `model_noise_hi` | 65.33 (+84.67) | 66.76 (+83.24) | 57.21 (+92.79) | 73.4 (+76.6) | 63.11 (+86.89) |
+| `out_cm_samples` | 1.324 to 1.344 (+0.1237) | 1.251 to 1.271 (+0.051) | 1.319 to 1.338 (+0.1188) | 1.331 to 1.352 (+0.1307) | 1.399 to 1.42 (+0.199) |
+| `source_headroom_samples` | 0.2441 to 0.3428 (+0.09411) | 0.1968 to 0.3105 (+0.04685) | 0.1621 to 0.2782 (+0.01211) | 0.3215 to 0.4103 (+0.1715) | 0.291 to 0.3766 (+0.141) |
+| `sink_margin_samples` | 0.2818 to 0.3899 (+0.1818) | 0.261 to 0.3853 (+0.161) | 0.1001 to 0.223 (+0.000139) | 0.4614 to 0.5616 (+0.3614) | 0.298 to 0.3918 (+0.198) |
+| `servo_pair_margin_samples` | 0.2604 to 0.3617 (+0.1604) | 0.208 to 0.395 (+0.108) | 0.1524 to 0.2623 (+0.05236) | 0.2798 to 0.5647 (+0.1798) | 0.2652 to 0.3362 (+0.1652) |
 
 #### Figures without a limit
 
 | Figure | Quantity | Unit | tt | ss_hot | ss_cold | ff_hot | ff_cold |
 |---|---|---|---|---|---|---|---|
-| `dcstep.loop_tau_hi_us` | Offset-loop time constant, high range | us | 1.438 | 1.918 | 1.158 | 1.722 | 1.01 |
-| `dcstep.loop_tau_lo_us` | Offset-loop time constant, low range | us | 2.138 | 2.943 | 1.458 | 2.772 | 1.46 |
-| `dcstep.recover_hi_to_lo_us` | Settling to 1 mV after a change from the high to the low range | us | 9.211 | 12.73 | 6.822 | 10.75 | 5.907 |
-| `dcstep.recover_lo_to_hi_us` | Settling to 1 mV after a change from the low to the high range | us | 4.923 | 6.943 | 4.079 | 5.688 | 3.201 |
-| `noise.noise_out_uv` | Output noise of v(outp, outn), high range, 1 to 300 MHz | uV rms | 348.4 | 399.2 | 342.3 | 336.7 | 288.9 |
+| `dcstep.loop_tau_hi_us` | Offset-loop time constant, high range | us | 2.204 | 2.894 | 1.985 | 2.383 | 1.579 |
+| `dcstep.loop_tau_lo_us` | Offset-loop time constant, low range | us | 2.004 | 2.744 | 1.41 | 2.533 | 1.379 |
+| `dcstep.recover_hi_to_lo_us` | Settling to 1 mV after a change from the high to the low range | us | 5.372 | 7.289 | 5.55 | 3.236 | 3.778 |
+| `dcstep.recover_lo_to_hi_us` | Settling to 1 mV after a change from the low to the high range | us | 5.13 | 6.958 | 5.726 | 3.942 | 3.66 |
+| `noise.noise_out_uv` | Output noise of v(outp, outn), high range, 1 to 300 MHz | uV rms | 313.3 | 359 | 296.6 | 309.6 | 256.3 |
 
 #### Other checks of the run
 
 | Check | Status | Result |
 |---|---|---|
 | lock | pass | files: 0 of 1 locked files are missing or changed<br>limits: 0 locked limits files of this name are not included |
-| rebuilt | pass | benches/lib/prbs7.spice: equals build/generated/prbs7.spice |
-| faults | pass | swap_ota_inputs: caught by spec:offset_loop: 100 % (at most 15) at tt; 5 values from 100 to 100, 5 outside<br>small_integrating_cap: caught by spec:model_hp_hi: 408.42 kHz (at most 200) at ff_cold; 5 values from 209.67 to 408.42, 5 outside<br>gate_feed_rings: caught by spec:node_q: 1815.74 (at most 5) at ss_hot; 10 values from -427.09 to 1815.7, 7 outside<br>gate_feed_oscillates: caught by spec:finger_loops: 1 (at most 0.5) at tt; 15 values from 7.5395e-05 to 1, 5 outside<br>gate_feed_oscillates_kick: caught by spec:kick: 2 (at most 1) at tt; 5 values from 2 to 2, 5 outside |
+| rebuilt | pass | benches/lib/prbs7.spice: equals build/generated/prbs7.spice<br>benches/loops.sp: equals build/generated/loops.sp<br>benches/loops_lo.sp: equals build/generated/loops_lo.sp<br>benches/loops_split.sp: equals build/generated/loops_split.sp<br>benches/kick.sp: equals build/generated/kick.sp<br>benches/kick_lo.sp: equals build/generated/kick_lo.sp |
+| faults | pass | swap_ota_inputs: caught by spec:offset_loop: 100 % (at most 15) at tt; 5 values from 100 to 100, 5 outside<br>gate_feed_rings: caught by spec:node_q: 152.77 (at most 5) at tt; 5 values from -107.56 to 152.77, 3 outside<br>gate_feed_oscillates: caught by spec:finger_loops: 1 (at most 0.5) at tt; 10 values from 7.5058e-05 to 1, 5 outside<br>gate_feed_oscillates_kick: caught by spec:kick: 2 (at most 1) at tt; 5 values from 2 to 2, 5 outside<br>small_integrating_cap: caught by spec:model_hp_hi: 272.315 kHz (at most 200) at ff_cold; 5 values from 146.56 to 272.31, 2 outside |
 
 ### Configuration `malor_core`
 
-Run: CI run of .ci/run on a clean clone, 2026-12-23 21:08 UTC, in `build/signoff/malor_core`. Verdict of the run: PASS. Its figures come from the extracted core alone, except those of rows whose source is the model.
+Run: CI run of .ci/run on a clean clone, 2026-12-24 02:24 UTC, in `build/signoff/malor_core`. Verdict of the run: PASS. Its figures come from the extracted core alone, except those of rows whose source is the model.
 
 #### The project's own rows
 
 | Row | Quantity | Limit | Worst | Corner | Margin | Status | Source |
 |---|---|---|---|---|---|---|---|
-| `tz_core_hi` | Main TIA transimpedance iin to om at 10 MHz, high range, core alone | at least 66 dBohm | 72.86 | ff_cold | +6.865 | met | extracted core alone |
+| `tz_core_hi` | Main TIA transimpedance iin to om at 10 MHz, high range, core alone | at least 66 dBohm | 72.86 | ff_cold | +6.864 | met | extracted core alone |
 
 | Row | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| `tz_core_hi` | 74.34 (+8.342) | 75.61 (+9.614) | 72.86 (+6.865) |
+| `tz_core_hi` | 74.34 (+8.341) | 75.61 (+9.614) | 72.86 (+6.864) |
 
 #### Other checks of the run
 
@@ -256,23 +278,23 @@ Run: CI run of .ci/run on a clean clone, 2026-12-23 21:08 UTC, in `build/signoff
 |---|---|---|
 | lock | pass | files: 0 of 1 locked files are missing or changed |
 | drc | pass | malor_tia_pair: no violation |
-| lvs | pass | malor_tia_pair: 35 devices and 26 ports match |
-| pex | pass | malor_tia_pair: 371.9 fF and 0 resistors of wiring in build/signoff/malor_core/netlists/malor_tia_pair.spice |
+| lvs | pass | malor_tia_pair: 67 devices and 26 ports match |
+| pex | pass | malor_tia_pair: 474.7 fF and 0 resistors of wiring in build/signoff/malor_core/netlists/malor_tia_pair.spice |
 | faults | pass | strap_sources_together: caught by lvs:malor_tia_pair: the ports sm4 and sm5 are shorted |
 
 ### Configuration `malor_buffer`
 
-Run: CI run of .ci/run on a clean clone, 2026-12-23 21:08 UTC, in `build/signoff/malor_buffer`. Verdict of the run: PASS. Its figures come from the extracted buffer alone, except those of rows whose source is the model.
+Run: CI run of .ci/run on a clean clone, 2026-12-24 02:24 UTC, in `build/signoff/malor_buffer`. Verdict of the run: PASS. Its figures come from the extracted buffer alone, except those of rows whose source is the model.
 
 #### The project's own rows
 
 | Row | Quantity | Limit | Worst | Corner | Margin | Status | Source |
 |---|---|---|---|---|---|---|---|
-| `buffer_out_cm` | Each output, buffer alone with its inputs at the TIA output level and the limiter input as load | at least 1.2 V | 1.261 | ss_hot | +0.06067 | met | extracted buffer alone |
+| `buffer_out_cm` | Each output, buffer alone with its inputs at the TIA output level and the limiter input as load | at least 1.2 V | 1.261 | ss_hot | +0.06143 | met | extracted buffer alone |
 
 | Row | tt | ss_hot | ff_hot |
 |---|---|---|---|
-| `buffer_out_cm` | 1.333 (+0.1331) | 1.261 (+0.06067) | 1.336 (+0.1364) |
+| `buffer_out_cm` | 1.334 (+0.1344) | 1.261 (+0.06143) | 1.342 (+0.1417) |
 
 #### Other checks of the run
 
@@ -280,22 +302,22 @@ Run: CI run of .ci/run on a clean clone, 2026-12-23 21:08 UTC, in `build/signoff
 |---|---|---|
 | lock | pass | files: 0 of 1 locked files are missing or changed |
 | drc | pass | malor_buffer: no violation |
-| lvs | pass | malor_buffer: 51 devices and 7 ports match |
-| pex | pass | malor_buffer: 2602 fF and 0 resistors of wiring in build/signoff/malor_buffer/netlists/malor_buffer.spice |
+| lvs | pass | malor_buffer: 48 devices and 7 ports match |
+| pex | pass | malor_buffer: 2597 fF and 0 resistors of wiring in build/signoff/malor_buffer/netlists/malor_buffer.spice |
 
 ### Configuration `malor_offset_loop`
 
-Run: CI run of .ci/run on a clean clone, 2026-12-23 21:08 UTC, in `build/signoff/malor_offset_loop`. Verdict of the run: PASS. Its figures come from the extracted offset loop alone, except those of rows whose source is the model.
+Run: CI run of .ci/run on a clean clone, 2026-12-24 02:24 UTC, in `build/signoff/malor_offset_loop`. Verdict of the run: PASS. Its figures come from the extracted offset loop alone, except those of rows whose source is the model.
 
 #### The project's own rows
 
 | Row | Quantity | Limit | Worst | Corner | Margin | Status | Source |
 |---|---|---|---|---|---|---|---|
-| `ota_offset` | OTA input offset with the loop closed through its own sink, high range, 10 uA, 3sigma of 30 samples | -6 to 6 mV | -4.257 | ss_cold | +1.743 | met | extracted offset loop alone |
+| `ota_offset` | OTA input offset with the loop closed through its own sink, high range, 10 uA, 3sigma of 30 samples | -6 to 6 mV | -4.064 | ss_cold | +1.936 | met | extracted offset loop alone |
 
 | Row | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| `ota_offset` | -4.224 to 3.973 (+1.776) | -4.257 to 3.932 (+1.743) | -4.206 to 3.967 (+1.794) |
+| `ota_offset` | -4.023 to 3.161 (+1.977) | -4.064 to 3.14 (+1.936) | -4 to 3.143 (+2) |
 
 #### Other checks of the run
 
@@ -303,22 +325,22 @@ Run: CI run of .ci/run on a clean clone, 2026-12-23 21:08 UTC, in `build/signoff
 |---|---|---|
 | lock | pass | files: 0 of 1 locked files are missing or changed |
 | drc | pass | malor_offset_loop: no violation |
-| lvs | pass | malor_offset_loop: 54 devices and 9 ports match |
-| pex | pass | malor_offset_loop: 2064 fF and 0 resistors of wiring in build/signoff/malor_offset_loop/netlists/malor_offset_loop.spice |
+| lvs | pass | malor_offset_loop: 56 devices and 9 ports match |
+| pex | pass | malor_offset_loop: 2080 fF and 0 resistors of wiring in build/signoff/malor_offset_loop/netlists/malor_offset_loop.spice |
 
 ### Configuration `malor_bias`
 
-Run: CI run of .ci/run on a clean clone, 2026-12-23 21:08 UTC, in `build/signoff/malor_bias`. Verdict of the run: PASS. Its figures come from the extracted bias alone, except those of rows whose source is the model.
+Run: CI run of .ci/run on a clean clone, 2026-12-24 02:24 UTC, in `build/signoff/malor_bias`. Verdict of the run: PASS. Its figures come from the extracted bias alone, except those of rows whose source is the model.
 
 #### The project's own rows
 
 | Row | Quantity | Limit | Worst | Corner | Margin | Status | Source |
 |---|---|---|---|---|---|---|---|
-| `input_vds` | Vds of the input fingers, both TIAs, both ranges | at least 0.2 V | 0.2797 | ff_cold | +0.07973 | met | extracted bias alone |
+| `input_vds` | Vds of the input fingers, both TIAs, both ranges | at least 0.2 V | 0.2797 | ff_cold | +0.07975 | met | extracted bias alone |
 
 | Row | tt | ss_cold | ff_cold |
 |---|---|---|---|
-| `input_vds` | 0.3212 to 0.3215 (+0.1212) | 0.3456 to 0.3463 (+0.1456) | 0.2797 to 0.2798 (+0.07973) |
+| `input_vds` | 0.321 to 0.3213 (+0.121) | 0.3453 to 0.3459 (+0.1453) | 0.2797 to 0.2798 (+0.07975) |
 
 #### Other checks of the run
 
@@ -334,7 +356,8 @@ Run: CI run of .ci/run on a clean clone, 2026-12-23 21:08 UTC, in `build/signoff
 | Item | Reason |
 |---|---|
 | `model_eye_comparison` | the model's eye is not compared with the transistors' yet; at ss_cold in the low range the transistors' levels (+94.5 and -104.5 mV) and edges (281 and 330 ps) are unequal and the model's are not (99.3% against 97.2%) |
-| `out_cm_mismatch` | the output common mode is held at 1.2 V or more at each corner without mismatch only; over 30 samples its sigma is about 39 mV at tt, so a 3-sigma sample at ss_hot (1.26 V nominal) sits near the limit, and no run judges it yet |
+| `sink_margin_spread` | sink_margin_samples holds on every sample, but its worst sample at ss_cold reads 0.1001 V against 0.1 V; a target lifted by 8 mV (xrtc 46.1 um) gave 0.108 V for the sink and 0.154 V for the source, and was not kept because it reordered the extracted buffer's mismatch draws (doc/notes/buffer-margins-over-mismatch.md) |
+| `correction_lo_spread` | correction_lo holds at 14.3 uA (3 sigma of 30 samples, ff_cold) against 15 uA, but 300 samples read 13.4 uA and one redraw of the buffer's devices read 16.1 uA; the TIA pair's own mismatch (about 3.4 uA sigma) must come down before the row holds with margin (doc/notes/buffer-raw-offset.md, doc/core_layout.md) |
 
 <!-- END GENERATED TABLES -->
 
