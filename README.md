@@ -5,7 +5,8 @@ photodiode current and drives a differential voltage into a limiting amplifier, 
 selected by a pin and an offset-cancellation loop, so the slicer needs no trim. A main TIA takes the photodiode
 and an identical replica TIA on a dummy input sets the reference. Each TIA's input device is eight separate
 finger instances whose sources return to ground through a modelled source bus and return inductance, and every
-inter-finger loop is checked by Middlebrook's double injection and by a picosecond kick.
+inter-finger loop is checked by Middlebrook's double injection and by a picosecond kick. The high range serves a
+mean photocurrent from dark to 60 uA and the low range from 15 to 250 uA.
 
 All four blocks, the TIA pair, the buffer, the offset loop and the bias, are drawn in Magic from the kit's device
 generators, pass DRC and LVS in configurations of their own, and are simulated from their extracted netlists
@@ -32,7 +33,7 @@ The range pin is low for the high range and high for the low range.
 
 ## Results
 
-The figures below come from the run of `.ci/run` on a clean clone on 2026-12-23 with only the system's python3 on
+The figures below come from the run of `.ci/run` on a clean clone on 2026-12-24 with only the system's python3 on
 PATH and an empty HOME (its `make signoff` runs `signoff run` on each of the five configurations in `signoff/`).
 Every block is simulated from its extracted layout (capacitance only), with the parent's block-to-block wiring
 estimated, and the `model_*` rows come from the Verilog-A model fitted at each corner. Every configuration ended in
@@ -41,58 +42,68 @@ SIGNOFF PASS. The limits are the specification's. The worst corner is over tt, s
 | Row | Limit | tt | Worst corner | Status |
 |---|---|---|---|---|
 | High-range transimpedance | at least 66 dBohm | 73.7 | 72.1 (ff_cold) | met |
-| High-range bandwidth | at least 200 MHz | 544 | 434 (ss_hot) | met |
+| High-range bandwidth | at least 200 MHz | 519 | 413 (ss_hot) | met |
 | Low-range transimpedance | at least 54 dBohm | 57.8 | 56.2 (ff_cold) | met |
-| Low-range bandwidth | at least 300 MHz | 1077 | 898 (ss_hot) | met |
-| High-pass corner, high / low range | at most 200 kHz | 101 / 70 | 147 (ff_cold) / 112 (ss_cold) | met |
-| Eye opening, high / low range, PRBS7 at 500 Mb/s | at least 60% | 98.8 / 98.9 | 98.0 / 98.0 (ff_hot) | met |
-| Output offset, 3 sigma of 30 samples, worst of four cases | within 6 mV | -3.4 to 3.8 | -3.4 to 3.9 (ss_hot) | met |
-| Inter-finger loop gain at zero phase | at most 0.5 | 1.8e-3 | 1.8e-3 (ff_hot) | met |
-| Kick decay, every finger, both ranges | at most 1 | 9.2e-7 | 2.0e-5 (ff_cold) | met |
-| Main-loop step overshoot, and common-mode step | at most 15% | 8.0 | 9.7 (ss_cold) | met |
+| Low-range bandwidth | at least 300 MHz | 1000 | 828 (ss_hot) | met |
+| High-pass corner, high range, dark to 60 uA | at most 200 kHz | 42 to 96 | 136 (ff_cold, 60 uA) | met |
+| High-pass corner, low range, 15 to 250 uA | at most 200 kHz | 46 to 93 | 148 (ss_cold, 250 uA) | met |
+| Eye opening, high / low range, PRBS7 at 500 Mb/s | at least 60% | 99.0 / 98.8 | 98.2 / 97.9 (ff_hot) | met |
+| Output offset, 3 sigma of 30 samples, worst of six cases | within 6 mV | -4.6 to 4.7 | -4.8 to 4.8 (ss_hot) | met |
+| Inter-finger loop gain at zero phase, high range | at most 0.5 | 1.8e-3 | 1.8e-3 (tt) | met |
+| Kick decay, every finger, high range | at most 1 | 4.7e-7 | 7.0e-6 (ff_cold) | met |
+| Main-loop step overshoot, and common-mode step | at most 15% | 6.7 | 8.8 (ss_cold) | met |
 | Offset-loop undershoot | at most 15% | 0 | 0 | met |
-| Input-referred noise, high range, 1 to 300 MHz | at most 150 nA rms | 72.7 | 79.9 (ff_hot) | met |
-| Supply power | at most 15 mW at tt | 7.4 | | met |
+| Input-referred noise, high range, 1 to 300 MHz | at most 150 nA rms | 65.6 | 73.6 (ff_hot) | met |
+| Supply power | at most 15 mW at tt | 7.1 | | met |
 | Output common mode | at least 1.2 V | 1.33 | 1.26 (ss_hot) | met |
-| Model against transistors, high-range bandwidth | within 10% | -2.3 | -2.8 (ff_cold) | met |
+| Model against transistors, high-range bandwidth | within 10% | -2.7 | -3.0 (ff_cold) | met |
 | Stretch: high-range transimpedance | at least 70 dBohm | 73.7 | 72.1 (ff_cold) | met, gates nothing |
 
-The project adds rows of its own for cases found in the design reviews. Each is met at every corner.
+The project adds rows of its own for cases found in the design reviews. Each is met at every corner. The rows
+marked "30 samples" hold on every one of the `offset` testbench's 30 fixed-seed mismatch samples, each sample one
+part, with the low range's one and zero levels taken as DC cases with the offset loop and the servo held.
 
 | Row | Bound | tt | Worst corner |
 |---|---|---|---|
 | `tz_polarity`, sign of the transimpedance | at least 0.5 | 1 | 1 |
-| `source_headroom`, follower source margin on a low-range zero | at least 0.15 V | 0.250 | 0.166 (ss_cold) |
-| `sink_margin`, level-shift sinks' margin on a low-range one | at least 0.1 V | 0.285 | 0.109 (ss_cold) |
-| `follower_current` | at least 150 uA | 337 | 309 (ss_cold) |
-| `servo_pair_margin`, servo pair and tails, Vds above Vdsat | at least 0.1 V | 0.200 | 0.142 (ss_hot) |
-| `correction_lo`, low range's correction current, 3 sigma of 30 samples | within 15 uA | -9.3 to 9.5 | 11.6 (ff_cold) |
-| `supply_lf`, vdd to v(outp, outn), 10 kHz to 10 MHz, cathode and vpd on vdd | at most -30 dB | -34.8 | -33.1 (ss_cold) |
-| `supply_hf`, the same from 10 MHz to 1 GHz | at most -10 dB | -22.5 | -10.6 (ss_cold) |
-| `supply_step`, excursion after a 20 mV, 1 ns supply step | at most 3 mV | 0.77 | 2.80 (ss_cold) |
+| `eye_hi_zero`, `eye_lo_zero`, eye opening about the limiter's 0 V threshold | at least 60% | 98.1 / 97.4 | 97.5 (ff_hot) / 97.0 (ff_cold) |
+| `source_headroom`, follower source margin on a low-range zero | at least 0.15 V | 0.259 | 0.175 (ss_cold) |
+| `source_headroom_samples`, the same, 30 samples | at least 0.15 V | 0.244 | 0.162 (ss_cold) |
+| `sink_margin`, level-shift sinks' margin on a low-range one | at least 0.1 V | 0.303 | 0.119 (ss_cold) |
+| `sink_margin_samples`, the same, 30 samples | at least 0.1 V | 0.282 | 0.1001 (ss_cold) |
+| `out_cm_samples`, each output, both ranges, lit and dark, 30 samples | at least 1.2 V | 1.324 | 1.251 (ss_hot) |
+| `follower_current` | at least 150 uA | 272 | 250 (ss_cold) |
+| `servo_pair_margin`, servo pair and tail, Vds above Vdsat | at least 0.1 V | 0.274 | 0.159 (ss_cold) |
+| `servo_pair_margin_samples`, the same, 30 samples | at least 0.1 V | 0.260 | 0.152 (ss_cold) |
+| `correction_lo`, low range's correction current, 3 sigma of 30 samples | within 15 uA | -11.9 to 9.6 | -14.3 (ff_cold) |
+| `supply_lf`, vdd to v(outp, outn), 10 kHz to 10 MHz, cathode and vpd on vdd | at most -30 dB | -38.8 | -36.2 (ss_hot) |
+| `supply_hf`, the same from 10 MHz to 1 GHz | at most -10 dB | -28.6 | -12.1 (ss_cold) |
+| `supply_step`, excursion after a 20 mV, 1 ns supply step | at most 3 mV | 0.46 | 2.39 (ss_cold) |
 | `return_q`, ground return at 1, 10, 40 and 100 GHz | 20 to 45 | 29.3 to 31.5 | 29.3 to 31.5 |
-| `node_q`, least damped driving-point pole pair | at most 5 | 1.50 | 1.65 (ss_hot) |
-| `finger_loops_split`, `node_q_split`, the same two on the split return | at most 0.5 / 5 | 1.7e-3 / 1.50 | see the datasheet |
-| `kick_swing`, kicked source in its first 20 ps | at most 5 mV | 3.5 | 3.7 (ff_hot) |
-| `kick_over_tol`, early kick peak over the solver's tolerance | at least 20 | 403 | 69 (ff_cold) |
-| `startup`, settling after power-up | at most 25 us | 11.6 | 15.6 (ss_hot) |
-| `pm_main_hi`, `pm_main_lo`, main TIA phase margin | at least 45 degrees | 60.8 / 53.9 | 59.8 (ff_cold) / 52.9 (ss_cold) |
-| `pm_replica_hi`, `pm_replica_lo`, replica TIA phase margin | at least 45 degrees | 60.5 / 53.4 | 60.0 (ff_cold) / 51.6 (ss_cold) |
-| `pm_offset_hi`, `pm_offset_lo`, offset-loop phase margin | at least 45 degrees | 87.5 / 88.0 | 87.0 (ff_hot) / 87.7 (ff_cold) |
-| `pm_servo_hi`, `pm_servo_lo`, common-mode servo phase margin | at least 45 degrees | 75.2 / 75.3 | 67.9 / 67.9 (ss_cold) |
+| `node_q`, least damped driving-point pole pair, high range | at most 5 | 1.50 | 1.65 (ss_hot) |
+| `finger_loops_lo`, `node_q_lo`, the same two in the low range | at most 0.5 / 5 | 1.8e-3 / 1.48 | 1.8e-3 (tt) / 1.64 (ss_hot) |
+| `finger_loops_split`, `node_q_split`, the same two on the split return | at most 0.5 / 5 | 1.8e-3 / 1.50 | 1.8e-3 (tt) / 1.65 (ss_hot) |
+| `kick_lo`, kick decay in the low range | at most 1 | 1.1e-6 | 3.7e-6 (ff_cold) |
+| `kick_swing`, `kick_swing_lo`, kicked source in its first 20 ps | at most 5 mV | 3.5 | 3.7 (ff_hot) |
+| `kick_over_tol`, `kick_over_tol_lo`, early kick peak over the solver's tolerance | at least 20 | 439 / 396 | 66 (ff_cold) / 156 (ff_cold) |
+| `startup`, settling after power-up | at most 25 us | 10.4 | 13.9 (ss_hot) |
+| `pm_main_hi`, `pm_main_lo`, main TIA phase margin | at least 45 degrees | 60.3 / 53.7 | 59.3 (ff_cold) / 52.7 (ss_cold) |
+| `pm_replica_hi`, `pm_replica_lo`, replica TIA phase margin | at least 45 degrees | 60.6 / 53.5 | 60.0 (ff_cold) / 51.8 (ss_cold) |
+| `pm_offset_hi`, `pm_offset_lo`, offset-loop phase margin | at least 45 degrees | 88.3 / 88.0 | 87.8 / 87.7 (ff_hot) |
+| `pm_servo_hi`, `pm_servo_lo`, common-mode servo phase margin | at least 45 degrees | 71.3 / 71.5 | 60.0 / 60.0 (ss_cold) |
 | `model_tz_hi`, `model_tz_lo`, model transimpedance | at least 66 / 54 dBohm | 73.6 / 57.7 | 72.0 / 56.1 (ff_cold) |
-| `model_bw_hi`, `model_bw_lo`, model bandwidth | at least 200 / 300 MHz | 531 / 1033 | 427 / 863 (ss_hot) |
-| `model_hp_hi`, `model_hp_lo`, model high-pass corner | at most 200 kHz | 99 / 68 | 144 (ff_cold) / 111 (ss_cold) |
-| `model_noise_hi`, model input noise, 1 to 300 MHz | at most 150 nA rms | 72.5 | 79.6 (ff_hot) |
+| `model_bw_hi`, `model_bw_lo`, model bandwidth | at least 200 / 300 MHz | 505 / 955 | 405 / 794 (ss_hot) |
+| `model_hp_hi`, `model_hp_lo`, model high-pass corner | at most 200 kHz | 67 / 72 | 94 (ff_cold) / 115 (ss_cold) |
+| `model_noise_hi`, model input noise, 1 to 300 MHz | at most 150 nA rms | 65.3 | 73.4 (ff_hot) |
 
 Each drawn block also has a configuration of its own, of kind analog, at tt and the two corners that bind its row,
 with zero DRC errors in both the KLayout deck and Magic's full rules and an LVS match.
 
 | Configuration | Block | Row on the block alone | Bound | Worst corner | Area |
 |---|---|---|---|---|---|
-| `malor_core` | TIA pair | `tz_core_hi`, transimpedance iin to om | at least 66 dBohm | 72.9 (ff_cold) | 5,901 um2 |
-| `malor_buffer` | buffer | `buffer_out_cm`, each output | at least 1.2 V | 1.261 (ss_hot) | 38,484 um2 |
-| `malor_offset_loop` | offset loop | `ota_offset`, OTA input offset, 3 sigma of 30 samples | within 6 mV | -4.26 (ss_cold) | 28,500 um2 |
+| `malor_core` | TIA pair | `tz_core_hi`, transimpedance iin to om | at least 66 dBohm | 72.9 (ff_cold) | 7,045 um2 |
+| `malor_buffer` | buffer | `buffer_out_cm`, each output | at least 1.2 V | 1.265 (ss_hot) | 38,484 um2 |
+| `malor_offset_loop` | offset loop | `ota_offset`, OTA input offset, 3 sigma of 30 samples | within 6 mV | -4.06 (ss_cold) | 30,382 um2 |
 | `malor_bias` | bias | `input_vds`, Vds of the input fingers | at least 0.2 V | 0.280 (ff_cold) | 1,288 um2 |
 
 The phase margins come from the `margins` testbench, which breaks each loop at a named net split out of the
@@ -138,14 +149,15 @@ testbench parts and the resistor noise check:
     make test
 
 `make layout` builds the drawn blocks under `build/layout/`, and `make signoff` and `make sim` build them first.
-`.ci/run` checks for the tools and runs these two commands in a clean clone with an empty HOME. It took 24.5 minutes on 8 cores, 11.6 of them in the planted faults.
+`.ci/run` checks for the tools and runs these two commands in a clean clone with an empty HOME. It took 24.8 minutes on 8 cores, 10.7 of them in the planted faults, which rerun only the high range's
+`loops` and `kick` testbenches.
 
 While designing, one testbench at one corner: `make sim BENCH=eye CORNER=tt`. Before the corners count as
 closed, `make crossings` runs the short testbenches at the crossings of the ranges (ss at -40 C and 1.89 V, ff at
 85 C and 1.71 V, typical transistors with high and with low passives) and records them in
-`doc/runs/crossings.txt`. Its last run, on the drawn blocks, met every row it runs. The supply gain from 10 MHz to
-1 GHz at ss, -40 C and 1.89 V (-10.19 dB) and the output common mode at ff, 85 C and 1.71 V (1.225 V) came closest
-to their limits.
+`doc/runs/crossings.txt`. Its last run, on the drawn blocks of this revision, met every row it runs. The output
+common mode at ff, 85 C and 1.71 V (1.227 V) and the supply gain from 10 MHz to 1 GHz at ss, -40 C and 1.89 V
+(-11.8 dB) came closest to their limits.
 
 `make model-runs` fits the model at tt and ss_cold (the corner of the smallest eyes) and runs on it what CI cannot
 afford: PRBS15 eyes (32767 bits) in both ranges with seeded input noise shaped to the fitted density, and a sweep of
@@ -172,7 +184,7 @@ writes the tables of `doc/datasheet.md` and its curves under `doc/datasheet/` fr
 | `layout/` | The Magic scripts that draw the four blocks, and the script that draws their pictures |
 | `model/` | The Verilog-A model of the front end |
 | `benches/`, `benches/lib/` | Testbenches and their parts: photodiode, PRBS7 source, limiter input, source straps and bus of the drawn row with single or split return, the fixture that wires them |
-| `malor/` | Measurement code run after the testbenches (with the driving-point pole fit), the command testbenches `model`, `margins` and `op` with the model fit, the loop breaks and the search for the buffer's devices in the simulated netlist, the PRBS7 generator, and the datasheet's tables and plots |
+| `malor/` | Measurement code run after the testbenches (with the driving-point pole fit), the command testbenches `model`, `margins`, `op` and `offset` with the model fit, the loop breaks and the search for the buffer's devices in the simulated netlist, the generators of the PRBS7 source and of the `loops` and `kick` decks, and the datasheet's tables and plots |
 | `tests/` | Tests of the measurement code; `tests/cases/` holds their inputs, `tests/faults/` the planted faults |
 | `signoff/` | The sign-off configurations (`malor.toml` for the whole front end, and `malor_core.toml`, `malor_buffer.toml`, `malor_offset_loop.toml` and `malor_bias.toml` for each drawn block alone), the copy of the locked limits and `pending` |
 | `crossings/`, `runs/` | The configurations for the crossing runs and the model runs |
@@ -180,8 +192,15 @@ writes the tables of `doc/datasheet.md` and its curves under `doc/datasheet/` fr
 
 ## Open items
 
-`signoff/pending` lists what stays open: the model's eye is not compared with the transistors' yet, and the output
-common mode is held at 1.2 V at each corner without mismatch only. Every row of the specification is met at every
-corner. The low range's correction current was cut to half of its former spread, not the third that was aimed at,
-because the rest comes from the TIA pair's own mismatch (`doc/notes/buffer-raw-offset.md`). Attempts at limits that
-were missed on the way are recorded in `doc/attempts/`.
+Every row of the specification and of the project is met at every corner, and every part is built except the
+comparison of the model's eye with the transistors'. `signoff/pending` lists that part and two rows that hold on
+the fixed mismatch draws by less than their own sampling spread:
+
+- `sink_margin_samples` reads 0.1001 V in its worst sample at ss_cold against 0.1 V. A target lifted by 8 mV gave
+  8 mV of margin but was not kept, because the longer resistor reordered the extracted buffer's mismatch draws and
+  `correction_lo` then read over its row (`doc/notes/buffer-margins-over-mismatch.md`).
+- `correction_lo` reads 14.3 uA at 3 sigma of 30 samples at ff_cold against 15 uA, and 13.4 uA over 300 samples.
+  About 3.4 uA of its sigma comes from the TIA pair's own mismatch (`doc/notes/buffer-raw-offset.md`).
+
+Attempts at limits that were missed on the way are recorded in `doc/attempts/`, and each design failure has a note
+in `doc/notes/`.
