@@ -1,41 +1,22 @@
 """Offset testbench: untrimmed offset, correction currents and the buffer's margins, each sample one part."""
 
 from . import deck, op_bench
-from .data import BadInput, emit, main_guard
+from .data import emit, main_guard
 
 TEMPLATE = deck.BENCHES / "offset.sp"
 PATHS = {"dut": "xdut.xafe.xbuf"}
 DEVICES = ("xcsp", "xcsn", "xsa", "xsb", "xst", "xskn", "xskp")
-PLACEHOLDERS = ("${device_saves}", "${device_vectors}")
 
 # Figures and how many values the deck prints of each
 FIGURES = {"offset_hi_mv": 1, "correction_hi_ua": 1, "offset_dark_hi_mv": 1, "offset_dark_lo_mv": 1,
-           "offset_lo_mv": 1, "correction_lo_ua": 1, "offset_top_lo_mv": 1, "offset_top_hi_mv": 1, "offset_mv": 1, "out_cm_v": 8, "servo_pair_margin_v": 6,
-           "cs_margin_zero_v": 2, "sink_margin_one_v": 2}
-
-
-def filled(found, template=TEMPLATE):
-    """(title, body) of the offset deck with the device probes written in wherever the template asks.
-
-    The deck's control language uses $ of its own, so the two placeholders are replaced as plain text.
-    """
-    lines = template.read_text().splitlines()
-    end = next((index for index, line in enumerate(lines) if line.strip().lower() == ".end"), len(lines))
-    body = "\n".join(lines[1:end])
-    for placeholder in PLACEHOLDERS:
-        if placeholder not in body:
-            raise BadInput(f"{template}: no {placeholder}")
-    saves, lets = op_bench.probe_text(found, PATHS)
-    body = body.replace(PLACEHOLDERS[0], saves).replace(PLACEHOLDERS[1], lets)
-    if "${" in body:
-        raise BadInput(f"{template}: an unknown placeholder is left")
-    return lines[0], body
+           "offset_lo_mv": 1, "correction_lo_ua": 1, "offset_top_lo_mv": 1, "offset_top_hi_mv": 1, "offset_mv": 1,
+           "out_cm_v": 8, "servo_pair_margin_v": 6, "cs_margin_zero_v": 2, "sink_margin_one_v": 2}
 
 
 def main():
     environment = deck.Environment()
     found = op_bench.find_devices(op_bench.SCHEMATIC.read_text(), environment.netlist.read_text(), DEVICES)
-    title, body = filled(found)
+    title, body = op_bench.filled(found, TEMPLATE, PATHS)
     log = deck.run(deck.assemble(title, op_bench.PARTS, body, environment), environment.folder, "offset")
     for name, value in op_bench.figures(log, FIGURES, "offset"):
         emit(name, value)

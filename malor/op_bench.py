@@ -1,7 +1,6 @@
 """Operating-point testbench: power, output common mode and the buffer's device margins, on any netlist of the buffer."""
 
 import re
-from string import Template
 
 from . import breaks, deck
 from .data import BadInput, emit, main_guard
@@ -123,15 +122,24 @@ def probe_text(found, paths=None):
 
 
 # TESTBENCH
-def filled(found, template=TEMPLATE):
-    """(title, body) of the op deck with the device probes written in."""
+PLACEHOLDERS = ("${device_saves}", "${device_vectors}")
+
+
+def filled(found, template=TEMPLATE, paths=None):
+    """(title, body) of a deck with the device probes written in wherever its template asks.
+
+    The decks' control language uses $ of its own, so the two placeholders are replaced as plain text.
+    """
     lines = template.read_text().splitlines()
     end = next((index for index, line in enumerate(lines) if line.strip().lower() == ".end"), len(lines))
-    saves, lets = probe_text(found)
-    try:
-        body = Template("\n".join(lines[1:end])).substitute(device_saves=saves, device_vectors=lets)
-    except (KeyError, ValueError) as error:
-        raise BadInput(f"{template}: placeholder {error}") from None
+    body = "\n".join(lines[1:end])
+    for placeholder in PLACEHOLDERS:
+        if placeholder not in body:
+            raise BadInput(f"{template}: no {placeholder}")
+    saves, lets = probe_text(found, paths)
+    body = body.replace(PLACEHOLDERS[0], saves).replace(PLACEHOLDERS[1], lets)
+    if "${" in body:
+        raise BadInput(f"{template}: an unknown placeholder is left")
     return lines[0], body
 
 

@@ -16,7 +16,7 @@ def printed(counts):
 
 # DECK
 def test_template_takes_every_probe_in_each_case():
-    title, body = offset_bench.filled(found())
+    title, body = op_bench.filled(found(), offset_bench.TEMPLATE, offset_bench.PATHS)
     assert title.startswith("MALOR")
     assert "${" not in body and ".end\n" not in body
     assert "save @m.xdut.xafe.xbuf.xskn.msky130_fd_pr__nfet_01v8[vds]" in body
@@ -25,7 +25,7 @@ def test_template_takes_every_probe_in_each_case():
 
 
 def test_every_case_alters_the_one_instance():
-    _, body = offset_bench.filled(found())
+    _, body = op_bench.filled(found(), offset_bench.TEMPLATE, offset_bench.PATHS)
     assert "reset" not in body.lower().replace("* ", "")
     assert body.count("\nop\n") == 10
     assert body.count("xdut ") == 1
@@ -36,10 +36,10 @@ def test_template_without_a_placeholder_fails(tmp_path):
     text = offset_bench.TEMPLATE.read_text()
     template.write_text(text.replace("${device_saves}", ""))
     with pytest.raises(BadInput, match="device_saves"):
-        offset_bench.filled(found(), template)
+        op_bench.filled(found(), template, offset_bench.PATHS)
     template.write_text(text.replace("${device_saves}", "${device_saves}\n${other}"))
     with pytest.raises(BadInput, match="unknown placeholder"):
-        offset_bench.filled(found(), template)
+        op_bench.filled(found(), template, offset_bench.PATHS)
 
 
 def test_schematic_holds_every_probed_device():
