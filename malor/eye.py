@@ -66,6 +66,35 @@ def eye_openings(time, signal, bits, first=prbs.SKIPPED_BITS):
     return 100 * opening / abs(swing), phase * 1e9, 100 * best_zero[0] / abs(best_zero[1])
 
 
+def crossing_jitter(time, signal, bits, first=prbs.SKIPPED_BITS, threshold=0.0):
+    """Peak-to-peak spread in ps of the threshold crossings against the bit edges that caused them.
+
+    Each edge of the pattern must be followed within LATEST_BITS bit times by a crossing in its own direction,
+    so a waveform that carries the bits upside down, or an eye that never crosses, fails.
+    """
+    bit, start = prbs.BIT_NS * 1e-9, prbs.START_NS * 1e-9
+    last = len(bits)
+    if time[0] > start or time[-1] < start + (last - 1 + LATEST_BITS) * bit * 0.9999:
+        raise BadInput(f"the waveform from {time[0] * 1e9:.4g} to {time[-1] * 1e9:.4g} ns does not hold all {last} bits")
+    above = signal > threshold
+    turns = np.nonzero(above[1:] != above[:-1])[0]
+    fraction = (threshold - signal[turns]) / (signal[turns + 1] - signal[turns])
+    crossings = time[turns] + fraction * (time[turns + 1] - time[turns])
+    rising = above[turns + 1]
+    delays = []
+    for index in range(first + 1, last):
+        if bits[index] == bits[index - 1]:
+            continue
+        edge = start + index * bit
+        mine = np.nonzero((crossings >= edge) & (crossings < edge + LATEST_BITS * bit) & (rising == bool(bits[index])))[0]
+        if not len(mine):
+            raise BadInput(f"no {'rising' if bits[index] else 'falling'} crossing follows the edge at {edge * 1e9:.4g} ns")
+        delays.append(crossings[mine[0]] - edge)
+    if len(delays) < 2:
+        raise BadInput("the bits hold fewer than two edges")
+    return 1e12 * (max(delays) - min(delays))
+
+
 def main():
     folder = run_folder()
     bits = prbs.pattern()
@@ -75,6 +104,7 @@ def main():
         emit(f"eye_{band}_pct", percent)
         emit(f"eye_{band}_phase_ns", phase)
         emit(f"eye_{band}_zero_pct", about_zero)
+        emit(f"eye_{band}_dj_ps", crossing_jitter(table["time"], table["vdiff"], bits))
 
 
 if __name__ == "__main__":

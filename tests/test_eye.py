@@ -104,3 +104,46 @@ def test_short_missing_and_garbled_fail(tmp_path):
     (tmp_path / "eye_lo.txt").write_text("time vdiff\n0 1\n1e-9 one\n2e-9 3\n")
     done = subprocess.run([sys.executable, "-m", "malor.eye", str(tmp_path)], capture_output=True, text=True)
     assert done.returncode != 0
+
+
+# CROSSING JITTER
+def skewed(rise_late_ps, fall_late_ps):
+    """Linear edges, each edge delayed by its own fixed amount, so the crossings at 0 V split by the difference."""
+    corners, level = [(0.0, -0.5)], -0.5
+    for index, bit in enumerate(BITS):
+        new = 0.5 if bit else -0.5
+        if new != level:
+            late = (rise_late_ps if bit else fall_late_ps) * 1e-3
+            begin = prbs.START_NS + index * prbs.BIT_NS + late
+            corners += [(begin, level), (begin + prbs.EDGE_NS, new)]
+            level = new
+    return 0.05 * np.interp(TIME, [ns * 1e-9 for ns, _ in corners], [value for _, value in corners])
+
+
+@pytest.mark.parametrize("rise, fall", [(40, 10), (10, 40)])
+def test_split_edges_give_their_difference(rise, fall):
+    assert eye.crossing_jitter(TIME, skewed(rise, fall), BITS) == pytest.approx(30, abs=2)
+
+
+def test_equal_edges_give_no_jitter():
+    assert eye.crossing_jitter(TIME, skewed(25, 25), BITS) == pytest.approx(0, abs=2)
+
+
+@pytest.mark.parametrize("time_constant", [0.5, 0.7])
+def test_first_order_jitter(time_constant):
+    """The earliest crossing starts from a level short of its final value by e^-T/tau, so the spread is
+    -tau ln(1 - e^-T/tau)."""
+    residue = np.exp(-prbs.BIT_NS / time_constant)
+    expected_ps = -1e3 * time_constant * np.log(1 - residue)
+    measured = eye.crossing_jitter(TIME, low_pass(drive(), time_constant * 1e-9), BITS)
+    assert measured == pytest.approx(expected_ps, rel=0.1)
+
+
+def test_inverted_eye_has_no_crossings_of_its_edges():
+    with pytest.raises(BadInput):
+        eye.crossing_jitter(TIME, -skewed(0, 0), BITS)
+
+
+def test_short_waveform_fails_jitter():
+    with pytest.raises(BadInput):
+        eye.crossing_jitter(TIME[: len(TIME) // 2], skewed(0, 0)[: len(TIME) // 2], BITS)
