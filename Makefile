@@ -10,7 +10,8 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 
-.PHONY: all venv signoff test sources update sim crossings model-runs layout layout-png datasheet clean
+.PHONY: all venv signoff test sources update sim crossings model-runs layout layout-png datasheet clean \
+	logic flow cosim
 
 all: test signoff
 
@@ -46,6 +47,20 @@ signoff: sources layout
 # One testbench at one corner while designing: make sim BENCH=eye CORNER=tt
 sim: sources layout
 	signoff sim signoff/malor.toml $(BENCH) --corner $(CORNER)
+
+# Range controller: the Icarus testbenches and the stock OpenROAD flow, each once at tt
+logic: sources layout
+	signoff sim signoff/malor.toml logic --corner tt
+
+flow: sources layout
+	signoff sim signoff/malor.toml flow --corner tt
+
+# The controller compiled for ngspice's d_cosim
+cosim: build/logic/malor_range_ctrl_cosim.vvp
+
+build/logic/malor_range_ctrl_cosim.vvp: rtl/malor_range_ctrl_cosim.sv rtl/malor_range_ctrl.sv
+	mkdir -p build/logic
+	iverilog -g2012 -o $@ $^
 
 # Crossings of the corner ranges, run once outside CI before the corners count as closed; the record, misses
 # included, goes to doc/runs/crossings.txt
