@@ -25,7 +25,7 @@ $(VENV)/.installed: requirements.txt
 
 # Generated testbench parts: build/generated is compared with the committed copies by signoff's rebuilt check,
 # and `make update` renews the committed copies
-sources: venv
+sources: venv cosim
 	mkdir -p build/generated
 	$(PYTHON) -m malor.prbs build/generated/prbs7.spice
 	$(PYTHON) -m malor.loops_deck build/generated
