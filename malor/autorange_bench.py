@@ -23,10 +23,11 @@ RESET_US = 0.3
 # with the range held, and every later window is centred on what was found.
 PLANNED = {"up": 45.0, "down": 20.0}  # uA
 FIND_SPAN_UA = 8.0
-FIND_RATE = 2.0  # uA/us; rising and falling trips are averaged, so the loop's lag cancels
+FIND_RATE = 1.0  # uA/us; rising and falling trips are averaged, so the loop's lag cancels
 WINDOW_UA = 3.0  # a trip must lie within this of the found threshold
 RAMP_RATE = 0.25  # uA/us across each crossing and on through the settling after it
 MOVE_RATE = 5.0  # uA/us elsewhere
+FLOOR_UA = 0.2  # a ramp that would take the photocurrent lower stops here
 CORRECTION_UA = 15.0  # the correction_lo row's bound on the low range's 3-sigma correction current
 MARGIN_UA = 2.0  # plateaus lie this far from the found thresholds
 PRBS_SWING_UA = 20.0
@@ -57,6 +58,7 @@ class Profile:
         return self.points[-1][1]
 
     def move(self, level, rate=MOVE_RATE):
+        level = max(level, FLOOR_UA)
         if level != self.level:
             self.points.append((self.now + abs(level - self.level) / rate, level))
 
@@ -244,21 +246,27 @@ def changes(time, range_signal, vdd):
     return times * 1e6, rising.astype(int)
 
 
-def judge(profile, change_times, new_ranges, time, vdiff, prefix):
-    """Print, for each window, the changes in it, those back, the photocurrent and the settling after the first."""
+def judge(profile, change_times, new_ranges, time, vdiff, run_name, group):
+    """Print, for each window, its changes and those in the wrong direction, and for each change the photocurrent
+    and the settling after it.
+
+    Windows that expect a change print their count as GROUP_changes and the others as GROUP_quiet_changes, so that
+    one row holds every window of its kind.
+    """
     if len(change_times) and (change_times.min() < profile.windows[0][1] or change_times.max() > profile.windows[-1][2]):
         raise BadInput(f"a range change at {change_times.min():.4g} us lies outside every window")
-    for name, start, end, _, new_range in profile.windows:
+    for name, start, end, expected, new_range in profile.windows:
         inside = (change_times >= start) & (change_times < end)
         count = int(inside.sum())
-        emit(f"{prefix}_{name}_changes", count)
-        emit(f"{prefix}_{name}_wrong", int(np.sum(new_ranges[inside] != new_range)))
-        if count:
-            first = change_times[inside][0]
-            emit(f"{prefix}_{name}_at_ua", float(profile.current(first)))
-            window = time <= (first + HOLD_OFF_US) * 1e-6
-            settled = dcstep.settling(time[window], vdiff[window], first * 1e-6)
-            emit(f"{prefix}_{name}_settle_us", settled * 1e6)
+        emit(f"{group}_changes" if expected else f"{group}_quiet_changes", count)
+        emit(f"{group}_wrong", int(np.sum(new_ranges[inside] != new_range)))
+        for moment in change_times[inside]:
+            current = float(profile.current(moment))
+            emit(f"{run_name}_{name}_at_ua", current)
+            if group == "ramps":
+                emit(f"ramps_{name.split('_')[0]}_ua", current)
+            window = time <= (moment + HOLD_OFF_US) * 1e-6
+            emit(f"{group}_settle_us", dcstep.settling(time[window], vdiff[window], moment * 1e-6) * 1e6)
 
 
 def run(environment, title, body, name, need=("vdiff", "range", "up", "down")):
@@ -306,7 +314,7 @@ def main():
                           transient(profile.now, MAX_STEP_NS, name)])
         table = run(environment, f"MALOR automatic range mode, {name}", body, name)
         change_times, new_ranges = changes(table["time"], table["range"], environment.vdd)
-        judge(profile, change_times, new_ranges, table["time"], table["vdiff"], name)
+        judge(profile, change_times, new_ranges, table["time"], table["vdiff"], name, part.split("_")[0])
 
 
 if __name__ == "__main__":

@@ -69,30 +69,59 @@ def test_shifted_ramps_move_both_crossings():
     assert starts == pytest.approx({"up_1": 27.0, "down_1": 8.0})
 
 
-def judged(capsys, change_times, new_ranges):
-    profile = bench.ramps({"up": 45.0, "down": 20.0})
+def judged(capsys, change_times, new_ranges, profile=None, group="ramps"):
+    """Every printed value under its name, in order."""
+    profile = bench.ramps({"up": 45.0, "down": 20.0}) if profile is None else profile
     time = np.linspace(0, profile.now * 1e-6, 200001)
-    bench.judge(profile, np.array(change_times), np.array(new_ranges), time, np.zeros_like(time), "run")
-    return {line.split(" = ")[0]: float(line.split(" = ")[1]) for line in capsys.readouterr().out.splitlines()}
+    bench.judge(profile, np.array(change_times), np.array(new_ranges), time, np.zeros_like(time), "run", group)
+    figures = {}
+    for line in capsys.readouterr().out.splitlines():
+        name, value = line.split(" = ")
+        figures.setdefault(name, []).append(float(value))
+    return figures
 
 
 def test_one_change_in_each_window(capsys):
     profile = bench.ramps({"up": 45.0, "down": 20.0})
     times = [start + 12.0 for _, start, _, _, _ in profile.windows]
     figures = judged(capsys, times, [1, 0, 1])
-    assert [figures[f"run_{name}_changes"] for name in ("up_1", "down_1", "up_2")] == [1, 1, 1]
-    assert [figures[f"run_{name}_wrong"] for name in ("up_1", "down_1", "up_2")] == [0, 0, 0]
-    assert figures["run_up_1_at_ua"] == pytest.approx(42.0 + 12.0 * bench.RAMP_RATE)
-    assert figures["run_down_1_at_ua"] == pytest.approx(23.0 - 12.0 * bench.RAMP_RATE)
+    assert figures["ramps_changes"] == [1, 1, 1]
+    assert figures["ramps_wrong"] == [0, 0, 0]
+    assert figures["run_up_1_at_ua"] == pytest.approx([42.0 + 12.0 * bench.RAMP_RATE])
+    assert figures["run_down_1_at_ua"] == pytest.approx([23.0 - 12.0 * bench.RAMP_RATE])
+    assert figures["ramps_up_ua"] == pytest.approx([45.0, 45.0])
+    assert figures["ramps_down_ua"] == pytest.approx([20.0])
+    assert len(figures["ramps_settle_us"]) == 3
 
 
 def test_a_change_back_counts_twice_and_wrong_once(capsys):
     profile = bench.ramps({"up": 45.0, "down": 20.0})
     start = profile.windows[0][1]
     figures = judged(capsys, [start + 12.0, start + 40.0], [1, 0])
-    assert figures["run_up_1_changes"] == 2
-    assert figures["run_up_1_wrong"] == 1
-    assert figures["run_down_1_changes"] == 0
+    assert figures["ramps_changes"] == [2, 0, 0]
+    assert figures["ramps_wrong"] == [1, 0, 0]
+
+
+def test_quiet_plateaus_count_apart(capsys):
+    profile = bench.plateaus({"up": 45.0, "down": 20.0}, "up")
+    above = profile.windows[1]
+    figures = judged(capsys, [above[1] + 12.0], [1], profile, "plateaus")
+    assert figures["plateaus_quiet_changes"] == [0]
+    assert figures["plateaus_changes"] == [1]
+    assert "ramps_up_ua" not in figures
+
+
+def test_a_change_on_a_quiet_plateau_is_counted(capsys):
+    profile = bench.plateaus({"up": 45.0, "down": 20.0}, "up")
+    below, above = profile.windows
+    figures = judged(capsys, [below[1] + 11.0, above[1] + 12.0], [1, 0], profile, "plateaus")
+    assert figures["plateaus_quiet_changes"] == [1]
+    assert figures["plateaus_wrong"] == [1, 1]
+
+
+def test_ramps_never_take_the_photocurrent_below_the_floor():
+    profile = bench.ramps({"up": 30.0, "down": 2.0})
+    assert min(level for _, level in profile.points) >= bench.FLOOR_UA
 
 
 def test_change_outside_every_window_fails(capsys):
