@@ -36,6 +36,27 @@ UNBOUNDED = {
         ("dcstep", "post.log", "recover_lo_to_hi_us", "Settling to 1 mV after a change from the low to the high range",
          "us"),
         ("noise", "run.log", "noise_out_uv", "Output noise of v(outp, outn), high range, 1 to 300 MHz", "uV rms"),
+        ("ac", "post.log", "gd_var_hi_ps", "Group-delay variation, high range, 10 MHz to the -3 dB edge", "ps pp"),
+        ("ac", "post.log", "gd_var_lo_ps", "Group-delay variation, low range, 10 MHz to the -3 dB edge", "ps pp"),
+        ("eye", "post.log", "eye_hi_dj_ps", "Deterministic jitter of the PRBS7 eye at 0 V, high range, 20 uA pp", "ps pp"),
+        ("eye", "post.log", "eye_lo_dj_ps", "Deterministic jitter of the PRBS7 eye at 0 V, low range, 200 uA pp",
+         "ps pp"),
+        ("autorange_ramps", "command.log", "found_up_ua", "I_up: mean photocurrent at which up trips, range held",
+         "uA"),
+        ("autorange_ramps", "command.log", "found_down_ua",
+         "I_down: mean photocurrent at which down trips, range held", "uA"),
+        ("autorange_ramps", "command.log", "ramps_up_ua", "Mean photocurrent at each change to the low range, "
+         "ramp of 0.25 uA/us with the controller acting", "uA"),
+        ("autorange_ramps", "command.log", "ramps_down_ua", "Mean photocurrent at the change to the high range, "
+         "ramp of 0.25 uA/us with the controller acting", "uA"),
+        ("autorange_mismatch", "command.log", "plus_up_1_at_ua", "As above, to the low range, with 15 uA more in "
+         "the sink", "uA"),
+        ("autorange_mismatch", "command.log", "plus_down_1_at_ua", "As above, to the high range, with 15 uA more in "
+         "the sink", "uA"),
+        ("autorange_mismatch", "command.log", "minus_up_1_at_ua", "As above, to the low range, with 15 uA less in "
+         "the sink", "uA"),
+        ("autorange_mismatch", "command.log", "minus_down_1_at_ua", "As above, to the high range, with 15 uA less "
+         "in the sink", "uA"),
     ],
 }
 
