@@ -26,22 +26,25 @@ def flag_on_triangle(profile, trip_up_ua, trip_down_ua):
     return time * 1e-6, flag
 
 
-@pytest.mark.parametrize("late, early", [(46.0, 44.0), (44.0, 46.0)])
+PLANNED_UP = bench.PLANNED["up"]
+
+
+@pytest.mark.parametrize("late, early", [(1.0, -1.0), (-1.0, 1.0)])
 def test_triangle_trip_averages_the_two_directions(late, early):
     profile = bench.find_profile("up")
-    time, flag = flag_on_triangle(profile, late, early)
-    assert bench.triangle_trip(time, flag, profile, VDD) == pytest.approx(45.0, abs=0.05)
+    time, flag = flag_on_triangle(profile, PLANNED_UP + late, PLANNED_UP + early)
+    assert bench.triangle_trip(time, flag, profile, VDD) == pytest.approx(PLANNED_UP, abs=0.05)
 
 
 def test_triangle_trip_reads_its_own_threshold_not_the_planned_one():
     profile = bench.find_profile("up")
-    time, flag = flag_on_triangle(profile, 41.0, 39.0)
-    assert bench.triangle_trip(time, flag, profile, VDD) == pytest.approx(40.0, abs=0.05)
+    time, flag = flag_on_triangle(profile, PLANNED_UP - 4.0, PLANNED_UP - 6.0)
+    assert bench.triangle_trip(time, flag, profile, VDD) == pytest.approx(PLANNED_UP - 5.0, abs=0.05)
 
 
 def test_chattering_flag_fails():
     profile = bench.find_profile("up")
-    time, flag = flag_on_triangle(profile, 46.0, 44.0)
+    time, flag = flag_on_triangle(profile, PLANNED_UP + 1.0, PLANNED_UP - 1.0)
     flag[len(flag) // 4: len(flag) // 4 + 10] = VDD - flag[len(flag) // 4]
     with pytest.raises(BadInput):
         bench.triangle_trip(time, flag, profile, VDD)
