@@ -10,33 +10,33 @@ vpd vpd 0 {vdd}
 
 * HIGH RANGE
 vrng_hi rng_hi 0 0
-xhi iin_hi outp_hi outn_hi rng_hi vdd 0 vpd fixture
+xhi iin_hi outp_hi outn_hi rng_hi vdd 0 vpd up_hi down_hi fixture
 xpd_hi vpd iin_hi photodiode
 imean_hi vpd iin_hi dc 10u
 iac_hi vpd iin_hi dc 0 ac 1
 
-xhi_dark iin_hi_dark outp_hi_dark outn_hi_dark rng_hi vdd 0 vpd fixture
+xhi_dark iin_hi_dark outp_hi_dark outn_hi_dark rng_hi vdd 0 vpd up_hi_dark down_hi_dark fixture
 xpd_hi_dark vpd iin_hi_dark photodiode
 iac_hi_dark vpd iin_hi_dark dc 0 ac 1
 
-xhi_top iin_hi_top outp_hi_top outn_hi_top rng_hi vdd 0 vpd fixture
+xhi_top iin_hi_top outp_hi_top outn_hi_top rng_hi vdd 0 vpd up_hi_top down_hi_top fixture
 xpd_hi_top vpd iin_hi_top photodiode
 imean_hi_top vpd iin_hi_top dc 60u
 iac_hi_top vpd iin_hi_top dc 0 ac 1
 
 * LOW RANGE
 vrng_lo rng_lo 0 {vdd}
-xlo iin_lo outp_lo outn_lo rng_lo vdd 0 vpd fixture
+xlo iin_lo outp_lo outn_lo rng_lo vdd 0 vpd up_lo down_lo fixture
 xpd_lo vpd iin_lo photodiode
 imean_lo vpd iin_lo dc 100u
 iac_lo vpd iin_lo dc 0 ac 1
 
-xlo_bottom iin_lo_bottom outp_lo_bottom outn_lo_bottom rng_lo vdd 0 vpd fixture
+xlo_bottom iin_lo_bottom outp_lo_bottom outn_lo_bottom rng_lo vdd 0 vpd up_lo_bottom down_lo_bottom fixture
 xpd_lo_bottom vpd iin_lo_bottom photodiode
 imean_lo_bottom vpd iin_lo_bottom dc 15u
 iac_lo_bottom vpd iin_lo_bottom dc 0 ac 1
 
-xlo_top iin_lo_top outp_lo_top outn_lo_top rng_lo vdd 0 vpd fixture
+xlo_top iin_lo_top outp_lo_top outn_lo_top rng_lo vdd 0 vpd up_lo_top down_lo_top fixture
 xpd_lo_top vpd iin_lo_top photodiode
 imean_lo_top vpd iin_lo_top dc 250u
 iac_lo_top vpd iin_lo_top dc 0 ac 1

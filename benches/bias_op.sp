@@ -11,13 +11,13 @@ vpd vpd 0 {vdd}
 
 * HIGH RANGE AT 10 uA
 vrng_hi rng_hi 0 0
-xhi iin_hi outp_hi outn_hi rng_hi vdd 0 vpd fixture
+xhi iin_hi outp_hi outn_hi rng_hi vdd 0 vpd up_hi down_hi fixture
 xpd_hi vpd iin_hi photodiode
 imean_hi vpd iin_hi dc 10u
 
 * LOW RANGE AT 100 uA
 vrng_lo rng_lo 0 {vdd}
-xlo iin_lo outp_lo outn_lo rng_lo vdd 0 vpd fixture
+xlo iin_lo outp_lo outn_lo rng_lo vdd 0 vpd up_lo down_lo fixture
 xpd_lo vpd iin_lo photodiode
 imean_lo vpd iin_lo dc 100u
 

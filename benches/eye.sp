@@ -8,14 +8,14 @@ vpd vpd 0 {vdd}
 
 * HIGH RANGE: 0 to 20 uA
 vrng_hi rng_hi 0 0
-xhi iin_hi outp_hi outn_hi rng_hi vdd 0 vpd fixture
+xhi iin_hi outp_hi outn_hi rng_hi vdd 0 vpd up_hi down_hi fixture
 xpd_hi vpd iin_hi photodiode
 imean_hi vpd iin_hi dc 10u
 xbits_hi vpd iin_hi prbs7_source swing=20u
 
 * LOW RANGE: 0 to 200 uA
 vrng_lo rng_lo 0 {vdd}
-xlo iin_lo outp_lo outn_lo rng_lo vdd 0 vpd fixture
+xlo iin_lo outp_lo outn_lo rng_lo vdd 0 vpd up_lo down_lo fixture
 xpd_lo vpd iin_lo photodiode
 imean_lo vpd iin_lo dc 100u
 xbits_lo vpd iin_lo prbs7_source swing=200u

@@ -6,7 +6,7 @@ MALOR input-referred noise, high range, 1 to 300 MHz
 vdd vdd 0 {vdd}
 vpd vpd 0 {vdd}
 vrng rng 0 0
-xdut iin outp outn rng vdd 0 vpd fixture
+xdut iin outp outn rng vdd 0 vpd up down fixture
 xpd vpd iin photodiode
 imean vpd iin dc 10u ac 1
 

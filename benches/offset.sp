@@ -6,7 +6,7 @@ MALOR output offset with the offset loop closed, untrimmed, and the buffer's mar
 vdd vdd 0 {vdd}
 vpd vpd 0 {vdd}
 vrng rng 0 dc 0
-xdut iin outp outn rng vdd 0 vpd fixture
+xdut iin outp outn rng vdd 0 vpd up down fixture
 xpd vpd iin photodiode
 imean vpd iin dc 10u
 

@@ -11,14 +11,14 @@ vpd vpd 0 {vdd}
 * HIGH RANGE AT 10 uA
 vdd_hi vdd_hi 0 {vdd}
 vrng_hi rng_hi 0 0
-xhi iin_hi outp_hi outn_hi rng_hi vdd_hi 0 vpd fixture
+xhi iin_hi outp_hi outn_hi rng_hi vdd_hi 0 vpd up_hi down_hi fixture
 xpd_hi vpd iin_hi photodiode
 imean_hi vpd iin_hi dc 10u
 
 * LOW RANGE AT 100 uA
 vdd_lo vdd_lo 0 {vdd}
 vrng_lo rng_lo 0 {vdd}
-xlo iin_lo outp_lo outn_lo rng_lo vdd_lo 0 vpd fixture
+xlo iin_lo outp_lo outn_lo rng_lo vdd_lo 0 vpd up_lo down_lo fixture
 xpd_lo vpd iin_lo photodiode
 imean_lo vpd iin_lo dc 100u
 
@@ -26,7 +26,7 @@ imean_lo vpd iin_lo dc 100u
 * The photocurrent falls from the mean to zero at 150 ns, as on a run of zeros,
 * and raises outn before the servo and the offset loop can answer.
 vdd_z vdd_z 0 {vdd}
-xz iin_z outp_z outn_z rng_lo vdd_z 0 vpd fixture
+xz iin_z outp_z outn_z rng_lo vdd_z 0 vpd up_z down_z fixture
 xpd_z vpd iin_z photodiode
 imean_z vpd iin_z pwl(0 100u 150n 100u 150.1n 0)
 
@@ -34,7 +34,7 @@ imean_z vpd iin_z pwl(0 100u 150n 100u 150.1n 0)
 * The photocurrent steps from the mean to 200 uA at 150 ns and is held, which lowers
 * om and with it the drain of the main level-shift sink.
 vdd_one vdd_one 0 {vdd}
-xone iin_one outp_one outn_one rng_lo vdd_one 0 vpd fixture
+xone iin_one outp_one outn_one rng_lo vdd_one 0 vpd up_one down_one fixture
 xpd_one vpd iin_one photodiode
 imean_one vpd iin_one pwl(0 100u 150n 100u 150.1n 200u)
 

@@ -14,12 +14,12 @@ vpd vpd vdd 0
 
 * HIGH RANGE AT 10 uA
 vrng_hi rng_hi 0 0
-xhi iin_hi outp_hi outn_hi rng_hi vdd 0 vpd fixture ramp=1u
+xhi iin_hi outp_hi outn_hi rng_hi vdd 0 vpd up_hi down_hi fixture ramp=1u
 xpd_hi vpd iin_hi photodiode
 imean_hi vpd iin_hi dc 10u
 
 * LOW RANGE AT 100 uA
-xlo iin_lo outp_lo outn_lo vdd vdd 0 vpd fixture ramp=1u
+xlo iin_lo outp_lo outn_lo vdd vdd 0 vpd up_lo down_lo fixture ramp=1u
 xpd_lo vpd iin_lo photodiode
 imean_lo vpd iin_lo dc 100u
 

@@ -13,13 +13,13 @@ vrng_lo rng_lo 0 {vdd}
 vrng_hi rng_hi 0 0
 
 * PHOTOCURRENT STEP, HIGH RANGE: 10 to 15 uA
-xhi iin_hi outp_hi outn_hi rng_hi vdd 0 vpd fixture
+xhi iin_hi outp_hi outn_hi rng_hi vdd 0 vpd up_hi down_hi fixture
 xpd_hi vpd iin_hi photodiode
 imean_hi vpd iin_hi dc 10u
 istep_hi vpd iin_hi pwl(0 0 10n 0 10.1n 5u)
 
 * PHOTOCURRENT STEP, LOW RANGE: 100 to 105 uA
-xlo iin_lo outp_lo outn_lo rng_lo vdd 0 vpd fixture
+xlo iin_lo outp_lo outn_lo rng_lo vdd 0 vpd up_lo down_lo fixture
 xpd_lo vpd iin_lo photodiode
 imean_lo vpd iin_lo dc 100u
 istep_lo vpd iin_lo pwl(0 0 10n 0 10.1n 5u)
@@ -30,13 +30,13 @@ istep_lo vpd iin_lo pwl(0 0 10n 0 10.1n 5u)
 * to pull the mean output back.
 vidle idle 0 pwl(0 1.3 100n 1.3 101n 1.8)
 
-xcmhi iin_cmhi outp_cmhi outn_cmhi rng_hi vdd 0 vpd fixture
+xcmhi iin_cmhi outp_cmhi outn_cmhi rng_hi vdd 0 vpd up_cmhi down_cmhi fixture
 xpd_cmhi vpd iin_cmhi photodiode
 imean_cmhi vpd iin_cmhi dc 10u
 ridle_p_hi idle outp_cmhi 20k
 ridle_n_hi idle outn_cmhi 20k
 
-xcmlo iin_cmlo outp_cmlo outn_cmlo rng_lo vdd 0 vpd fixture
+xcmlo iin_cmlo outp_cmlo outn_cmlo rng_lo vdd 0 vpd up_cmlo down_cmlo fixture
 xpd_cmlo vpd iin_cmlo photodiode
 imean_cmlo vpd iin_cmlo dc 100u
 ridle_p_lo idle outp_cmlo 20k

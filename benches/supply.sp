@@ -8,13 +8,13 @@ vdd vdd 0 dc {vdd} ac 1 pwl(0 {vdd} 0.5u {vdd} 0.501u {vdd + 0.02})
 
 * HIGH RANGE AT 10 uA
 vrng_hi rng_hi 0 0
-xhi iin_hi outp_hi outn_hi rng_hi vdd 0 vdd fixture
+xhi iin_hi outp_hi outn_hi rng_hi vdd 0 vdd up_hi down_hi fixture
 xpd_hi vdd iin_hi photodiode
 imean_hi vdd iin_hi dc 10u
 
 * LOW RANGE AT 100 uA
 vrng_lo rng_lo 0 {vdd}
-xlo iin_lo outp_lo outn_lo rng_lo vdd 0 vdd fixture
+xlo iin_lo outp_lo outn_lo rng_lo vdd 0 vdd up_lo down_lo fixture
 xpd_lo vdd iin_lo photodiode
 imean_lo vdd iin_lo dc 100u
 

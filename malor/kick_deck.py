@@ -49,8 +49,8 @@ def copy(band, tia):
     nodes = {side: [(f"d{name}_{side}{finger}" if side == tia else f"n{name}_{side}{finger}") for finger in FINGERS]
              for side in TIAS}
     lines = [f"* {RANGE_WORDS[band]}, KICK AT {TIAS[tia]} FINGER 1",
-             f"xafe_{name} iin_{name} outp_{name} outn_{name} rngpin_{name} iref_{name} vdd 0 vpd ctl_{name} "
-             + " ".join(nodes["m"] + nodes["r"]) + " malor_afe",
+             f"xafe_{name} iin_{name} outp_{name} outn_{name} rngpin_{name} iref_{name} vdd 0 vpd ctl_{name} up_{name} "
+             f"down_{name} " + " ".join(nodes["m"] + nodes["r"]) + " malor_afe",
              f"rrng_{name} rng_{band} rngpin_{name} 1k",
              f"iiref_{name} vdd iref_{name} 20u",
              f"rirefpar_{name} vdd iref_{name} 1meg",

@@ -116,8 +116,8 @@ def netlist(net, returns):
     lines += [".include lib/limiter_input.spice", ".include lib/photodiode.spice", "",
               "vdd vdd 0 {vdd}", "vpd vpd 0 {vdd}", "vrng rng 0 0", "",
               f"* {net.upper()} RETURN",
-              f"xafe_{net} iin_{net} outp_{net} outn_{net} rngpin_{net} iref_{net} vdd 0 vpd ctl_{net} "
-              + " ".join(f"d{net}_{side}" for side in SIDES) + " malor_afe",
+              f"xafe_{net} iin_{net} outp_{net} outn_{net} rngpin_{net} iref_{net} vdd 0 vpd ctl_{net} up_{net} "
+              f"down_{net} " + " ".join(f"d{net}_{side}" for side in SIDES) + " malor_afe",
               f"rrng_{net} rng rngpin_{net} 1k",
               f"iiref_{net} vdd iref_{net} 20u",
               f"rirefpar_{net} vdd iref_{net} 1meg",

@@ -159,7 +159,8 @@ def body(item):
     labels = {}
     for label, (level, mean) in RANGES.items():
         lines += [f"vrng_{label} rng_{label} 0 {level}",
-                  f"x{label} iin_{label} outp_{label} outn_{label} rng_{label} vdd 0 vpd fixture",
+                  f"x{label} iin_{label} outp_{label} outn_{label} rng_{label} vdd 0 vpd up_{label} down_{label} "
+                  "fixture",
                   f"xpd_{label} vpd iin_{label} photodiode",
                   f"imean_{label} vpd iin_{label} dc {mean}"]
         labels[label] = probes(f"x{label}.{item.instance}", item.net)

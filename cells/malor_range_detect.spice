@@ -1,0 +1,46 @@
+.subckt malor_range_detect ctl rng vbo up down vdd vss
+
+* SINK COPY
+* A fifth of the offset loop's sink, xsink 5 / 1 um over 3 kOhm with its bypass on rng, so the copy follows the
+* sink in both ranges. It loads ctl with its gate alone (a few fF against the loop's 1.8 pF at ctl).
+xcopy mir ctl cs vss sky130_fd_pr__nfet_01v8 w=1.19 l=1 ad=0.345 as=0.345 pd=2.96 ps=2.96 ; 10 uA at I_up, about 45 uA with ctl at vdd
+xcr cs vss vss sky130_fd_pr__res_high_po w=0.35 l=20 ; five times xrs
+xcb cs rng vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78 ; a fifth of xbypass
+
+* MIRROR
+* Long devices for matching and output resistance. Their Vsg of about 0.8 V at 10 uA puts the copy's drain near
+* the sink's own on iin.
+xmd mir mir vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xmu cu mir vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xmn cd mir vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+
+* THRESHOLDS
+* Each reference is a 1 um by 2 um unit of vbo's diode (5 uA) scaled by its width. A threshold in mean
+* photocurrent is five times its reference, so it moves by 2.5 uA for every 0.1 um of width.
+xrefu cu vbo vss vss sky130_fd_pr__nfet_01v8 w=1.8 l=2 ad=0.522 as=0.522 pd=4.18 ps=4.18 ; 9 uA, I_up of 45 uA
+xrefd cd vbo vss vss sky130_fd_pr__nfet_01v8 w=0.93 l=2 ad=0.27 as=0.27 pd=2.44 ps=2.44 ; 4 uA, I_down of 20 uA
+
+* STANDING SINK COPIES
+* A fifth of xstand (1 uA) and of xextra behind its switch (3 uA more in the low range), at each comparator, so
+* both thresholds are referred to the photocurrent in either range
+xstu cu vbo vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4.2 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; 1 uA
+xexu exu vbo vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=4.2 ad=0.365 as=0.365 pd=3.10 ps=3.10 ; 3 uA
+xswu cu rng exu vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xstd cd vbo vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4.2 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; 1 uA
+xexd exd vbo vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=4.2 ad=0.365 as=0.365 pd=3.10 ps=3.10 ; 3 uA
+xswd cd rng exd vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+
+* OUTPUTS
+* cu and cd swing nearly rail to rail about each trip point. The first inverter of each chain is long, so it
+* draws little current while its input passes slowly through the middle. up follows cu and down is cd inverted.
+xiu1p bu cu vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xiu1n bu cu vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; a few uA at mid-rail
+xiu2p up bu vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; drives a flip-flop input
+xiu2n up bu vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xid1p bd cd vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xid1n bd cd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xid2p ed bd vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xid2n ed bd vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xid3p down ed vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xid3n down ed vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+.ends malor_range_detect
