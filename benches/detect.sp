@@ -29,16 +29,16 @@ let detect_up_railed = v(up) gt half
 print detect_up_railed
 
 * HIGH RANGE, UP
-* Each trip point is found in 1 uA steps and then read in 0.1 uA steps over 2 uA about it. Every point of a
+* Each trip point is found in 2 uA steps and then read in 0.2 uA steps over 4 uA about it. Every point of a
 * sweep with the loop closed falls back to gmin stepping, so the fine sweep is kept short.
-dc imean 20u 80u 1u
+dc imean 20u 80u 2u
 let up_level = v(up) - $half_v
 meas dc coarse_up when up_level=0 rise=1
-let start = coarse_up - 1u
-let stop = coarse_up + 1u
+let start = coarse_up - 2u
+let stop = coarse_up + 2u
 set start_a = "$&start"
 set stop_a = "$&stop"
-dc imean $start_a $stop_a 0.1u
+dc imean $start_a $stop_a 0.2u
 let up_level = v(up) - $half_v
 meas dc detect_up_a when up_level=0 rise=1
 let detect_up_ua = detect_up_a * 1e6
@@ -48,14 +48,14 @@ set up_ua = "$&detect_up_ua"
 * LOW RANGE, DOWN
 * down falls as the photocurrent rises through I_down, so the sweeps run upwards and take that edge
 alter vrng dc=$supply_v
-dc imean 0 50u 1u
+dc imean 0 50u 2u
 let down_level = v(down) - $half_v
 meas dc coarse_down when down_level=0 fall=1
-let start = coarse_down - 1u
-let stop = coarse_down + 1u
+let start = coarse_down - 2u
+let stop = coarse_down + 2u
 set start_a = "$&start"
 set stop_a = "$&stop"
-dc imean $start_a $stop_a 0.1u
+dc imean $start_a $stop_a 0.2u
 let down_level = v(down) - $half_v
 meas dc detect_down_a when down_level=0 fall=1
 let detect_down_ua = detect_down_a * 1e6

@@ -1,15 +1,14 @@
 .subckt malor_range_detect ctl rng vbo up down vdd vss
 
 * SINK COPY
-* A fifth of the offset loop's sink, xsink 5 / 1 um over 3 kOhm with its bypass on rng, so the copy follows the
-* sink in both ranges. It loads ctl with its gate alone (a few fF against the loop's 1.8 pF at ctl).
-xcopy mir ctl cs vss sky130_fd_pr__nfet_01v8 w=1.19 l=1 ad=0.345 as=0.345 pd=2.96 ps=2.96 ; 10 uA at I_up, about 45 uA with ctl at vdd
-xcr cs vss vss sky130_fd_pr__res_high_po w=0.35 l=20 ; five times xrs
+* A fifth of the offset loop's sink (xsink 5 / 1 um over 3 kOhm, bypassed on rng), so the copy follows the sink in
+* both ranges. Its gate is its only load on ctl.
+xcopy mir ctl cs vss sky130_fd_pr__nfet_01v8 w=1.19 l=1 ad=0.345 as=0.345 pd=2.96 ps=2.96 ; meets the sink's current density near weak inversion
+xcr cs vss vss sky130_fd_pr__res_high_po w=0.35 l=20 ; not 15, because the end resistance does not scale with length
 xcb cs rng vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78 ; a fifth of xbypass
 
 * MIRROR
-* Long devices for matching and output resistance. Their Vsg of about 0.8 V at 10 uA puts the copy's drain near
-* the sink's own on iin.
+* Wide, so the copy's drain sits near 0.7 V at 10 uA, close to the sink's 0.8 V on iin
 xmd mir mir vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xmu cu mir vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xmn cd mir vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
@@ -18,7 +17,7 @@ xmn cd mir vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40
 * Each reference is a 1 um by 2 um unit of vbo's diode (5 uA) scaled by its width. A threshold in mean
 * photocurrent is five times its reference, so it moves by 2.5 uA for every 0.1 um of width.
 xrefu cu vbo vss vss sky130_fd_pr__nfet_01v8 w=1.8 l=2 ad=0.522 as=0.522 pd=4.18 ps=4.18 ; 9 uA, I_up of 45 uA
-xrefd cd vbo vss vss sky130_fd_pr__nfet_01v8 w=0.93 l=2 ad=0.27 as=0.27 pd=2.44 ps=2.44 ; 4 uA, I_down of 20 uA
+xrefd cd vbo vss vss sky130_fd_pr__nfet_01v8 w=0.93 l=2 ad=0.27 as=0.27 pd=2.44 ps=2.44 ; 4.65 uA for I_down of 20 uA, as the copy reads 5% low there
 
 * STANDING SINK COPIES
 * A fifth of xstand (1 uA) and of xextra behind its switch (3 uA more in the low range), at each comparator, so
