@@ -18,12 +18,13 @@ three things set that:
 
 ## Fix
 
-- The mirror is 20 / 1 um, which lifts the copy's drain to 0.68 V at tt.
+- The mirror is 20 / 1 um, which lifts the copy's drain to 0.68 V at tt. It was later made 40 / 4 um for
+  matching (`range-detector-mirror-mismatch.md`), which leaves the drain at 0.60 V.
 - The copy is 1.19 um wide, to meet the sink's current density in the low range, and its resistor 20 um long, to
   bring the high range back to a fifth.
 - The down reference is 0.93 um wide. It acts in the low range alone, where the remaining error at tt is 5%.
 
-With these sizes the sink reads, at the same two points on the schematic:
+With these sizes and the 20 / 1 um mirror the sink reads, at the same two points on the schematic:
 
 | Corner | High range, sink over copy | Low range, sink over copy | Standing sink (uA) |
 |---|---|---|---|
@@ -36,7 +37,7 @@ With these sizes the sink reads, at the same two points on the schematic:
 In the low range the ratio moves against the standing sink, and the references are mirrored from the same `vbo`,
 so most of that spread cancels in the trip point. At tt on the schematic the trip points moved from 42.1 / 25.1 uA
 (up / down) to 45.15 / 19.65 uA, and with the other blocks extracted they read 44.75 to 45.35 uA and 18.55 to
-21.85 uA over the five corners (`range-detector.md`).
+21.85 uA over the five corners with that mirror.
 
 Runs: `signoff sim signoff/malor.toml detect --corner tt --schematic` before and after, and a probe deck of the
 front end through the fixture at the two points, run with `signoff sim --schematic` at the five corners and not
