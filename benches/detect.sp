@@ -28,40 +28,83 @@ print detect_railed_ctl_v
 let detect_up_railed = v(up) gt half
 print detect_up_railed
 
+* Each trip point is found by halving an interval of mean photocurrent twelve times, to within 15 nA, with the
+* loop closed at every step. The flag must be deasserted at one end of the interval and asserted at the other,
+* or the trip point is not printed. A .dc sweep gave the same trip points, but every point of a sweep with
+* the loop closed falls back to gmin stepping, so it took four times as long.
+
 * HIGH RANGE, UP
-* Each trip point is found in 2 uA steps and then read in 0.2 uA steps over 4 uA about it. Every point of a
-* sweep with the loop closed falls back to gmin stepping, so the fine sweep is kept short.
-dc imean 20u 80u 2u
-let up_level = v(up) - $half_v
-meas dc coarse_up when up_level=0 rise=1
-let start = coarse_up - 2u
-let stop = coarse_up + 2u
-set start_a = "$&start"
-set stop_a = "$&stop"
-dc imean $start_a $stop_a 0.2u
-let up_level = v(up) - $half_v
-meas dc detect_up_a when up_level=0 rise=1
-let detect_up_ua = detect_up_a * 1e6
-print detect_up_ua
-set up_ua = "$&detect_up_ua"
+set low_a = 20u
+set high_a = 80u
+alter imean dc=$low_a
+op
+let flag_low = v(up) gt $half_v
+set flag_low_v = "$&flag_low"
+alter imean dc=$high_a
+op
+let flag_high = v(up) gt $half_v
+set flag_high_v = "$&flag_high"
+let step = 0
+set step_v = "$&step"
+while $step_v < 12
+  let middle = ($low_a + $high_a) / 2
+  set middle_a = "$&middle"
+  alter imean dc=$middle_a
+  op
+  let asserted = v(up) gt $half_v
+  if asserted
+    set high_a = "$middle_a"
+  else
+    set low_a = "$middle_a"
+  end
+  let step = $step_v + 1
+  set step_v = "$&step"
+end
+if $flag_low_v = 0
+  if $flag_high_v = 1
+    let detect_up_ua = ($low_a + $high_a) / 2 * 1e6
+    print detect_up_ua
+    set up_ua = "$&detect_up_ua"
+  end
+end
 
 * LOW RANGE, DOWN
-* down falls as the photocurrent rises through I_down, so the sweeps run upwards and take that edge
 alter vrng dc=$supply_v
-dc imean 0 50u 2u
-let down_level = v(down) - $half_v
-meas dc coarse_down when down_level=0 fall=1
-let start = coarse_down - 2u
-let stop = coarse_down + 2u
-set start_a = "$&start"
-set stop_a = "$&stop"
-dc imean $start_a $stop_a 0.2u
-let down_level = v(down) - $half_v
-meas dc detect_down_a when down_level=0 fall=1
-let detect_down_ua = detect_down_a * 1e6
-print detect_down_ua
+set low_a = 0
+set high_a = 60u
+alter imean dc=$low_a
+op
+let flag_low = v(down) gt $half_v
+set flag_low_v = "$&flag_low"
+alter imean dc=$high_a
+op
+let flag_high = v(down) gt $half_v
+set flag_high_v = "$&flag_high"
+let step = 0
+set step_v = "$&step"
+while $step_v < 12
+  let middle = ($low_a + $high_a) / 2
+  set middle_a = "$&middle"
+  alter imean dc=$middle_a
+  op
+  let asserted = v(down) gt $half_v
+  if asserted
+    set low_a = "$middle_a"
+  else
+    set high_a = "$middle_a"
+  end
+  let step = $step_v + 1
+  set step_v = "$&step"
+end
+if $flag_low_v = 1
+  if $flag_high_v = 0
+    let detect_down_ua = ($low_a + $high_a) / 2 * 1e6
+    print detect_down_ua
+    set down_ua = "$&detect_down_ua"
+  end
+end
 
-let detect_hyst_ua = $up_ua - detect_down_ua
+let detect_hyst_ua = $up_ua - $down_ua
 print detect_hyst_ua
 .endc
 .end

@@ -36,30 +36,50 @@ mean photocurrent is five times its reference:
 `xrefd` is wider than its nominal 0.8 um because the copy reads about 5% low against the sink in the low range at
 tt (`range-detector-copy-ratio.md`).
 
-At power-up in strong light the high range's loop rails and `ctl` sits at vdd. The copy then carries 22 uA at tt
-and 16 uA at ss_cold (schematic, 300 uA of mean photocurrent), against the 10 uA at which `up` trips, so `up` is
+At power-up in strong light the high range's loop rails and `ctl` sits at vdd. The copy then carries 19.6 uA at tt,
+16.2 uA at ss_hot and 14.1 uA at ss_cold (schematic, 300 uA of mean photocurrent), against the 10 uA at which
+`up` trips, so `up` is
 asserted and the controller can leave the high range. A threshold moved up must keep the up reference under that.
 
 ## Trip points
 
-From `signoff sim signoff/malor.toml detect --corner tt,ss_hot,ss_cold,ff_hot,ff_cold -j 2`, with the TIA pair,
-buffer, offset loop and bias extracted and the detector from its schematic. Each trip point is read from a `.dc`
-sweep of the mean photocurrent with the offset loop closed, on parts without mismatch.
+From `signoff sim signoff/malor.toml detect --corner tt,ss_hot,ss_cold,ff_hot,ff_cold --samples 0 -j 2`, with
+the TIA pair, buffer, offset loop and bias extracted and the detector from its schematic, on parts without
+mismatch. The testbench finds each trip point by halving an interval of mean photocurrent twelve times with the
+offset loop closed at every step, to within 15 nA. A `.dc` sweep in 0.1 uA steps read the same points within its
+step (45.5 and 20.1 uA at tt on the schematic, against 45.48 and 20.02 uA), but took four times as long, because
+every point of a sweep with the loop closed falls back to gmin stepping.
 
 | Corner | `detect_up_ua` | `detect_down_ua` | `detect_hyst_ua` | `ctl` at 300 uA, high range (V) | `detect_up_railed` |
 |---|---|---|---|---|---|
-| tt | 45.15 | 19.65 | 25.5 | 1.80 | 1 |
-| ss_hot | 45.35 | 20.05 | 25.3 | 1.71 | 1 |
-| ss_cold | 44.75 | 21.85 | 22.9 | 1.71 | 1 |
-| ff_hot | 45.15 | 18.55 | 26.6 | 1.89 | 1 |
-| ff_cold | 44.95 | 19.85 | 25.1 | 1.89 | 1 |
+| tt | 45.48 | 20.02 | 25.46 | 1.80 | 1 |
+| ss_hot | 45.85 | 20.38 | 25.46 | 1.71 | 1 |
+| ss_cold | 45.48 | 22.14 | 23.34 | 1.71 | 1 |
+| ff_hot | 45.60 | 19.04 | 26.56 | 1.89 | 1 |
+| ff_cold | 45.20 | 20.21 | 25.00 | 1.89 | 1 |
 
 The rows `detect_up` (40 to 50 uA) and `detect_down` (15 to 25 uA) hold these until the thresholds are placed
 from the model runs.
 
+## Trip points over mismatch
+
 With mismatch each part's trip points also move by its own correction current, which the copy cannot tell from
-photocurrent. The offset testbench's correction current has a 3-sigma spread of about 4 uA in the high range and
-12 to 14 uA in the low range, so the low range's window must be placed around that spread.
+photocurrent, and by the detector's own mismatch. From `signoff sim signoff/malor.toml detect -j 2`, 30 samples
+at each corner, each sample one part:
+
+| Corner | up, range (uA) | up, sigma | up outside 40 to 50 | down, range (uA) | down, sigma | down outside 15 to 25 |
+|---|---|---|---|---|---|---|
+| tt | 41.61 to 51.35 | 1.95 | 1 | 11.90 to 28.54 | 4.08 | 8 |
+| ss_hot | 42.26 to 51.22 | 1.78 | 1 | 13.34 to 27.69 | 3.47 | 6 |
+| ss_cold | 40.97 to 52.95 | 2.39 | 1 | 14.08 to 30.21 | 3.93 | 11 |
+| ff_hot | 41.82 to 51.02 | 1.85 | 1 | 10.48 to 28.16 | 4.35 | 7 |
+| ff_cold | 40.68 to 52.06 | 2.28 | 1 | 10.58 to 30.20 | 4.87 | 11 |
+
+`up` stays asserted with the loop railed on every sample. In the low range the correction current (sigma 3.0 to
+4.3 uA in the `offset` testbench) sets the down trip point's spread. In the high range the correction current's sigma is only 0.5 to 0.7 uA, so the up trip point's spread
+is the detector's own: the copy against the sink, the mirror, and the reference against the `vbo` diode. The rows
+`detect_up_samples` and `detect_down_samples` hold the same windows on every sample and are open in
+`signoff/pending` until the thresholds and their windows are placed.
 
 ## Load on ctl
 
