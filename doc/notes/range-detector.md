@@ -105,3 +105,10 @@ which the node's output device carries only its reference. The `op` testbench's 
 7.114 mW in the high range at 10 uA and from 7.104 to 7.188 mW in the low range at 100 uA at tt, against the
 specification's 15 mW. The low range's 47 uA is the copy's 24 uA and the two references with their standing sink
 copies.
+
+## Mismatch draws of the other blocks
+
+Adding devices to the front end could reorder the other blocks' mismatch draws. The `offset` testbench at the five
+corners (`signoff sim signoff/malor.toml offset --corner tt,ss_hot,ss_cold,ff_hot,ff_cold -j 2`) reads as it did
+before the detector: `correction_lo` -14.26 uA at ff_cold, `sink_margin_samples` 0.1001 V at ss_cold and `offset`
+4.81 mV at ss_hot.
