@@ -2,7 +2,7 @@ MALOR transimpedance, bandwidth and high-pass corner in both ranges, with the co
 .include lib/fixture.spice
 .include lib/photodiode.spice
 
-* The high range spans dark to 60 uA and the low range 15 to 250 uA of mean photocurrent. The corner
+* The high range spans dark to 65 uA and the low range 15 to 250 uA of mean photocurrent. The corner
 * follows the sink current, so it is printed at both ends of each span as well as at the testbench mean.
 
 vdd vdd 0 {vdd}
@@ -21,7 +21,7 @@ iac_hi_dark vpd iin_hi_dark dc 0 ac 1
 
 xhi_top iin_hi_top outp_hi_top outn_hi_top rng_hi vdd 0 vpd up_hi_top down_hi_top fixture
 xpd_hi_top vpd iin_hi_top photodiode
-imean_hi_top vpd iin_hi_top dc 60u
+imean_hi_top vpd iin_hi_top dc 65u
 iac_hi_top vpd iin_hi_top dc 0 ac 1
 
 * LOW RANGE

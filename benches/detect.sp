@@ -28,14 +28,14 @@ print detect_railed_ctl_v
 let detect_up_railed = v(up) gt half
 print detect_up_railed
 
-* Each trip point is found by halving an interval of mean photocurrent twelve times, to within 15 nA, with the
+* Each trip point is found by halving an interval of mean photocurrent nine times, to within 0.13 uA, with the
 * loop closed at every step. The flag must be deasserted at one end of the interval and asserted at the other,
 * or the trip point is not printed. A .dc sweep gave the same trip points, but every point of a sweep with
 * the loop closed falls back to gmin stepping, so it took four times as long.
 
 * HIGH RANGE, UP
-set low_a = 20u
-set high_a = 80u
+set low_a = 30u
+set high_a = 78u
 alter imean dc=$low_a
 op
 let flag_low = v(up) gt $half_v
@@ -46,7 +46,7 @@ let flag_high = v(up) gt $half_v
 set flag_high_v = "$&flag_high"
 let step = 0
 set step_v = "$&step"
-while $step_v < 12
+while $step_v < 9
   let middle = ($low_a + $high_a) / 2
   set middle_a = "$&middle"
   alter imean dc=$middle_a
@@ -71,7 +71,7 @@ end
 * LOW RANGE, DOWN
 alter vrng dc=$supply_v
 set low_a = 0
-set high_a = 60u
+set high_a = 64u
 alter imean dc=$low_a
 op
 let flag_low = v(down) gt $half_v
@@ -82,7 +82,7 @@ let flag_high = v(down) gt $half_v
 set flag_high_v = "$&flag_high"
 let step = 0
 set step_v = "$&step"
-while $step_v < 12
+while $step_v < 9
   let middle = ($low_a + $high_a) / 2
   set middle_a = "$&middle"
   alter imean dc=$middle_a

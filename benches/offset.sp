@@ -144,7 +144,7 @@ alter rhold_ctl=1e12
 alter rhold_db=1e12
 
 * TOP OF EACH SPAN
-* The low range spans 15 to 250 uA of mean photocurrent and the high range dark to 60 uA.
+* The low range spans 15 to 250 uA of mean photocurrent and the high range dark to 65 uA.
 alter imean dc=250u
 op
 let offset_top_lo_mv = (v(outp) - v(outn)) * 1000
@@ -152,7 +152,7 @@ print offset_top_lo_mv
 set case_top_lo = "$&offset_top_lo_mv"
 
 alter vrng dc=0
-alter imean dc=60u
+alter imean dc=65u
 op
 let offset_top_hi_mv = (v(outp) - v(outn)) * 1000
 print offset_top_hi_mv

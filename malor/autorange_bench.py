@@ -21,7 +21,7 @@ RESET_US = 0.3
 # THRESHOLDS AND STIMULUS
 # The thresholds are found afresh at each corner by a triangle of the mean photocurrent about the planned values,
 # with the range held, and every later window is centred on what was found.
-PLANNED = {"up": 54.0, "down": 33.0}  # uA, doc/notes/range-thresholds.md
+PLANNED = {"up": 50.0, "down": 31.0}  # uA, doc/notes/range-thresholds.md
 FIND_SPAN_UA = 8.0
 FIND_RATE = 1.0  # uA/us; rising and falling trips are averaged, so the loop's lag cancels
 WINDOW_UA = 3.0  # a trip must lie within this of the found threshold
