@@ -62,27 +62,32 @@ crossings: venv layout
 	  done; exit $$status ) > doc/runs/crossings.txt; \
 	status=$$?; cat doc/runs/crossings.txt; exit $$status
 
-# Long PRBS15 eyes and dynamic-range sweeps on the model, fitted afresh at tt and at the corner with the
-# smallest eye in the last full sign-off (ss_cold). About 2 minutes with two corners at once; the bench's own
-# time-out is 20 minutes. The record, misses included, goes to doc/runs/model_runs.txt with the two plots.
+# Long PRBS15 eyes, dynamic-range sweeps and the sweeps at the range thresholds on the model, fitted afresh at
+# every corner, two corners at once. The bench's own time-out is 20 minutes a corner. The record, misses
+# included, goes to doc/runs/model_runs.txt with the two plots.
 MODEL_RUNS := build/signoff/model_runs.sim.model_runs/spec/model_runs
+MODEL_CORNERS := tt ss_hot ss_cold ff_hot ff_cold
 model-runs: sources layout
 	@mkdir -p doc/runs
 	@( status=0; \
 	  echo "make model-runs, $$(date -u '+%Y-%m-%d %H:%M UTC')"; \
-	  command="signoff sim runs/model_runs.toml model_runs --corner tt,ss_cold -j 2"; \
+	  command="signoff sim runs/model_runs.toml model_runs --corner $$(echo $(MODEL_CORNERS) | tr ' ' ,) -j 2"; \
 	  echo; echo "\$$ $$command"; \
 	  start=$$(date +%s); \
 	  $$command > build/model_runs.out 2>&1 || { code=$$?; status=1; echo "exit status $$code"; }; \
 	  cat build/model_runs.out; \
 	  grep -q "exited with" build/model_runs.out && status=1; \
 	  echo "wall time $$(( $$(date +%s) - start )) s"; \
-	  for corner in tt ss_cold; do \
+	  for corner in $(MODEL_CORNERS); do \
 	    echo; echo "== fitted parameters at $$corner"; \
 	    cat $(MODEL_RUNS)/$$corner/model_parameters.txt || status=1; \
 	    for band in hi lo; do \
 	      echo; echo "== dynamic range at $$corner, $$band"; \
 	      cat $(MODEL_RUNS)/$$corner/sweep_$$band.txt || status=1; \
+	    done; \
+	    for point in up_hi top_hi down_lo bottom_lo; do \
+	      echo; echo "== range threshold at $$corner, $$point"; \
+	      cat $(MODEL_RUNS)/$$corner/threshold_$$point.txt || status=1; \
 	    done; \
 	  done; \
 	  echo; echo "\$$ $(PYTHON) -m malor.model_plots $(MODEL_RUNS) doc"; \

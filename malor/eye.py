@@ -66,6 +66,51 @@ def eye_openings(time, signal, bits, first=prbs.SKIPPED_BITS):
     return 100 * opening / abs(swing), phase * 1e9, 100 * best_zero[0] / abs(best_zero[1])
 
 
+def edges(time, signal, bits, phase, first=prbs.SKIPPED_BITS, low=0.2, high=0.8):
+    """(rise, fall) times in s from `low` to `high` of the settled swing, each the mean over the transitions that
+    end the longest runs of zeros and of ones.
+
+    Each level is sampled at `phase` ns into the bit, and the crossing is looked for between the last bit of the
+    run and the first bit after it.
+    """
+    bit, start = prbs.BIT_NS * 1e-9, prbs.START_NS * 1e-9
+    chosen = list(bits[first:])
+    if len(time) != len(signal) or len(time) < 2:
+        raise BadInput("edges need a waveform")
+
+    def sample(index):
+        return float(np.interp(start + index * bit + phase * 1e-9, time, signal))
+
+    ends = {value: [first + index for index in longest_run_ends(chosen, value)] for value in (0, 1)}
+    if not ends[0] or not ends[1] or max(ends[0] + ends[1]) + 1 >= len(bits):
+        raise BadInput("the bits hold no complete runs of both values")
+    settled = {value: np.mean([sample(index) for index in ends[value]]) for value in (0, 1)}
+    swing = settled[1] - settled[0]
+    if swing <= 0:
+        raise BadInput("the ones do not settle above the zeros")
+    times = {}
+    for value in (0, 1):
+        durations = []
+        for index in ends[value]:
+            begin, end = start + index * bit + phase * 1e-9, start + (index + 1) * bit + phase * 1e-9
+            inside = (time >= begin) & (time <= end)
+            # Both edges are measured on the rising sense of the signal, so a fall is a rise of its negative
+            wave = signal[inside] if value == 0 else -signal[inside]
+            base = settled[0] if value == 0 else -settled[1]
+            moments = []
+            for fraction in (low, high):
+                level = base + fraction * swing
+                above = np.flatnonzero(wave >= level)
+                if above.size == 0 or above[0] == 0:
+                    raise BadInput(f"no {'rise' if value == 0 else 'fall'} through {100 * fraction:g}% after bit {index}")
+                later = above[0]
+                stretch = time[inside][later - 1:later + 1]
+                moments.append(float(np.interp(level, wave[later - 1:later + 1], stretch)))
+            durations.append(moments[1] - moments[0])
+        times[value] = float(np.mean(durations))
+    return times[0], times[1]
+
+
 def main():
     folder = run_folder()
     bits = prbs.pattern()

@@ -5,7 +5,7 @@ import subprocess
 
 import numpy as np
 
-from . import breaks, deck, model_fit
+from . import breaks, deck, eye, model_fit, prbs
 from .data import BadInput, emit, main_guard, read_table
 
 SOURCE = deck.ROOT / "model" / "malor_afe.va"
@@ -14,6 +14,9 @@ MODEL_PARTS = [deck.BENCHES / "lib" / "photodiode.spice", deck.BENCHES / "lib" /
 RANGES = {"hi": {"mean": 10e-6, "sweep": 250e-6, "pin": "0"},
           "lo": {"mean": 100e-6, "sweep": 1.5e-3, "pin": "{vdd}"}}
 SWEEP_STEPS = 20  # on each side of the mean; every DC point of the held front end needs gmin stepping
+EYE_SWING = {"hi": 20e-6, "lo": 200e-6}  # pp, as in the eye testbench
+EYE_BITS = prbs.prbs7(prbs.SKIPPED_BITS + prbs.LENGTH)  # one period, half the eye testbench's
+SKEWS = np.linspace(-0.5, 0.5, 11)  # trial edge skews of the model, both ranges at once
 SINK_GATE = "ctl"
 VALUE = re.compile(r"^\s*([a-z_][a-z0-9_]*)\s*=\s*([-+]?[0-9.]+(?:e[-+]?[0-9]+)?)\s*$", re.IGNORECASE)
 
@@ -107,14 +110,14 @@ def log_values(log, need):
 
 
 # TRANSISTOR RUN
-def transistor_deck(environment):
+def transistor_deck(environment, means):
     lines = [".options sparse", "vdd vdd 0 {vdd}", "vpd vpd 0 {vdd}"]
     for band, setting in RANGES.items():
         lines += ["", f"* {'HIGH' if band == 'hi' else 'LOW'} RANGE",
                   f"vrng_{band} rng_{band} 0 {setting['pin']}",
                   f"x{band} iin_{band} outp_{band} outn_{band} rng_{band} vdd 0 vpd fixture",
                   f"xpd_{band} vpd iin_{band} photodiode",
-                  f"isig_{band} vpd iin_{band} dc {setting['mean']:g} ac 1"]
+                  f"isig_{band} vpd iin_{band} dc {means[band]:g} ac 1"]
     control = [".control", "set wr_singlescale", "set wr_vecnames", "op"]
     for band in RANGES:
         control += [OPERATING_POINT.format(band=band), f"let ctl_{band} = v(x{band}.{SINK_GATE})",
@@ -126,7 +129,7 @@ def transistor_deck(environment):
     return deck.assemble("MALOR model fit, transistor runs", PARTS, "\n".join(lines + control), environment)
 
 
-def held_deck(environment, values):
+def held_deck(environment, values, means):
     """DC transfer of both ranges with the sink gate held where the operating point put it."""
     netlist = environment.netlist.read_text()
     parts = deck.flatten(PARTS[0], deck.subcircuits(netlist))
@@ -138,9 +141,9 @@ def held_deck(environment, values):
                   f"vrng_{band} rng_{band} 0 {setting['pin']}",
                   f"xheld_{band} iin_{band} outp_{band} outn_{band} rng_{band} vdd 0 vpd fixture_held_{band}",
                   f"xpd_{band} vpd iin_{band} photodiode",
-                  f"ihold_{band} vpd iin_{band} dc {setting['mean']:g}",
+                  f"ihold_{band} vpd iin_{band} dc {means[band]:g}",
                   f"vhold_{band} hold_{band} 0 dc {values[f'ctl_{band}']:.9g}"]
-        low, high = setting["mean"] - setting["sweep"], setting["mean"] + setting["sweep"]
+        low, high = means[band] - setting["sweep"], means[band] + setting["sweep"]
         control += [f"dc ihold_{band} {low:g} {high:g} {setting['sweep'] / SWEEP_STEPS:g}",
                     f"let swing_{band} = v(outp_{band}) - v(outn_{band})",
                     f"wrdata transistor_dc_{band}.txt swing_{band}"]
@@ -148,14 +151,68 @@ def held_deck(environment, values):
     return deck.assemble("MALOR model fit, held offset loop", PARTS, "\n".join(lines + control), environment)
 
 
-def transistor_runs(environment):
-    log = deck.run(transistor_deck(environment), environment.folder, "transistors")
+def transistor_runs(environment, folder, means):
+    log = deck.run(transistor_deck(environment, means), folder, "transistors")
     need = [f"{name}_{band}" for band in RANGES for name in ("vos", "vcm", "vin", "ctl")]
     need += ["tz_hi_dbohm", "tz_lo_dbohm", "bw_hi_mhz", "bw_lo_mhz", "hp_hi_khz", "hp_lo_khz", "noise_hi_na",
              "noise_lo_na"]
     values = log_values(log, need)
-    deck.run(held_deck(environment, values), environment.folder, "held")
+    deck.run(held_deck(environment, values, means), folder, "held")
     return values
+
+
+def bit_source(name, positive, negative, swing, mean):
+    """The eye testbench's photocurrent: the mean and EYE_BITS as a PWL current from `positive` into `negative`."""
+    corners = " ".join(f"{ns:g}n {mean + level * swing:.9g}" for ns, level in prbs.pwl_points(EYE_BITS))
+    return f"i{name} {positive} {negative} pwl({corners})"
+
+
+def eye_stop_ns():
+    return prbs.START_NS + (len(EYE_BITS) + eye.LATEST_BITS) * prbs.BIT_NS
+
+
+def eye_swings(means):
+    # A swing beyond twice the mean would take the photodiode below dark
+    return {band: min(EYE_SWING[band], 2 * means[band]) for band in RANGES}
+
+
+def eye_control(names):
+    """Transient of the eye testbench, writing v(outp, outn) of each name in `names` to eye_NAME.txt."""
+    saves = " ".join(f"v(outp_{name}) v(outn_{name})" for name in names)
+    lines = [".control", f"save {saves}", f"tran 5p {eye_stop_ns():g}n 0 20p", f"linearize {saves}",
+             "set wr_singlescale", "set wr_vecnames"]
+    for name in names:
+        lines += [f"let vdiff = v(outp_{name}) - v(outn_{name})", f"wrdata eye_{name}.txt vdiff"]
+    return lines + [".endc"]
+
+
+def transistor_eye_deck(environment, means):
+    lines = ["vdd vdd 0 {vdd}", "vpd vpd 0 {vdd}"]
+    for band, setting in RANGES.items():
+        lines += [f"vrng_{band} rng_{band} 0 {setting['pin']}",
+                  f"x{band} iin_{band} outp_{band} outn_{band} rng_{band} vdd 0 vpd fixture",
+                  f"xpd_{band} vpd iin_{band} photodiode",
+                  bit_source(f"bits_{band}", "vpd", f"iin_{band}", eye_swings(means)[band], means[band])]
+    body = "\n".join(lines + eye_control(list(RANGES)))
+    return deck.assemble("MALOR model fit, transistor eyes", PARTS, body, environment)
+
+
+def read_eye(folder, name):
+    table = read_table(folder / f"eye_{name}.txt", need=("time", "vdiff"))
+    return np.real(table["time"]), np.real(table["vdiff"])
+
+
+def eye_figures(folder, name):
+    """(opening %, rise s, fall s) of the eye written under `name`."""
+    time, signal = read_eye(folder, name)
+    percent, phase = eye.eye_opening(time, signal, EYE_BITS)
+    rise, fall = eye.edges(time, signal, EYE_BITS, phase)
+    return percent, rise, fall
+
+
+def transistor_eyes(environment, folder, means):
+    deck.run(transistor_eye_deck(environment, means), folder, "transistor_eyes")
+    return {band: eye_figures(folder, band) for band in RANGES}
 
 
 # FIT
@@ -231,6 +288,61 @@ def model_deck(environment, compiled):
                          environment, osdi=[compiled])
 
 
+def model_eye_deck(environment, compiled, cards, trials, means):
+    """Eyes of the model on the eye testbench's stimulus, one pair of ranges for each .model name in `trials`."""
+    lines = [f".include {card}" for card in cards] + ["vdd vdd 0 {vdd}", "vpd vpd 0 {vdd}"]
+    lines += [f"vrng_{band} rngdrv_{band} 0 {setting['pin']}" for band, setting in RANGES.items()]
+    names = []
+    for trial, model in enumerate(trials):
+        for band in RANGES:
+            name = f"{band}_{trial}"
+            lines += [f"rrng_{name} rngdrv_{band} rng_{name} 1k",
+                      f"nafe_{name} iin_{name} outp_{name} outn_{name} rng_{name} vdd 0 {model}",
+                      f"xpd_{name} vpd iin_{name} photodiode",
+                      f"xlim_{name} outp_{name} outn_{name} 0 limiter_input",
+                      bit_source(f"bits_{name}", "vpd", f"iin_{name}", eye_swings(means)[band], means[band])]
+            names.append(name)
+    return deck.assemble("MALOR model eyes", MODEL_PARTS, "\n".join(lines + eye_control(names)), environment,
+                         osdi=[compiled])
+
+
+def skew_of(rise, fall):
+    return (fall - rise) / (fall + rise)
+
+
+def fit_skews(environment, folder, compiled, parameters, transistor, means):
+    """Edge skew of each range that gives the model the transistors' ratio of rise to fall time.
+
+    The skew is found from model eyes at SKEWS, since the tanh of the swing limits and the offset loop move the
+    edges too.
+    """
+    trials = []
+    cards = folder / "model_skews.spice"
+    text = ""
+    for index, skew in enumerate(SKEWS):
+        trial = dict(parameters, skew_hi=skew, skew_lo=skew)
+        text += f".model malor_afe_skew{index} malor_afe\n" + "".join(f"+ {name}={value:.9g}\n"
+                                                                       for name, value in trial.items())
+        trials.append(f"malor_afe_skew{index}")
+    cards.write_text(text)
+    deck.run(model_eye_deck(environment, compiled, [cards], trials, means), folder, "model_skews")
+    fitted = {}
+    for band in RANGES:
+        ratios = np.array([skew_of(*eye_figures(folder, f"{band}_{index}")[1:]) for index in range(len(SKEWS))])
+        goal = skew_of(*transistor[band][1:])
+        if not np.all(np.diff(ratios) > 0):
+            raise BadInput(f"the model's edges in range {band} do not follow its skew: {ratios}")
+        if not ratios[0] <= goal <= ratios[-1]:
+            raise BadInput(f"the transistors' edge ratio {goal:.3g} in range {band} is beyond the model's skews")
+        fitted[f"skew_{band}"] = float(np.interp(goal, ratios, SKEWS))
+    return fitted
+
+
+def model_eyes(environment, folder, compiled, card, means):
+    deck.run(model_eye_deck(environment, compiled, [card], ["malor_afe_fit"], means), folder, "model_eyes")
+    return {band: eye_figures(folder, f"{band}_0") for band in RANGES}
+
+
 def model_runs(environment, compiled):
     log = deck.run(model_deck(environment, compiled), environment.folder, "model")
     need = ["tz_hi_dbohm", "tz_lo_dbohm", "bw_hi_mhz", "bw_lo_mhz", "hp_hi_khz", "hp_lo_khz", "noise_hi_na",
@@ -276,20 +388,43 @@ def compare(transistor, model):
     return figures
 
 
-def fitted(environment):
-    """Fit the model at the corner, compile it, and return the path of the compiled model and its .model card."""
-    values = transistor_runs(environment)
-    parameters, details = fit(environment.folder, values)
-    write_parameters(environment.folder, parameters, details)
-    return compile_model(environment.folder), environment.folder / "model_card.spice", values
+def fitted(environment, means=None, folder=None, skews=True):
+    """Fit the model at the corner and the mean photocurrents `means` (by range, the testbench's by default) in
+    `folder`, compile it there, and return the compiled model, its .model card, the transistors' figures and
+    their eyes (None without the skews)."""
+    means = means or {band: setting["mean"] for band, setting in RANGES.items()}
+    folder = folder or environment.folder
+    folder.mkdir(parents=True, exist_ok=True)
+    values = transistor_runs(environment, folder, means)
+    eyes = transistor_eyes(environment, folder, means) if skews else None
+    parameters, details = fit(folder, values)
+    compiled = compile_model(folder)
+    if skews:
+        parameters.update(fit_skews(environment, folder, compiled, parameters, eyes, means))
+    write_parameters(folder, parameters, details)
+    return compiled, folder / "model_card.spice", values, eyes
+
+
+def compare_eyes(transistor, model):
+    figures = {}
+    for band in RANGES:
+        figures[f"eye_{band}_pct"] = model[band][0]
+        figures[f"transistor_eye_{band}_pct"] = transistor[band][0]
+        figures[f"eye_{band}_diff_pts"] = model[band][0] - transistor[band][0]
+        for source, eyes in (("transistor_", transistor), ("", model)):
+            figures[f"{source}rise_{band}_ps"] = 1e12 * eyes[band][1]
+            figures[f"{source}fall_{band}_ps"] = 1e12 * eyes[band][2]
+    return figures
 
 
 def main():
     environment = deck.Environment()
-    compiled, _, transistor = fitted(environment)
+    compiled, card, transistor, transistor_eye = fitted(environment)
     model = model_runs(environment, compiled)
     write_response(environment.folder)
-    for name, value in compare(transistor, model).items():
+    means = {band: setting["mean"] for band, setting in RANGES.items()}
+    model_eye = model_eyes(environment, environment.folder, compiled, card, means)
+    for name, value in (compare(transistor, model) | compare_eyes(transistor_eye, model_eye)).items():
         emit(name, value)
 
 

@@ -15,7 +15,7 @@ import numpy as np  # noqa: E402
 from . import prbs  # noqa: E402
 from .data import BadInput, main_guard, read_table  # noqa: E402
 
-CORNERS = ["tt", "ss_cold"]
+CORNERS = ["tt", "ss_hot", "ss_cold", "ff_hot", "ff_cold"]
 LABELS = {"hi": "high range, 20 uA pp", "lo": "low range, 200 uA pp"}
 FOOTER = "Verilog-A model fitted to the transistors (extracted blocks) at each corner; drawn by malor/model_plots.py"
 
@@ -44,7 +44,7 @@ def long_eye(runs, out):
 
 def dynamic_range(runs, out):
     figure, axes = plt.subplots(1, 2, figsize=(9, 3.4))
-    for corner, style in zip(CORNERS, ("-o", "--s")):
+    for corner, style in zip(CORNERS, ("-o", "--s", "-.^", ":v", "-d")):
         for band in ("hi", "lo"):
             path = runs / corner / f"sweep_{band}.txt"
             if not path.is_file():

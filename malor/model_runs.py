@@ -1,4 +1,7 @@
-"""Long PRBS eyes and dynamic-range sweeps on the model fitted at one corner, with seeded input noise."""
+"""Long PRBS eyes, dynamic-range sweeps and the range thresholds on the model fitted at one corner, with seeded
+input noise."""
+
+import argparse
 
 import numpy as np
 
@@ -18,6 +21,21 @@ RANGES = {
            "sweep": [0.2e-6, 0.5e-6, 1e-6, 2e-6, 5e-6, 10e-6, 20e-6, 50e-6, 100e-6, 200e-6, 500e-6, 1e-3, 2e-3, 5e-3,
                      10e-3]},
 }
+ELECTRON_C = 1.602176634e-19
+
+# RANGE THRESHOLDS
+# A part's thresholds move with the correction current that the sink carries beside the photocurrent, and with
+# the detector's own error, so each range must serve its threshold shifted by both (3 sigma each, added).
+UP_A = 54e-6
+DOWN_A = 33e-6
+CORRECTION_HI_A = 4e-6
+CORRECTION_LO_A = 14.3e-6
+DETECTOR_A = 2e-6
+# Signals that a link can bring at a given mean, in pp over the mean: a 3 dB extinction ratio to a dark zero
+LINK_LEAST = 2 / 3
+LINK_MOST = 2
+THRESHOLD_SWEEP = [0.01, 0.02, 0.05, 0.1, 0.2, 0.4, LINK_LEAST, 1, 1.5, LINK_MOST]  # pp over the mean
+
 LONG_BITS = 2**15 - 1
 SWEEP_PERIODS = 8  # of PRBS7 at each amplitude
 WANDER_BITS = 31  # running mean over this many bits
@@ -52,9 +70,14 @@ def shaped_noise(density, count, step, seed, cutoff=np.inf):
     return np.fft.irfft(np.fft.rfft(white) * gain, count)
 
 
-def fitted_density(parameters, band):
-    return lambda frequency: model_fit.noise_density(frequency, parameters[f"iw_{band}"], parameters[f"kf_{band}"],
-                                                     parameters["ct"] * parameters[f"en_{band}"])
+def fitted_density(parameters, band, mean):
+    """The fitted input density with the shot noise of the mean photocurrent, which .noise of an ideal source
+    leaves out."""
+    def density(frequency):
+        fitted = model_fit.noise_density(frequency, parameters[f"iw_{band}"], parameters[f"kf_{band}"],
+                                         parameters["ct"] * parameters[f"en_{band}"])
+        return np.sqrt(fitted**2 + 2 * ELECTRON_C * mean)
+    return density
 
 
 def write_source(path, mean, swing, bits, stop, density, seed):
@@ -84,9 +107,9 @@ def front_end(name, band, source):
             " timescale=1 timerelative=false amplstep=false)"]
 
 
-def transient(environment, compiled, title, runs, stop, name):
+def transient(environment, compiled, card, title, runs, stop, name):
     """Run the model on every (name, band, source) in `runs` and return {name: (time, vdiff)}."""
-    lines = [f".include {environment.folder / 'model_card.spice'}", "vdd vdd 0 {vdd}", "vpd vpd 0 {vdd}"]
+    lines = [f".include {card}", "vdd vdd 0 {vdd}", "vpd vpd 0 {vdd}"]
     lines += [f"vrng_{band} rngdrv_{band} 0 {setting['pin']}" for band, setting in RANGES.items()]
     saves, vectors, control = [], [], []
     for run, band, source in runs:
@@ -155,17 +178,48 @@ def compression(amplitudes, swings, nominal):
     return crossing(amplitudes[chosen], gain[0] - gain, COMPRESSION_DB)
 
 
+def overload(amplitudes, openings, goal):
+    """(largest amplitude at which the opening still reaches `goal`, True if it closes within the sweep).
+
+    The search starts at the largest opening and goes up, interpolating on a log scale where it falls below the
+    goal. An eye still open at the top of the sweep gives the top amplitude, a lower bound, and False.
+    """
+    amplitudes, openings = np.asarray(amplitudes, dtype=float), np.asarray(openings, dtype=float)
+    if amplitudes.size < 2 or amplitudes.size != openings.size or not np.all(np.diff(amplitudes) > 0):
+        raise BadInput("overload needs rising amplitudes, one opening each")
+    if not np.all(np.isfinite(openings)):
+        raise BadInput("an opening is not finite")
+    best = int(np.argmax(openings))
+    if openings[best] < goal:
+        raise BadInput(f"the sweep never reaches {goal:g}")
+    below = np.flatnonzero(openings[best:] < goal)
+    if below.size == 0:
+        return float(amplitudes[-1]), False
+    index = best + below[0]
+    fraction = (openings[index - 1] - goal) / (openings[index - 1] - openings[index])
+    return float(np.exp(np.log(amplitudes[index - 1]) + fraction * np.log(amplitudes[index] / amplitudes[index - 1]))), True
+
+
+def link_opening(fractions, openings):
+    """Smallest opening over the signals that a link can bring, from LINK_LEAST to LINK_MOST pp over the mean."""
+    fractions, openings = np.asarray(fractions, dtype=float), np.asarray(openings, dtype=float)
+    chosen = (fractions >= LINK_LEAST * (1 - 1e-9)) & (fractions <= LINK_MOST * (1 + 1e-9))
+    if not np.any(np.isclose(fractions, LINK_LEAST)) or not np.any(np.isclose(fractions, LINK_MOST)):
+        raise BadInput("the sweep does not hold both ends of a link's signals")
+    return float(openings[chosen].min())
+
+
 # RUNS
-def long_eyes(environment, compiled, parameters):
+def long_eyes(environment, compiled, card, parameters):
     bits = prbs15(prbs.SKIPPED_BITS + LONG_BITS)
     stop = (prbs.START_NS + (len(bits) + eye.LATEST_BITS + 1) * prbs.BIT_NS) * 1e-9
     runs = []
     for index, (band, setting) in enumerate(RANGES.items()):
         source = environment.folder / f"long_input_{band}.txt"
-        write_source(source, setting["mean"], setting["swing"], bits, stop, fitted_density(parameters, band),
-                     SEED + index)
+        write_source(source, setting["mean"], setting["swing"], bits, stop,
+                     fitted_density(parameters, band, setting["mean"]), SEED + index)
         runs.append((f"long_{band}", band, source))
-    waves = transient(environment, compiled, "MALOR model, long PRBS15 eyes", runs, stop, "long_eyes")
+    waves = transient(environment, compiled, card, "MALOR model, long PRBS15 eyes", runs, stop, "long_eyes")
     for band in RANGES:
         time, signal = waves[f"long_{band}"]
         percent, absolute, swing, phase = opening(time, signal, bits)
@@ -175,19 +229,23 @@ def long_eyes(environment, compiled, parameters):
         emit(f"wander_{band}_mv", 1e3 * wander(time, signal, bits, phase))
 
 
-def sweep(environment, compiled, parameters):
+def sweep_bits():
     bits = prbs.prbs7(prbs.SKIPPED_BITS + SWEEP_PERIODS * prbs.LENGTH)
-    stop = (prbs.START_NS + (len(bits) + eye.LATEST_BITS + 1) * prbs.BIT_NS) * 1e-9
+    return bits, (prbs.START_NS + (len(bits) + eye.LATEST_BITS + 1) * prbs.BIT_NS) * 1e-9
+
+
+def sweep(environment, compiled, card, parameters):
+    bits, stop = sweep_bits()
     runs, seed = [], SEED + 100
     for band, setting in RANGES.items():
         for index, amplitude in enumerate(setting["sweep"]):
             # The zero level never goes below a dark photodiode, so a large swing raises the mean
             mean = max(setting["mean"], amplitude / 2)
             source = environment.folder / f"sweep_input_{band}_{index}.txt"
-            write_source(source, mean, amplitude, bits, stop, fitted_density(parameters, band), seed)
+            write_source(source, mean, amplitude, bits, stop, fitted_density(parameters, band, mean), seed)
             runs.append((f"sweep_{band}_{index}", band, source))
             seed += 1
-    waves = transient(environment, compiled, "MALOR model, dynamic range", runs, stop, "sweep")
+    waves = transient(environment, compiled, card, "MALOR model, dynamic range", runs, stop, "sweep")
     for band, setting in RANGES.items():
         rows = []
         for index, amplitude in enumerate(setting["sweep"]):
@@ -197,7 +255,52 @@ def sweep(environment, compiled, parameters):
         np.savetxt(environment.folder / f"sweep_{band}.txt", table, fmt="%.6e",
                    header="amplitude_a mean_a opening_pct opening_v swing_v")
         emit(f"sensitivity_{band}_ua", 1e6 * crossing(table[:, 0], table[:, 2], EYE_GOAL_PCT))
-        emit(f"compression_{band}_ua", 1e6 * compression(table[:, 0], table[:, 4], setting["swing"]))
+        emit(f"linear_{band}_ua", 1e6 * compression(table[:, 0], table[:, 4], setting["swing"]))
+        largest, closed = overload(table[:, 0], table[:, 2], EYE_GOAL_PCT)
+        emit(f"overload_{band}_ua", 1e6 * largest)
+        emit(f"overload_{band}_closes", int(closed))
+
+
+def threshold_points(up, down):
+    """{name: (range, mean)}: each range at its threshold and at the far end of the thresholds' spread."""
+    return {"up_hi": ("hi", up), "top_hi": ("hi", up + CORRECTION_HI_A + DETECTOR_A),
+            "down_lo": ("lo", down), "bottom_lo": ("lo", down - CORRECTION_LO_A - DETECTOR_A)}
+
+
+def thresholds(environment, up, down):
+    """The model refitted at each threshold's mean, swept over the signals a link can bring there."""
+    points = threshold_points(up, down)
+    if points["bottom_lo"][1] <= 0:
+        raise BadInput(f"the low range's threshold of {down * 1e6:g} uA leaves no mean below its spread")
+    bits, stop = sweep_bits()
+    seed = SEED + 200
+    for fit, names in (("threshold", ("up_hi", "down_lo")), ("far", ("top_hi", "bottom_lo"))):
+        chosen = {name: points[name] for name in names}
+        means = {band: mean for band, mean in chosen.values()}
+        folder = environment.folder / f"fit_{fit}"
+        # The transistors' eye at a threshold's mean costs two minutes, so these fits leave the edges unskewed
+        compiled, card, transistor, _ = model_bench.fitted(environment, means, folder, skews=False)
+        parameters = parameters_of(card)
+        runs = []
+        for name, (band, mean) in chosen.items():
+            emit(f"mean_{name}_ua", 1e6 * mean)
+            emit(f"hp_{name}_khz", transistor[f"hp_{band}_khz"])
+            for index, fraction in enumerate(THRESHOLD_SWEEP):
+                source = folder / f"input_{name}_{index}.txt"
+                write_source(source, mean, fraction * mean, bits, stop, fitted_density(parameters, band, mean), seed)
+                runs.append((f"{name}_{index}", band, source))
+                seed += 1
+        waves = transient(environment, compiled, card, "MALOR model at the range thresholds", runs, stop,
+                          f"thresholds_{fit}")
+        for name, (band, mean) in chosen.items():
+            rows = []
+            for index, fraction in enumerate(THRESHOLD_SWEEP):
+                percent, absolute, swing, _ = opening(*waves[f"{name}_{index}"], bits)
+                rows.append((fraction * mean, mean, percent, absolute, swing))
+            table = np.array(rows)
+            np.savetxt(environment.folder / f"threshold_{name}.txt", table, fmt="%.6e",
+                       header="amplitude_a mean_a opening_pct opening_v swing_v")
+            emit(f"eye_{name}_pct", link_opening(THRESHOLD_SWEEP, table[:, 2]))
 
 
 def parameters_of(card):
@@ -209,12 +312,19 @@ def parameters_of(card):
     return values
 
 
-def main():
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m malor.model_runs")
+    parser.add_argument("--up", type=float, default=UP_A * 1e6, help="I_up in uA")
+    parser.add_argument("--down", type=float, default=DOWN_A * 1e6, help="I_down in uA")
+    parser.add_argument("--thresholds-only", action="store_true", help="leave out the long eyes and the sweep")
+    arguments = parser.parse_args(argv)
     environment = deck.Environment()
-    compiled, card, _ = model_bench.fitted(environment)
-    parameters = parameters_of(card)
-    long_eyes(environment, compiled, parameters)
-    sweep(environment, compiled, parameters)
+    if not arguments.thresholds_only:
+        compiled, card, _, _ = model_bench.fitted(environment)
+        parameters = parameters_of(card)
+        long_eyes(environment, compiled, card, parameters)
+        sweep(environment, compiled, card, parameters)
+    thresholds(environment, arguments.up * 1e-6, arguments.down * 1e-6)
 
 
 if __name__ == "__main__":

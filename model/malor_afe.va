@@ -23,6 +23,7 @@ module malor_afe(iin, outp, outn, rng, vdd, vss);
     parameter real iw_hi = 3e-12 from [0:inf);      // white input noise current, A/rtHz
     parameter real en_hi = 1e-9 from [0:inf);       // input noise voltage across ct, V/rtHz
     parameter real kf_hi = 0 from [0:inf);          // flicker input noise current at 1 Hz, A^2/Hz
+    parameter real skew_hi = 0 from (-1:1);         // rising edges faster by 1 + skew, falling by 1 - skew
 
     // LOW RANGE (rng high)
     parameter real tz_lo = 780 from (0:inf);
@@ -39,14 +40,16 @@ module malor_afe(iin, outp, outn, rng, vdd, vss);
     parameter real iw_lo = 6e-12 from [0:inf);
     parameter real en_lo = 1e-9 from [0:inf);
     parameter real kf_lo = 0 from [0:inf);
+    parameter real skew_lo = 0 from (-1:1);
 
     // SHARED
     parameter real ct = 290e-15 from (0:inf);       // total input capacitance behind en, F
     parameter real rout = 10 from (0:inf);          // output resistance of each side, ohm
     parameter real vsel = 0.05 from (0:inf);        // width of the range selection, V
+    parameter real vskew = 0.01 from (0:inf);       // error at which an edge reaches its full speed, V
 
-    real sel, tz, wn, q, wu, wp, vos, vcm, vlp, vln, rin, vin, iw, vnoise, kf;
-    real isense, isink, vd;
+    real sel, tz, wn, q, wu, wp, vos, vcm, vlp, vln, rin, vin, iw, vnoise, kf, skew;
+    real isense, isink, error, vd;
 
     // The state nodes carry their equations as currents scaled by cstate, so
     // every branch current stays near the circuit's own currents and ngspice's
@@ -71,6 +74,7 @@ module malor_afe(iin, outp, outn, rng, vdd, vss);
         iw = iw_hi + sel * (iw_lo - iw_hi);
         vnoise = en_hi + sel * (en_lo - en_hi);
         kf = kf_hi + sel * (kf_lo - kf_hi);
+        skew = skew_hi + sel * (skew_lo - skew_hi);
 
         // INPUT
         isense = (V(iin, vss) - vin) / rin;
@@ -78,8 +82,12 @@ module malor_afe(iin, outp, outn, rng, vdd, vss);
         I(iin, vss) <+ isense + isink;
 
         // POLE PAIR
+        // The natural frequency follows the sign of the error, so rising and falling edges differ in large
+        // signals. At the operating point the error and V(z) are zero, so the small-signal response is unchanged.
+        error = tz * isense - V(y);
+        wn = wn * (1 + skew * tanh(error / vskew));
         I(y) <+ cstate * (ddt(V(y)) - wn * V(z));
-        I(z) <+ cstate * (ddt(V(z)) - wn * (tz * isense - V(y) - V(z) / q));
+        I(z) <+ cstate * (ddt(V(z)) - wn * (error - V(z) / q));
 
         // SWING LIMITS
         if (V(y) >= 0)

@@ -104,3 +104,35 @@ def test_short_missing_and_garbled_fail(tmp_path):
     (tmp_path / "eye_lo.txt").write_text("time vdiff\n0 1\n1e-9 one\n2e-9 3\n")
     done = subprocess.run([sys.executable, "-m", "malor.eye", str(tmp_path)], capture_output=True, text=True)
     assert done.returncode != 0
+
+
+def skewed(rise_constant, fall_constant):
+    """A first-order lag whose time constant depends on the sense of the edge."""
+    signal = drive()
+    out, step = np.empty_like(signal), TIME[1] - TIME[0]
+    out[0] = signal[0]
+    for index in range(1, len(signal)):
+        time_constant = rise_constant if signal[index] > out[index - 1] else fall_constant
+        out[index] = out[index - 1] + step / time_constant * (signal[index] - out[index - 1])
+    return out
+
+
+@pytest.mark.parametrize("rise, fall", [(0.1e-9, 0.2e-9), (0.2e-9, 0.1e-9)])
+def test_edges_of_a_first_order_lag(rise, fall):
+    signal = 0.05 * skewed(rise, fall)
+    _, phase = eye.eye_opening(TIME, signal, BITS)
+    measured_rise, measured_fall = eye.edges(TIME, signal, BITS, phase)
+    # 20 to 80% of a first-order step takes ln(4) time constants, after the input's own 100 ps ramp
+    assert measured_rise == pytest.approx(np.log(4) * rise, rel=0.25)
+    assert measured_fall == pytest.approx(np.log(4) * fall, rel=0.25)
+    assert (measured_fall > measured_rise) == (fall > rise)
+
+
+def test_edges_reject_an_inverted_or_flat_eye():
+    signal = 0.05 * skewed(0.1e-9, 0.1e-9)
+    with pytest.raises(BadInput):
+        eye.edges(TIME, -signal, BITS, 1.0)
+    with pytest.raises(BadInput):
+        eye.edges(TIME, np.zeros_like(signal), BITS, 1.0)
+    with pytest.raises(BadInput):
+        eye.edges(TIME[:1], signal[:1], BITS, 1.0)

@@ -88,3 +88,45 @@ def test_opening_of_an_inverted_eye_is_closed():
     assert percent == pytest.approx(100, abs=1) and swing == pytest.approx(0.1, rel=0.01)
     percent, absolute, _, _ = model_runs.opening(time, -wave, bits)
     assert percent < 0 and absolute < 0
+
+
+def test_overload_where_the_eye_closes_again():
+    amplitudes = np.array([1e-6, 1e-5, 1e-4, 1e-3])
+    largest, closes = model_runs.overload(amplitudes, [20, 95, 80, 40], 60)
+    assert closes
+    assert largest == pytest.approx(np.sqrt(1e-4 * 1e-3))
+    largest, closes = model_runs.overload(amplitudes, [20, 95, 40, 80], 60)
+    assert closes
+    assert 1e-5 < largest < 1e-4
+
+
+def test_overload_of_an_eye_open_at_the_top_is_a_bound():
+    amplitudes = np.array([1e-6, 1e-5, 1e-4])
+    assert model_runs.overload(amplitudes, [20, 90, 99], 60) == (1e-4, False)
+
+
+def test_overload_rejects_bad_input():
+    with pytest.raises(BadInput):
+        model_runs.overload([1e-6, 1e-5], [10, 50], 60)
+    with pytest.raises(BadInput):
+        model_runs.overload([1e-5, 1e-6], [90, 90], 60)
+    with pytest.raises(BadInput):
+        model_runs.overload([1e-6, 1e-5], [90, np.nan], 60)
+    with pytest.raises(BadInput):
+        model_runs.overload([1e-6, 1e-5, 1e-4], [90, 90], 60)
+
+
+def test_link_opening_is_the_worst_of_a_link_s_signals():
+    fractions = model_runs.THRESHOLD_SWEEP
+    openings = [10 * index for index in range(len(fractions))]
+    assert model_runs.link_opening(fractions, openings) == 60
+    assert model_runs.link_opening(fractions, openings[::-1]) == 0
+    with pytest.raises(BadInput):
+        model_runs.link_opening([0.1, 1, 2], [10, 20, 30])
+
+
+def test_threshold_points_carry_each_spread():
+    points = model_runs.threshold_points(45e-6, 20e-6)
+    assert points["up_hi"] == ("hi", 45e-6)
+    assert points["top_hi"][1] == pytest.approx(51e-6)
+    assert points["bottom_lo"] == ("lo", pytest.approx(3.7e-6))
