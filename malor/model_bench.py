@@ -203,11 +203,11 @@ def read_eye(folder, name):
 
 
 def eye_figures(folder, name):
-    """(opening %, rise s, fall s) of the eye written under `name`."""
+    """(opening %, rise s, fall s, opening about 0 V %) of the eye written under `name`."""
     time, signal = read_eye(folder, name)
-    percent, phase = eye.eye_opening(time, signal, EYE_BITS)
+    percent, phase, about_zero = eye.eye_openings(time, signal, EYE_BITS)
     rise, fall = eye.edges(time, signal, EYE_BITS, phase)
-    return percent, rise, fall
+    return percent, rise, fall, about_zero
 
 
 def transistor_eyes(environment, folder, means):
@@ -232,6 +232,7 @@ def fit(folder, values):
         swing = model_fit.fit_swing(current, np.real(dc[f"swing_{band}"]), values[f"vos_{band}"])
         parameters.update({f"tz_{band}": response.tz, f"fn_{band}": response.natural, f"q_{band}": response.quality,
                            f"fhp_{band}": response.corner, f"fp_{band}": response.loop_pole,
+                           f"shelf_{band}": response.shelf, f"fs_{band}": response.shelf_corner,
                            f"vos_{band}": values[f"vos_{band}"],
                            f"vcm_{band}": values[f"vcm_{band}"], f"vlp_{band}": swing.positive,
                            f"vln_{band}": swing.negative, f"rin_{band}": input_resistance,
@@ -328,8 +329,8 @@ def fit_skews(environment, folder, compiled, parameters, transistor, means):
     deck.run(model_eye_deck(environment, compiled, [cards], trials, means), folder, "model_skews")
     fitted = {}
     for band in RANGES:
-        ratios = np.array([skew_of(*eye_figures(folder, f"{band}_{index}")[1:]) for index in range(len(SKEWS))])
-        goal = skew_of(*transistor[band][1:])
+        ratios = np.array([skew_of(*eye_figures(folder, f"{band}_{index}")[1:3]) for index in range(len(SKEWS))])
+        goal = skew_of(*transistor[band][1:3])
         if not np.all(np.diff(ratios) > 0):
             raise BadInput(f"the model's edges in range {band} do not follow its skew: {ratios}")
         if not ratios[0] <= goal <= ratios[-1]:
@@ -411,6 +412,7 @@ def compare_eyes(transistor, model):
         figures[f"eye_{band}_pct"] = model[band][0]
         figures[f"transistor_eye_{band}_pct"] = transistor[band][0]
         figures[f"eye_{band}_diff_pts"] = model[band][0] - transistor[band][0]
+        figures[f"eye_{band}_zero_diff_pts"] = model[band][3] - transistor[band][3]
         for source, eyes in (("transistor_", transistor), ("", model)):
             figures[f"{source}rise_{band}_ps"] = 1e12 * eyes[band][1]
             figures[f"{source}fall_{band}_ps"] = 1e12 * eyes[band][2]

@@ -18,6 +18,9 @@ FIT_FLOOR_DB = 10  # the pole pair is fitted down to this far below the mid-band
 BAND_WEIGHT = 3
 PHASE_WEIGHT = 0.3
 LOOP_POLE_START = 20  # times the high-pass corner
+SHELF_START = (0.01, 10e6)  # gain step and its corner in Hz
+SHELF_BOUNDS = ((-0.1, 0.1), (1e6, 30e6))
+SHELF_TOP_HZ = 30e6
 LOG_RANGE = 3  # each fitted value stays within e^3 of its start
 WORST_MISFIT = 0.2  # rms of the log-ratio residual (nepers and radians) that a fit may leave
 
@@ -28,6 +31,8 @@ class Response(NamedTuple):
     quality: float
     corner: float  # offset loop unity-gain frequency, Hz
     loop_pole: float  # offset loop second pole, Hz
+    shelf: float  # gain added below the shelf's corner, as a fraction of Tz0
+    shelf_corner: float  # Hz
     misfit: float
 
     @property
@@ -89,11 +94,12 @@ def from_poles(first, second):
 
 
 # RESPONSES
-def model_response(frequency, tz, natural, quality, corner, loop_pole, input_resistance, capacitance=PHOTODIODE_F):
+def model_response(frequency, tz, natural, quality, corner, loop_pole, input_resistance, capacitance=PHOTODIODE_F,
+                   shelf=0.0, shelf_corner=10e6):
     """Closed-loop transimpedance of the model seen from a current source with `capacitance` at the input."""
     s = 2j * np.pi * np.asarray(frequency, dtype=float)
     wn, wu, wp = 2 * np.pi * natural, 2 * np.pi * corner, 2 * np.pi * loop_pole
-    pair = tz * wn**2 / (s**2 + s * wn / quality + wn**2)
+    pair = tz * wn**2 / (s**2 + s * wn / quality + wn**2) * (1 + shelf / (1 + s / (2 * np.pi * shelf_corner)))
     return pair / (1 + s * input_resistance * capacitance + wu * pair / (tz * s * (1 + s / wp)))
 
 
@@ -120,6 +126,11 @@ def figures(frequency, response):
 def crossing(frequency, decibel, index, edge):
     fraction = (edge - decibel[index]) / (decibel[index + 1] - decibel[index])
     return frequency[index] + fraction * (frequency[index + 1] - frequency[index])
+
+
+def residual_of(band, target, weight, values, input_resistance, capacitance):
+    ratio = model_response(band, *values[:5], input_resistance, capacitance, *values[5:]) / target
+    return np.concatenate([weight * np.log(np.abs(ratio)), PHASE_WEIGHT * weight * np.angle(ratio)])
 
 
 def fit_response(frequency, response, input_resistance, capacitance=PHOTODIODE_F, poles=None):
@@ -157,12 +168,35 @@ def fit_response(frequency, response, input_resistance, capacitance=PHOTODIODE_F
     result = least_squares(residual, guess, bounds=(lower, upper), xtol=1e-12, ftol=1e-12)
     if not result.success:
         raise BadInput(f"response fit did not converge: {result.message}")
-    misfit = float(np.sqrt(np.mean(result.fun**2)))
-    if misfit > WORST_MISFIT:
-        raise BadInput(f"response fit leaves an rms misfit of {misfit:.3g}")
     if np.any(np.isclose(result.x[:4], lower[:4])) or np.any(np.isclose(result.x[:4], upper[:4])):
         raise BadInput("response fit ran to a bound")
-    return Response(*(float(value) for value in np.exp(result.x)), misfit)
+    tz, natural, quality, corner, loop_pole = np.exp(result.x)
+
+    # SHELF
+    # Fitted jointly, the shelf would bend the roll-off instead, so it is fitted after the pair, below
+    # SHELF_TOP_HZ, with the loop free again and Tz0 and the pair held.
+    low = band <= SHELF_TOP_HZ
+
+    def shelf_residual(values):
+        ratio = model_response(band[low], tz, natural, quality, np.exp(values[0]), np.exp(values[1]),
+                               input_resistance, capacitance, values[2], np.exp(values[3])) / target[low]
+        return np.concatenate([np.log(np.abs(ratio)), PHASE_WEIGHT * np.angle(ratio)])
+
+    # A start of each sign, since one of the wrong sign stalls near zero
+    shelf_lower = np.r_[np.log(corner) - LOG_RANGE, lower[4], SHELF_BOUNDS[0][0], np.log(SHELF_BOUNDS[1][0])]
+    shelf_upper = np.r_[np.log(corner) + LOG_RANGE, upper[4], SHELF_BOUNDS[0][1], np.log(SHELF_BOUNDS[1][1])]
+    fits = [least_squares(shelf_residual, np.r_[np.log([corner, loop_pole]), sign * SHELF_START[0],
+                                                np.log(SHELF_START[1])],
+                          bounds=(shelf_lower, shelf_upper), xtol=1e-12, ftol=1e-12) for sign in (1, -1)]
+    if not all(fit.success for fit in fits):
+        raise BadInput("shelf fit did not converge")
+    shelved = min(fits, key=lambda fit: fit.cost)
+    corner, loop_pole, shelf, shelf_corner = (*np.exp(shelved.x[:2]), shelved.x[2], np.exp(shelved.x[3]))
+    values = (tz, natural, quality, corner, loop_pole, shelf, shelf_corner)
+    misfit = float(np.sqrt(np.mean(residual_of(band, target, weight, values, input_resistance, capacitance) ** 2)))
+    if misfit > WORST_MISFIT:
+        raise BadInput(f"response fit leaves an rms misfit of {misfit:.3g}")
+    return Response(*(float(value) for value in values), misfit)
 
 
 # NOISE

@@ -6,7 +6,7 @@
 module malor_afe(iin, outp, outn, rng, vdd, vss);
     inout iin, outp, outn, rng, vdd, vss;
     electrical iin, outp, outn, rng, vdd, vss;
-    electrical y, z, hold, lag;
+    electrical y, z, shelved, hold, lag;
 
     // HIGH RANGE (rng low)
     parameter real tz_hi = 4.8e3 from (0:inf);      // mid-band transimpedance, ohm
@@ -14,6 +14,8 @@ module malor_afe(iin, outp, outn, rng, vdd, vss);
     parameter real q_hi = 0.6 from (0:inf);         // quality factor of the pole pair
     parameter real fhp_hi = 100e3 from (0:inf);     // offset loop unity-gain frequency, Hz
     parameter real fp_hi = 2e6 from (0:inf);        // offset loop second pole, Hz
+    parameter real shelf_hi = 0 from (-1:inf);      // gain added below fs, as a fraction of tz
+    parameter real fs_hi = 10e6 from (0:inf);       // corner of the shelf, Hz
     parameter real vos_hi = 0.0;                    // differential output offset, V
     parameter real vcm_hi = 1.37;                   // output common mode, V
     parameter real vlp_hi = 0.5 from (0:inf);       // positive differential swing limit, V
@@ -31,6 +33,8 @@ module malor_afe(iin, outp, outn, rng, vdd, vss);
     parameter real q_lo = 0.6 from (0:inf);
     parameter real fhp_lo = 50e3 from (0:inf);
     parameter real fp_lo = 2e6 from (0:inf);
+    parameter real shelf_lo = 0 from (-1:inf);
+    parameter real fs_lo = 10e6 from (0:inf);
     parameter real vos_lo = 0.0;
     parameter real vcm_lo = 1.37;
     parameter real vlp_lo = 0.5 from (0:inf);
@@ -48,8 +52,8 @@ module malor_afe(iin, outp, outn, rng, vdd, vss);
     parameter real vsel = 0.05 from (0:inf);        // width of the range selection, V
     parameter real vskew = 0.01 from (0:inf);       // error at which an edge reaches its full speed, V
 
-    real sel, tz, wn, q, wu, wp, vos, vcm, vlp, vln, rin, vin, iw, vnoise, kf, skew;
-    real isense, isink, error, vd;
+    real sel, tz, wn, q, wu, wp, shelf, ws, vos, vcm, vlp, vln, rin, vin, iw, vnoise, kf, skew;
+    real isense, isink, error, u, vd;
 
     // The state nodes carry their equations as currents scaled by cstate, so
     // every branch current stays near the circuit's own currents and ngspice's
@@ -65,6 +69,8 @@ module malor_afe(iin, outp, outn, rng, vdd, vss);
         q = q_hi + sel * (q_lo - q_hi);
         wu = `M_TWO_PI * (fhp_hi + sel * (fhp_lo - fhp_hi));
         wp = `M_TWO_PI * (fp_hi + sel * (fp_lo - fp_hi));
+        shelf = shelf_hi + sel * (shelf_lo - shelf_hi);
+        ws = `M_TWO_PI * (fs_hi + sel * (fs_lo - fs_hi));
         vos = vos_hi + sel * (vos_lo - vos_hi);
         vcm = vcm_hi + sel * (vcm_lo - vcm_hi);
         vlp = vlp_hi + sel * (vlp_lo - vlp_hi);
@@ -89,11 +95,15 @@ module malor_afe(iin, outp, outn, rng, vdd, vss);
         I(y) <+ cstate * (ddt(V(y)) - wn * V(z));
         I(z) <+ cstate * (ddt(V(z)) - wn * (error - V(z) / q));
 
+        // SHELF
+        I(shelved) <+ cstate * (ddt(V(shelved)) - ws * (V(y) - V(shelved)));
+        u = V(y) + shelf * V(shelved);
+
         // SWING LIMITS
-        if (V(y) >= 0)
-            vd = vlp * tanh(V(y) / vlp);
+        if (u >= 0)
+            vd = vlp * tanh(u / vlp);
         else
-            vd = vln * tanh(V(y) / vln);
+            vd = vln * tanh(u / vln);
 
         // OFFSET LOOP
         // The integrator settles where vd equals vos, and its unity-gain

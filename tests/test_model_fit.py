@@ -25,6 +25,19 @@ def test_response_fit_recovers_known_parameters():
     assert result.loop_pole == pytest.approx(2e6, rel=0.02)
 
 
+def test_response_fit_finds_a_shelf():
+    response = model_fit.model_response(FREQUENCY, 4800.0, 600e6, 0.7, 100e3, 2e6, INPUT_RESISTANCE,
+                                        shelf=0.04, shelf_corner=7e6)
+    result = model_fit.fit_response(FREQUENCY, response, INPUT_RESISTANCE)
+    assert result.shelf == pytest.approx(0.04, rel=0.2)
+    assert result.shelf_corner == pytest.approx(7e6, rel=0.3)
+    assert result.corner == pytest.approx(100e3, rel=0.05)
+
+
+def test_response_fit_finds_no_shelf_where_there_is_none():
+    assert abs(model_fit.fit_response(FREQUENCY, synthetic(), INPUT_RESISTANCE).shelf) < 0.005
+
+
 def test_response_fit_follows_a_peaking_offset_loop():
     result = model_fit.fit_response(FREQUENCY, synthetic(corner=400e3, loop_pole=500e3), INPUT_RESISTANCE)
     assert result.corner == pytest.approx(400e3, rel=0.02)

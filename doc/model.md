@@ -28,16 +28,28 @@ and the model also sinks the offset loop's current ik at `iin`. The sensed curre
 
     y = Tz0 wn^2 / (s^2 + s wn/Q + wn^2) is,    wn = 2 pi fn
 
+Rising and falling edges of the transistors differ (the fall is 4 to 37% slower), so the natural frequency follows
+the sign of the pair's error e = Tz0 is - y:
+
+    wn' = wn (1 + skew tanh(e / vskew))
+
+with vskew = 10 mV. At the operating point e and dy/dt are zero, so the small-signal response is that of wn.
+
 The same pair written as two poles is
 
     p1, p2 = fn (1 -+ sqrt(1 - 4 Q^2)) / (2 Q)
 
 which are real for Q up to 0.5 and a complex pair above it. Two real poles p1 and p2 give fn = sqrt(p1 p2) and Q = sqrt(p1 p2) / (p1 + p2). The fitted pair is complex at every corner (Q from 0.61 to 0.83).
 
-The swing limits compress y into the differential output, with separate limits for the two signs:
+Below a few MHz the transistors' gain stands a few percent above its mid-band value and settles over tens of
+nanoseconds. The model carries this as a shelf of height shelf and corner fs:
 
-    vd = vlp tanh(y / vlp)   for y >= 0
-    vd = vln tanh(y / vln)   for y < 0
+    u = y (1 + shelf / (1 + s / (2 pi fs)))
+
+The swing limits compress u into the differential output, with separate limits for the two signs:
+
+    vd = vlp tanh(u / vlp)   for u >= 0
+    vd = vln tanh(u / vln)   for u < 0
 
 The offset loop integrates the output error and feeds it back as the sink current through a second pole fp:
 
@@ -47,7 +59,8 @@ so at DC the output settles exactly at vos, and fhp is the loop's unity-gain fre
 
 Seen from a current source with the photodiode capacitance Cpd at the input, the model's small-signal transimpedance is
 
-    Z(s) = P(s) / (1 + s rin Cpd + 2 pi fhp P(s) / (Tz0 s (1 + s / (2 pi fp)))),    P(s) = Tz0 wn^2 / (s^2 + s wn/Q + wn^2)
+    Z(s) = P(s) / (1 + s rin Cpd + 2 pi fhp P(s) / (Tz0 s (1 + s / (2 pi fp))))
+    P(s) = Tz0 wn^2 / (s^2 + s wn/Q + wn^2) (1 + shelf / (1 + s / (2 pi fs)))
 
 and this is the function that the fit matches to the transistors.
 
@@ -64,6 +77,8 @@ The `model` testbench (`malor/model_bench.py`, fit in `malor/model_fit.py`) runs
 | parameter | meaning | fitted from |
 |---|---|---|
 | `tz`, `fn`, `q`, `fhp`, `fp` | mid-band transimpedance, pole pair, offset loop corner and second pole | `.ac` from 1 kHz to 10 GHz: least squares on the log ratio of Z(s) to the transistors' response |
+| `shelf`, `fs` | low-frequency shelf and its corner | the same `.ac` up to 30 MHz, after the pair |
+| `skew` | edge skew | transistor eye of one PRBS7 period: the ratio (fall - rise) / (fall + rise) of the 20 to 80% times |
 | `rin` | input resistance | real part of v(iin) per ampere at 10 MHz in the same `.ac` |
 | `vin`, `vos`, `vcm` | input level, output offset, output common mode | `.op` at the mean photocurrent |
 | `vlp`, `vln` | swing limits | `.dc` sweep of the input current with the offset loop's sink gate held |
@@ -74,6 +89,8 @@ Some details of the fit matter for its accuracy:
 
 - The response is fitted from 1 kHz down to 10 dB below the mid-band value. Samples above 10 MHz weigh three times as much and the phase weighs 0.3 of the magnitude, which keeps the pair's 3 dB point on the transistors'.
 - fp is held between the loop's corner and 1 GHz. Where the loop does not peak (ss_cold) it lands at 40 to 90 MHz, where it hardly shapes the response.
+- The shelf is fitted after the pair, on the response up to 30 MHz, with fhp and fp free again and Tz0 and the pair held. Fitted together with the pair, it bent the roll-off near the bandwidth instead and ran to its bounds. Its corner is held between 1 and 30 MHz and its height within 10%.
+- The skew is found from model eyes at 11 trial skews from -0.5 to 0.5 in one deck, interpolated to the transistors' edge ratio, because the swing limits and the offset loop move the model's edges too. A ratio outside the trials fails the testbench.
 - The DC sweep holds the sink gate at its `.op` voltage, because the offset loop would otherwise remove the DC transfer. The testbench copies the offset loop out of signoff's netlist with the sink gate on a global node and drives that node from a source. Only the stretch that rises on both sides of the steepest point is fitted, because the low range folds back beyond about 1 mA.
 - The noise parts are found by non-negative least squares on the density squared, relative to each sample.
 - A fit that leaves an rms misfit above 0.2 fails the testbench, and so does any missing or unreadable run.
