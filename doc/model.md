@@ -28,7 +28,7 @@ and the model also sinks the offset loop's current ik at `iin`. The sensed curre
 
     y = Tz0 wn^2 / (s^2 + s wn/Q + wn^2) is,    wn = 2 pi fn
 
-Rising and falling edges of the transistors differ (the fall is 4 to 37% slower), so the natural frequency follows
+Rising and falling edges of the transistors differ (the fall is 1 to 37% slower), so the natural frequency follows
 the sign of the pair's error e = Tz0 is - y:
 
     wn' = wn (1 + skew tanh(e / vskew))
@@ -118,7 +118,23 @@ These figures come from `signoff sim signoff/malor.toml model --corner tt,ss_hot
 
 The specification asks for agreement on the high-range bandwidth within 10% at every corner (row `model_bw`), and the model reads -0.9 to 2.4%. The low-range bandwidth of the model is 3.0 to 4.4% low. The project's own rows `model_tz_hi`, `model_bw_hi`, `model_tz_lo`, `model_bw_lo`, `model_hp_hi`, `model_hp_lo` and `model_noise_hi` hold the model's figures to the specification's limits. All of them are met at the five corners in this run.
 
-The testbench takes 12 to 14 s per corner on one core (about 10 s of it in the two transistor decks) and 34 s for the five corners with two at a time.
+These figures predate the shelf and the skew. With them, `bw_hi_err_pct` reads -3.6 (tt), -2.8 (ss_hot), -1.9 (ss_cold), -3.8 (ff_hot) and -4.0% (ff_cold) (`doc/notes/model-eye-edges-and-shelf.md`).
+
+### Eye
+
+The testbench also runs the transistors and the fitted model on the eye testbench's stimulus, one period of PRBS7 after its 20 skipped bits at the same means and swings, with the limiter's input as the load. It measures both with the eye testbench's code and prints the model's opening (`eye_hi_pct`, `eye_lo_pct`), the transistors' (`transistor_eye_hi_pct`, ...), their difference (`eye_hi_diff_pts`, `eye_lo_diff_pts`), the same difference for the opening about 0 V (`eye_hi_zero_diff_pts`, ...) and the 20 to 80% rise and fall times of both. The project's rows `model_eye_hi` and `model_eye_lo` hold the difference within a point.
+
+| corner | transistors, high / low (%) | model, high / low (%) | difference, high / low (points) |
+|---|---|---|---|
+| tt | 99.23 / 99.05 | 98.71 / 98.18 | -0.52 / -0.87 |
+| ss_hot | 99.30 / 99.19 | 98.31 / 98.41 | -0.99 / -0.78 |
+| ss_cold | 99.44 / 99.37 | 99.30 / 98.75 | -0.14 / -0.62 |
+| ff_hot | 98.33 / 98.07 | 98.22 / 97.33 | -0.11 / -0.74 |
+| ff_cold | 99.15 / 98.96 | 98.64 / 98.07 | -0.50 / -0.89 |
+
+These come from `signoff sim signoff/malor.toml model` at tt and ff_hot, ss_hot and ss_cold, and ff_cold, in three runs of the same code on 2026-12-24, with the blocks extracted. The transistors' eye of one period reads 0.15 to 0.3 points more open than the eye testbench's two.
+
+The testbench now takes about 4 minutes a corner on a loaded machine, 2.3 of them in the transistors' eye and 1.3 in the held DC sweep.
 
 ### Fitted parameters
 
@@ -170,12 +186,21 @@ The offsets are those of the transistors without mismatch. The mismatch offset i
 
 ## Long runs on the model
 
-`make model-runs` fits the model afresh at tt and at ss_cold, the corner with the smallest transistor eye in both ranges in the last full sign-off run, through `runs/model_runs.toml`. That configuration includes `signoff/malor.toml` and adds the command testbench `model_runs` (`malor/model_runs.py`), which fits the model exactly as the `model` testbench does and then runs it.
+`make model-runs` fits the model afresh at all five corners, two at a time, through `runs/model_runs.toml`. That configuration includes `signoff/malor.toml` and adds the command testbench `model_runs` (`malor/model_runs.py`), which fits the model exactly as the `model` testbench does and then runs it. It also refits the model at the range thresholds' means (`doc/notes/range-thresholds.md`).
 
-The input is a current file of 50 ps steps read by the XSPICE `filesource`. It holds the bits with the 100 ps linear edges of the `eye` testbench and a seeded noise current (seed 20260 and up) made with numpy and shaped to the fitted input-referred density of that corner and range. The noise fades in over the 2 ns before the first bit and stops at 3 GHz. ngspice's devices are silent in transient, so this is the only noise in these runs, and it is an estimate from `.noise` of the transistors. The model's outputs carry 20 fF of wiring and no limiter input, since they are driven through 10 ohm.
+The input is a current file of 50 ps steps read by the XSPICE `filesource`. It holds the bits with the 100 ps linear edges of the `eye` testbench and a seeded noise current (seed 20260 and up) made with numpy and shaped to the fitted input-referred density of that corner and range. The noise fades in over the 2 ns before the first bit and stops at 3 GHz. ngspice's devices are silent in transient, so this is the only noise in these runs, and it is an estimate from `.noise` of the transistors. The shot noise of the mean photocurrent, 2 q I, is added to it. The model's outputs carry 20 fF of wiring and no limiter input, since they are driven through 10 ohm.
 
 - Long eyes use PRBS15 (x^15 + x^14 + 1, 32767 bits) at 500 Mb/s after 20 bits, 20 uA pp in the high range and 200 uA pp in the low range at the mean photocurrent. The opening is measured as in the `eye` testbench. The baseline wander is the peak-to-peak running mean, over 31 bits, of each sample less the mean level of its bit value.
-- The dynamic-range sweep uses eight periods of PRBS7 at 15 amplitudes in each range, from 0.05 uA to 2 mA pp in the high range and 0.2 uA to 10 mA pp in the low range. The mean photocurrent is raised to half the amplitude where that is larger, so the zero level never falls below a dark photodiode. The sensitivity is the amplitude where the opening reaches 60%, and the compression point is where the settled swing over the amplitude falls 1 dB below its value at 20 or 200 uA pp.
+- The dynamic-range sweep uses eight periods of PRBS7 at 15 amplitudes in each range, from 0.05 uA to 2 mA pp in the high range and 0.2 uA to 10 mA pp in the low range. The mean photocurrent is raised to half the amplitude where that is larger, so the zero level never falls below a dark photodiode. From it the testbench prints three figures of a TIA datasheet for each range:
+
+| figure | meaning |
+|---|---|
+| `sensitivity_hi_ua`, `sensitivity_lo_ua` | smallest pp amplitude at which the opening reaches 60% |
+| `linear_hi_ua`, `linear_lo_ua` | maximum input current for linear operation: the pp amplitude at which the settled swing over the amplitude falls 1 dB below its value at 20 or 200 uA pp |
+| `overload_hi_ua`, `overload_lo_ua` | input overload current: the largest pp amplitude, above the widest opening, at which the opening is still 60% |
+| `overload_hi_closes`, `overload_lo_closes` | 1 if the opening falls below 60% within the sweep, 0 if `overload_*_ua` is only the top of the sweep |
+
+- At the range thresholds the model is refitted at each threshold's mean and swept over 0.01 to 2 times that mean. The testbench prints the mean (`mean_up_hi_ua`, `mean_top_hi_ua`, `mean_down_lo_ua`, `mean_bottom_lo_ua`), the transistors' high-pass corner there (`hp_up_hi_khz`, ...) and the worst opening over a link's swings, from 2/3 of the mean to twice the mean (`eye_up_hi_pct`, ...).
 
 Results of `make model-runs` on 2026-12-23 20:44 UTC, with every block drawn and extracted (record in `doc/runs/model_runs.txt`), all from the model fitted at that corner:
 
@@ -195,6 +220,9 @@ The long eyes carry the seeded noise, and the long runs of PRBS15 bring out the 
 ## Limits of the model
 
 - The model's sink has no current limit. The transistors' sink reaches about 170 uA at ss_hot, so sweep points with a mean photocurrent above that go beyond what the front end can cancel.
+- Nothing in the model closes the eye at overload. The swing limits compress the intersymbol interference with the swing, so the opening over the settled swing only grows, and `overload_*_ua` reads the top of the sweep with `overload_*_closes` at 0. On the transistors the overload is set by the sink's limit and by the input stage leaving its operating range, neither of which the model carries, so the model's overload figure is a lower bound that the front end does not reach.
+- The parameters belong to one mean photocurrent per range. The runs at the range thresholds refit the model at each mean; the other runs use the testbench's means of 10 and 100 uA.
+- The edge skew is fitted at the eye testbench's swings and holds at every amplitude above a few mV, where it may overstate the skew of small signals.
 - The input noise is fitted from 1 to 300 MHz only. The rising part is extrapolated above that, and the long runs cut it at 3 GHz.
 - The range pin only blends the two parameter sets. The recovery after a range toggle, which the `dcstep` testbench measures on the transistors, is not modelled beyond what the offset loop gives.
 - The output common mode, the offset and the swing limits are fixed per corner and do not follow the supply during a run.
