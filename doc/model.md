@@ -202,16 +202,24 @@ The input is a current file of 50 ps steps read by the XSPICE `filesource`. It h
 
 - At the range thresholds the model is refitted at each threshold's mean and swept over 0.01 to 2 times that mean. The testbench prints the mean (`mean_up_hi_ua`, `mean_top_hi_ua`, `mean_down_lo_ua`, `mean_bottom_lo_ua`), the transistors' high-pass corner there (`hp_up_hi_khz`, ...) and the worst opening over a link's swings, from 2/3 of the mean to twice the mean (`eye_up_hi_pct`, ...).
 
-Results of `make model-runs` on 2026-12-23 20:44 UTC, with every block drawn and extracted (record in `doc/runs/model_runs.txt`), all from the model fitted at that corner:
+Results of `signoff sim runs/model_runs.toml model_runs --corner tt,ss_hot,ss_cold,ff_hot,ff_cold -j 2` on 2026-12-24, with every block drawn and extracted, all from the model fitted at that corner. `doc/runs/model_runs.txt` and the two plots still hold the last `make model-runs`, at tt and ss_cold before the shelf and skew.
 
-| corner | range | long eye (%) | opening (mV) | settled swing (mV) | wander (mV) | sensitivity (uA pp) | 1 dB compression (uA pp) |
-|---|---|---|---|---|---|---|---|
-| tt | high | 88.1 | 83.8 | 95.1 | 10.6 | 1.71 | 191 |
-| tt | low | 90.8 | 139.4 | 153.4 | 19.2 | 10.4 | 1266 |
-| ss_cold | high | 87.1 | 90.1 | 103.4 | 14.7 | 1.48 | 110 |
-| ss_cold | low | 88.9 | 170.9 | 192.3 | 20.2 | 8.3 | 601 |
+| corner | range | long eye (%) | opening (mV) | settled swing (mV) | wander (mV) | sensitivity (uA pp) | linear up to (uA pp) | overload (uA pp) |
+|---|---|---|---|---|---|---|---|---|
+| tt | high | 89.4 | 85.9 | 96.1 | 9.3 | 1.65 | 189 | at least 2000 |
+| tt | low | 88.5 | 138.7 | 156.7 | 14.0 | 9.4 | 1243 | at least 10000 |
+| ss_hot | high | 90.2 | 100.7 | 111.6 | 9.4 | 1.54 | 138 | at least 2000 |
+| ss_hot | low | 90.2 | 169.2 | 187.6 | 16.0 | 7.7 | 1047 | at least 10000 |
+| ss_cold | high | 90.4 | 93.6 | 103.6 | 11.2 | 1.46 | 114 | at least 2000 |
+| ss_cold | low | 87.6 | 170.0 | 194.1 | 23.4 | 7.9 | 617 | at least 10000 |
+| ff_hot | high | 88.1 | 74.5 | 84.5 | 7.1 | 1.77 | 203 | at least 2000 |
+| ff_hot | low | 87.8 | 117.1 | 133.4 | 14.1 | 9.1 | 1360 | at least 10000 |
+| ff_cold | high | 87.8 | 70.6 | 80.5 | 10.2 | 1.93 | 235 | at least 2000 |
+| ff_cold | low | 85.8 | 111.1 | 129.5 | 14.7 | 12.1 | 1400 | at least 10000 |
 
-The long eyes carry the seeded noise, and the long runs of PRBS15 bring out the baseline wander. The offset loop's corner of 68 to 144 kHz at these two corners is a time constant of 550 to 1200 bits, and the running disparity of PRBS15 over that span moves the baseline by 11 to 20 mV peak to peak. The two runs took 258 s together with the two corners at once, beside a sign-off run, and the bench has a time-out of 20 minutes.
+The model's eye never closed within the sweep, so each overload figure is the top of the sweep (see the limits below). The linear range is smallest at ss_cold, 114 uA pp in the high range and 617 uA pp in the low range, and the sensitivity is poorest at ff_cold, 1.93 and 12.1 uA pp.
+
+The long eyes carry the seeded noise, and the long runs of PRBS15 bring out the baseline wander. The offset loop's corner is a time constant of several hundred bits, and the running disparity of PRBS15 over that span moves the baseline by 7 to 23 mV peak to peak. The run took 39 minutes with two corners at once, about 13 minutes a corner, most of it in the three fits and the transistors' eye, and the bench has a time-out of 30 minutes.
 
 ![Long eyes](model_long_eye.png)
 
