@@ -178,11 +178,10 @@ The offsets are those of the transistors without mismatch. The mismatch offset i
 
 ## Planted fault
 
-`tests/faults/small_integrating_cap.patch` draws the offset loop's integrating MIM capacitor (xcc) at 22 x 22 um instead of 70 x 70 um, about a tenth of its 10 pF. The `[[fault]]` entry `small_integrating_cap` expects it to fail `model_hp_hi`. We ran it on a scratch copy with the patch applied:
+`tests/faults/small_integrating_cap.patch` draws the six units of the offset loop's integrating MIM capacitor at 17 x 17 um instead of 29 x 29 um, about a third of its 10 pF. The `[[fault]]` entry `small_integrating_cap` expects it to fail `model_hp_hi`. We ran the model testbench on a scratch copy with the patch applied, with the shelf and skew in the model (`signoff sim signoff/malor.toml model` at ss_cold, then at ff_cold, tt, ss_hot and ff_hot):
 
-- At tt the transistors' high-pass corner reads 474 kHz in the high range and 268 kHz in the low range, and the response peaks by 7 dB near 1 MHz. The fitted model reads 461 and 263 kHz.
-- At the five corners the model's hp_hi reads 358 to 612 kHz, so `model_hp_hi` fails at every corner, and `model_hp_lo` fails at four. The fit runs at all five, and `model_bw` still holds (-2.6 to 1.0%).
-- The loop stays stable but rings, so the slip would also fail `offset_loop`. In the high range the `dcstep` testbench reads an undershoot of 42 to 62% at four corners (47% at tt), and 100 at ss_cold. There the ringing (55% undershoot) is still at 19% of the step five loop time constants after it, and the step response decays within about 7 us. In the low range it reads 7 to 21%.
+- The model's hp_hi reads 198 kHz at tt, 149 at ss_hot, 230 at ss_cold, 177 at ff_hot and 278 at ff_cold, so `model_hp_hi` fails at ss_cold and ff_cold. `model_hp_lo` fails at ss_cold too (315 kHz).
+- The fit and the eyes run at all five corners. The model's low-range eye reads 0.37 to 1.28 points below the transistors', so `model_eye_lo` fails at tt and ff_cold as well.
 
 ## Long runs on the model
 
