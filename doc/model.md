@@ -128,11 +128,11 @@ The testbench also runs the transistors and the fitted model on the eye testbenc
 |---|---|---|---|
 | tt | 99.23 / 99.05 | 98.71 / 98.18 | -0.52 / -0.87 |
 | ss_hot | 99.30 / 99.19 | 98.31 / 98.41 | -0.99 / -0.78 |
-| ss_cold | 99.44 / 99.37 | 99.30 / 98.75 | -0.14 / -0.62 |
+| ss_cold | 99.44 / 99.37 | 99.29 / 98.75 | -0.15 / -0.62 |
 | ff_hot | 98.33 / 98.07 | 98.22 / 97.33 | -0.11 / -0.74 |
 | ff_cold | 99.15 / 98.96 | 98.64 / 98.07 | -0.50 / -0.89 |
 
-These come from `signoff sim signoff/malor.toml model` at tt and ff_hot, ss_hot and ss_cold, and ff_cold, in three runs of the same code on 2026-12-24, with the blocks extracted. The transistors' eye of one period reads 0.15 to 0.3 points more open than the eye testbench's two.
+These come from `signoff sim signoff/malor.toml model --corner tt,ss_hot,ss_cold,ff_hot,ff_cold -j 1` on 2026-12-24, with the blocks extracted, in which every model row was met. The transistors' eye of one period reads 0.15 to 0.3 points more open than the eye testbench's two.
 
 The testbench now takes about 4 minutes a corner on a loaded machine, 2.3 of them in the transistors' eye and 1.3 in the held DC sweep.
 
