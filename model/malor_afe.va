@@ -6,7 +6,7 @@
 module malor_afe(iin, outp, outn, rng, vdd, vss);
     inout iin, outp, outn, rng, vdd, vss;
     electrical iin, outp, outn, rng, vdd, vss;
-    electrical y, z, hold, lag;
+    electrical y, z, shelved, hold, lag;
 
     // HIGH RANGE (rng low)
     parameter real tz_hi = 4.8e3 from (0:inf);      // mid-band transimpedance, ohm
@@ -14,6 +14,8 @@ module malor_afe(iin, outp, outn, rng, vdd, vss);
     parameter real q_hi = 0.6 from (0:inf);         // quality factor of the pole pair
     parameter real fhp_hi = 100e3 from (0:inf);     // offset loop unity-gain frequency, Hz
     parameter real fp_hi = 2e6 from (0:inf);        // offset loop second pole, Hz
+    parameter real shelf_hi = 0 from (-1:inf);      // gain added below fs, as a fraction of tz
+    parameter real fs_hi = 10e6 from (0:inf);       // corner of the shelf, Hz
     parameter real vos_hi = 0.0;                    // differential output offset, V
     parameter real vcm_hi = 1.37;                   // output common mode, V
     parameter real vlp_hi = 0.5 from (0:inf);       // positive differential swing limit, V
@@ -23,6 +25,7 @@ module malor_afe(iin, outp, outn, rng, vdd, vss);
     parameter real iw_hi = 3e-12 from [0:inf);      // white input noise current, A/rtHz
     parameter real en_hi = 1e-9 from [0:inf);       // input noise voltage across ct, V/rtHz
     parameter real kf_hi = 0 from [0:inf);          // flicker input noise current at 1 Hz, A^2/Hz
+    parameter real skew_hi = 0 from (-1:1);         // rising edges faster by 1 + skew, falling by 1 - skew
 
     // LOW RANGE (rng high)
     parameter real tz_lo = 780 from (0:inf);
@@ -30,6 +33,8 @@ module malor_afe(iin, outp, outn, rng, vdd, vss);
     parameter real q_lo = 0.6 from (0:inf);
     parameter real fhp_lo = 50e3 from (0:inf);
     parameter real fp_lo = 2e6 from (0:inf);
+    parameter real shelf_lo = 0 from (-1:inf);
+    parameter real fs_lo = 10e6 from (0:inf);
     parameter real vos_lo = 0.0;
     parameter real vcm_lo = 1.37;
     parameter real vlp_lo = 0.5 from (0:inf);
@@ -39,14 +44,16 @@ module malor_afe(iin, outp, outn, rng, vdd, vss);
     parameter real iw_lo = 6e-12 from [0:inf);
     parameter real en_lo = 1e-9 from [0:inf);
     parameter real kf_lo = 0 from [0:inf);
+    parameter real skew_lo = 0 from (-1:1);
 
     // SHARED
     parameter real ct = 290e-15 from (0:inf);       // total input capacitance behind en, F
     parameter real rout = 10 from (0:inf);          // output resistance of each side, ohm
     parameter real vsel = 0.05 from (0:inf);        // width of the range selection, V
+    parameter real vskew = 0.01 from (0:inf);       // error at which an edge reaches its full speed, V
 
-    real sel, tz, wn, q, wu, wp, vos, vcm, vlp, vln, rin, vin, iw, vnoise, kf;
-    real isense, isink, vd;
+    real sel, tz, wn, q, wu, wp, shelf, ws, vos, vcm, vlp, vln, rin, vin, iw, vnoise, kf, skew;
+    real isense, isink, error, u, vd;
 
     // The state nodes carry their equations as currents scaled by cstate, so
     // every branch current stays near the circuit's own currents and ngspice's
@@ -62,6 +69,8 @@ module malor_afe(iin, outp, outn, rng, vdd, vss);
         q = q_hi + sel * (q_lo - q_hi);
         wu = `M_TWO_PI * (fhp_hi + sel * (fhp_lo - fhp_hi));
         wp = `M_TWO_PI * (fp_hi + sel * (fp_lo - fp_hi));
+        shelf = shelf_hi + sel * (shelf_lo - shelf_hi);
+        ws = `M_TWO_PI * (fs_hi + sel * (fs_lo - fs_hi));
         vos = vos_hi + sel * (vos_lo - vos_hi);
         vcm = vcm_hi + sel * (vcm_lo - vcm_hi);
         vlp = vlp_hi + sel * (vlp_lo - vlp_hi);
@@ -71,6 +80,7 @@ module malor_afe(iin, outp, outn, rng, vdd, vss);
         iw = iw_hi + sel * (iw_lo - iw_hi);
         vnoise = en_hi + sel * (en_lo - en_hi);
         kf = kf_hi + sel * (kf_lo - kf_hi);
+        skew = skew_hi + sel * (skew_lo - skew_hi);
 
         // INPUT
         isense = (V(iin, vss) - vin) / rin;
@@ -78,14 +88,22 @@ module malor_afe(iin, outp, outn, rng, vdd, vss);
         I(iin, vss) <+ isense + isink;
 
         // POLE PAIR
+        // The natural frequency follows the sign of the error, so rising and falling edges differ in large
+        // signals. At the operating point the error and V(z) are zero, so the small-signal response is unchanged.
+        error = tz * isense - V(y);
+        wn = wn * (1 + skew * tanh(error / vskew));
         I(y) <+ cstate * (ddt(V(y)) - wn * V(z));
-        I(z) <+ cstate * (ddt(V(z)) - wn * (tz * isense - V(y) - V(z) / q));
+        I(z) <+ cstate * (ddt(V(z)) - wn * (error - V(z) / q));
+
+        // SHELF
+        I(shelved) <+ cstate * (ddt(V(shelved)) - ws * (V(y) - V(shelved)));
+        u = V(y) + shelf * V(shelved);
 
         // SWING LIMITS
-        if (V(y) >= 0)
-            vd = vlp * tanh(V(y) / vlp);
+        if (u >= 0)
+            vd = vlp * tanh(u / vlp);
         else
-            vd = vln * tanh(V(y) / vln);
+            vd = vln * tanh(u / vln);
 
         // OFFSET LOOP
         // The integrator settles where vd equals vos, and its unity-gain

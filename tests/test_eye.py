@@ -107,7 +107,7 @@ def test_short_missing_and_garbled_fail(tmp_path):
 
 
 # CROSSING JITTER
-def skewed(rise_late_ps, fall_late_ps):
+def late_edges(rise_late_ps, fall_late_ps):
     """Linear edges, each edge delayed by its own fixed amount, so the crossings at 0 V split by the difference."""
     corners, level = [(0.0, -0.5)], -0.5
     for index, bit in enumerate(BITS):
@@ -122,11 +122,11 @@ def skewed(rise_late_ps, fall_late_ps):
 
 @pytest.mark.parametrize("rise, fall", [(40, 10), (10, 40)])
 def test_split_edges_give_their_difference(rise, fall):
-    assert eye.crossing_jitter(TIME, skewed(rise, fall), BITS) == pytest.approx(30, abs=2)
+    assert eye.crossing_jitter(TIME, late_edges(rise, fall), BITS) == pytest.approx(30, abs=2)
 
 
 def test_equal_edges_give_no_jitter():
-    assert eye.crossing_jitter(TIME, skewed(25, 25), BITS) == pytest.approx(0, abs=2)
+    assert eye.crossing_jitter(TIME, late_edges(25, 25), BITS) == pytest.approx(0, abs=2)
 
 
 @pytest.mark.parametrize("time_constant", [0.5, 0.7])
@@ -141,9 +141,41 @@ def test_first_order_jitter(time_constant):
 
 def test_inverted_eye_has_no_crossings_of_its_edges():
     with pytest.raises(BadInput):
-        eye.crossing_jitter(TIME, -skewed(0, 0), BITS)
+        eye.crossing_jitter(TIME, -late_edges(0, 0), BITS)
 
 
 def test_short_waveform_fails_jitter():
     with pytest.raises(BadInput):
-        eye.crossing_jitter(TIME[: len(TIME) // 2], skewed(0, 0)[: len(TIME) // 2], BITS)
+        eye.crossing_jitter(TIME[: len(TIME) // 2], late_edges(0, 0)[: len(TIME) // 2], BITS)
+
+
+def skewed(rise_constant, fall_constant):
+    """A first-order lag whose time constant depends on the sense of the edge."""
+    signal = drive()
+    out, step = np.empty_like(signal), TIME[1] - TIME[0]
+    out[0] = signal[0]
+    for index in range(1, len(signal)):
+        time_constant = rise_constant if signal[index] > out[index - 1] else fall_constant
+        out[index] = out[index - 1] + step / time_constant * (signal[index] - out[index - 1])
+    return out
+
+
+@pytest.mark.parametrize("rise, fall", [(0.1e-9, 0.2e-9), (0.2e-9, 0.1e-9)])
+def test_edges_of_a_first_order_lag(rise, fall):
+    signal = 0.05 * skewed(rise, fall)
+    _, phase = eye.eye_opening(TIME, signal, BITS)
+    measured_rise, measured_fall = eye.edges(TIME, signal, BITS, phase)
+    # 20 to 80% of a first-order step takes ln(4) time constants, after the input's own 100 ps ramp
+    assert measured_rise == pytest.approx(np.log(4) * rise, rel=0.25)
+    assert measured_fall == pytest.approx(np.log(4) * fall, rel=0.25)
+    assert (measured_fall > measured_rise) == (fall > rise)
+
+
+def test_edges_reject_an_inverted_or_flat_eye():
+    signal = 0.05 * skewed(0.1e-9, 0.1e-9)
+    with pytest.raises(BadInput):
+        eye.edges(TIME, -signal, BITS, 1.0)
+    with pytest.raises(BadInput):
+        eye.edges(TIME, np.zeros_like(signal), BITS, 1.0)
+    with pytest.raises(BadInput):
+        eye.edges(TIME[:1], signal[:1], BITS, 1.0)

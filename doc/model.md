@@ -28,16 +28,28 @@ and the model also sinks the offset loop's current ik at `iin`. The sensed curre
 
     y = Tz0 wn^2 / (s^2 + s wn/Q + wn^2) is,    wn = 2 pi fn
 
+Rising and falling edges of the transistors differ (the fall is 1 to 37% slower), so the natural frequency follows
+the sign of the pair's error e = Tz0 is - y:
+
+    wn' = wn (1 + skew tanh(e / vskew))
+
+with vskew = 10 mV. At the operating point e and dy/dt are zero, so the small-signal response is that of wn.
+
 The same pair written as two poles is
 
     p1, p2 = fn (1 -+ sqrt(1 - 4 Q^2)) / (2 Q)
 
 which are real for Q up to 0.5 and a complex pair above it. Two real poles p1 and p2 give fn = sqrt(p1 p2) and Q = sqrt(p1 p2) / (p1 + p2). The fitted pair is complex at every corner (Q from 0.61 to 0.83).
 
-The swing limits compress y into the differential output, with separate limits for the two signs:
+Below a few MHz the transistors' gain stands a few percent above its mid-band value and settles over tens of
+nanoseconds. The model carries this as a shelf of height shelf and corner fs:
 
-    vd = vlp tanh(y / vlp)   for y >= 0
-    vd = vln tanh(y / vln)   for y < 0
+    u = y (1 + shelf / (1 + s / (2 pi fs)))
+
+The swing limits compress u into the differential output, with separate limits for the two signs:
+
+    vd = vlp tanh(u / vlp)   for u >= 0
+    vd = vln tanh(u / vln)   for u < 0
 
 The offset loop integrates the output error and feeds it back as the sink current through a second pole fp:
 
@@ -47,7 +59,8 @@ so at DC the output settles exactly at vos, and fhp is the loop's unity-gain fre
 
 Seen from a current source with the photodiode capacitance Cpd at the input, the model's small-signal transimpedance is
 
-    Z(s) = P(s) / (1 + s rin Cpd + 2 pi fhp P(s) / (Tz0 s (1 + s / (2 pi fp)))),    P(s) = Tz0 wn^2 / (s^2 + s wn/Q + wn^2)
+    Z(s) = P(s) / (1 + s rin Cpd + 2 pi fhp P(s) / (Tz0 s (1 + s / (2 pi fp))))
+    P(s) = Tz0 wn^2 / (s^2 + s wn/Q + wn^2) (1 + shelf / (1 + s / (2 pi fs)))
 
 and this is the function that the fit matches to the transistors.
 
@@ -64,6 +77,8 @@ The `model` testbench (`malor/model_bench.py`, fit in `malor/model_fit.py`) runs
 | parameter | meaning | fitted from |
 |---|---|---|
 | `tz`, `fn`, `q`, `fhp`, `fp` | mid-band transimpedance, pole pair, offset loop corner and second pole | `.ac` from 1 kHz to 10 GHz: least squares on the log ratio of Z(s) to the transistors' response |
+| `shelf`, `fs` | low-frequency shelf and its corner | the same `.ac` up to 30 MHz, after the pair |
+| `skew` | edge skew | transistor eye of one PRBS7 period: the ratio (fall - rise) / (fall + rise) of the 20 to 80% times |
 | `rin` | input resistance | real part of v(iin) per ampere at 10 MHz in the same `.ac` |
 | `vin`, `vos`, `vcm` | input level, output offset, output common mode | `.op` at the mean photocurrent |
 | `vlp`, `vln` | swing limits | `.dc` sweep of the input current with the offset loop's sink gate held |
@@ -74,6 +89,8 @@ Some details of the fit matter for its accuracy:
 
 - The response is fitted from 1 kHz down to 10 dB below the mid-band value. Samples above 10 MHz weigh three times as much and the phase weighs 0.3 of the magnitude, which keeps the pair's 3 dB point on the transistors'.
 - fp is held between the loop's corner and 1 GHz. Where the loop does not peak (ss_cold) it lands at 40 to 90 MHz, where it hardly shapes the response.
+- The shelf is fitted after the pair, on the response up to 30 MHz, with fhp and fp free again and Tz0 and the pair held. Fitted together with the pair, it bent the roll-off near the bandwidth instead and ran to its bounds. Its corner is held between 1 and 30 MHz and its height within 10%.
+- The skew is found from model eyes at 11 trial skews from -0.5 to 0.5 in one deck, interpolated to the transistors' edge ratio, because the swing limits and the offset loop move the model's edges too. A ratio outside the trials fails the testbench.
 - The DC sweep holds the sink gate at its `.op` voltage, because the offset loop would otherwise remove the DC transfer. The testbench copies the offset loop out of signoff's netlist with the sink gate on a global node and drives that node from a source. Only the stretch that rises on both sides of the steepest point is fitted, because the low range folds back beyond about 1 mA.
 - The noise parts are found by non-negative least squares on the density squared, relative to each sample.
 - A fit that leaves an rms misfit above 0.2 fails the testbench, and so does any missing or unreadable run.
@@ -101,7 +118,23 @@ These figures come from `signoff sim signoff/malor.toml model --corner tt,ss_hot
 
 The specification asks for agreement on the high-range bandwidth within 10% at every corner (row `model_bw`), and the model reads -0.9 to 2.4%. The low-range bandwidth of the model is 3.0 to 4.4% low. The project's own rows `model_tz_hi`, `model_bw_hi`, `model_tz_lo`, `model_bw_lo`, `model_hp_hi`, `model_hp_lo` and `model_noise_hi` hold the model's figures to the specification's limits. All of them are met at the five corners in this run.
 
-The testbench takes 12 to 14 s per corner on one core (about 10 s of it in the two transistor decks) and 34 s for the five corners with two at a time.
+These figures predate the shelf and the skew. With them, `bw_hi_err_pct` reads -3.6 (tt), -2.8 (ss_hot), -1.9 (ss_cold), -3.8 (ff_hot) and -4.0% (ff_cold) (`doc/notes/model-eye-edges-and-shelf.md`).
+
+### Eye
+
+The testbench also runs the transistors and the fitted model on the eye testbench's stimulus, one period of PRBS7 after its 20 skipped bits at the same means and swings, with the limiter's input as the load. It measures both with the eye testbench's code and prints the model's opening (`eye_hi_pct`, `eye_lo_pct`), the transistors' (`transistor_eye_hi_pct`, ...), their difference (`eye_hi_diff_pts`, `eye_lo_diff_pts`), the same difference for the opening about 0 V (`eye_hi_zero_diff_pts`, ...) and the 20 to 80% rise and fall times of both. The project's rows `model_eye_hi` and `model_eye_lo` hold the difference within a point.
+
+| corner | transistors, high / low (%) | model, high / low (%) | difference, high / low (points) |
+|---|---|---|---|
+| tt | 99.23 / 99.05 | 98.71 / 98.18 | -0.52 / -0.87 |
+| ss_hot | 99.30 / 99.19 | 98.31 / 98.41 | -0.99 / -0.78 |
+| ss_cold | 99.44 / 99.37 | 99.29 / 98.75 | -0.15 / -0.62 |
+| ff_hot | 98.33 / 98.07 | 98.22 / 97.33 | -0.11 / -0.74 |
+| ff_cold | 99.15 / 98.96 | 98.64 / 98.07 | -0.50 / -0.89 |
+
+These come from `signoff sim signoff/malor.toml model --corner tt,ss_hot,ss_cold,ff_hot,ff_cold -j 1` on 2026-12-24, with the blocks extracted, in which every model row was met. The transistors' eye of one period reads 0.15 to 0.3 points more open than the eye testbench's two.
+
+The testbench now takes about 4 minutes a corner on a loaded machine, 2.3 of them in the transistors' eye and 1.3 in the held DC sweep.
 
 ### Fitted parameters
 
@@ -145,31 +178,47 @@ The offsets are those of the transistors without mismatch. The mismatch offset i
 
 ## Planted fault
 
-`tests/faults/small_integrating_cap.patch` draws the offset loop's integrating MIM capacitor (xcc) at 22 x 22 um instead of 70 x 70 um, about a tenth of its 10 pF. The `[[fault]]` entry `small_integrating_cap` expects it to fail `model_hp_hi`. We ran it on a scratch copy with the patch applied:
+`tests/faults/small_integrating_cap.patch` draws the six units of the offset loop's integrating MIM capacitor at 17 x 17 um instead of 29 x 29 um, about a third of its 10 pF. The `[[fault]]` entry `small_integrating_cap` expects it to fail `model_hp_hi`. We ran the model testbench on a scratch copy with the patch applied, with the shelf and skew in the model (`signoff sim signoff/malor.toml model` at ss_cold, then at ff_cold, tt, ss_hot and ff_hot):
 
-- At tt the transistors' high-pass corner reads 474 kHz in the high range and 268 kHz in the low range, and the response peaks by 7 dB near 1 MHz. The fitted model reads 461 and 263 kHz.
-- At the five corners the model's hp_hi reads 358 to 612 kHz, so `model_hp_hi` fails at every corner, and `model_hp_lo` fails at four. The fit runs at all five, and `model_bw` still holds (-2.6 to 1.0%).
-- The loop stays stable but rings, so the slip would also fail `offset_loop`. In the high range the `dcstep` testbench reads an undershoot of 42 to 62% at four corners (47% at tt), and 100 at ss_cold. There the ringing (55% undershoot) is still at 19% of the step five loop time constants after it, and the step response decays within about 7 us. In the low range it reads 7 to 21%.
+- The model's hp_hi reads 198 kHz at tt, 149 at ss_hot, 230 at ss_cold, 177 at ff_hot and 278 at ff_cold, so `model_hp_hi` fails at ss_cold and ff_cold. `model_hp_lo` fails at ss_cold too (315 kHz).
+- The fit and the eyes run at all five corners. The model's low-range eye reads 0.37 to 1.28 points below the transistors', so `model_eye_lo` fails at tt and ff_cold as well.
 
 ## Long runs on the model
 
-`make model-runs` fits the model afresh at tt and at ss_cold, the corner with the smallest transistor eye in both ranges in the last full sign-off run, through `runs/model_runs.toml`. That configuration includes `signoff/malor.toml` and adds the command testbench `model_runs` (`malor/model_runs.py`), which fits the model exactly as the `model` testbench does and then runs it.
+`make model-runs` fits the model afresh at all five corners, two at a time, through `runs/model_runs.toml`. That configuration includes `signoff/malor.toml` and adds the command testbench `model_runs` (`malor/model_runs.py`), which fits the model exactly as the `model` testbench does and then runs it. It also refits the model at the range thresholds' means (`doc/notes/range-thresholds.md`).
 
-The input is a current file of 50 ps steps read by the XSPICE `filesource`. It holds the bits with the 100 ps linear edges of the `eye` testbench and a seeded noise current (seed 20260 and up) made with numpy and shaped to the fitted input-referred density of that corner and range. The noise fades in over the 2 ns before the first bit and stops at 3 GHz. ngspice's devices are silent in transient, so this is the only noise in these runs, and it is an estimate from `.noise` of the transistors. The model's outputs carry 20 fF of wiring and no limiter input, since they are driven through 10 ohm.
+The input is a current file of 50 ps steps read by the XSPICE `filesource`. It holds the bits with the 100 ps linear edges of the `eye` testbench and a seeded noise current (seed 20260 and up) made with numpy and shaped to the fitted input-referred density of that corner and range. The noise fades in over the 2 ns before the first bit and stops at 3 GHz. ngspice's devices are silent in transient, so this is the only noise in these runs, and it is an estimate from `.noise` of the transistors. The shot noise of the mean photocurrent, 2 q I, is added to it. The model's outputs carry 20 fF of wiring and no limiter input, since they are driven through 10 ohm.
 
 - Long eyes use PRBS15 (x^15 + x^14 + 1, 32767 bits) at 500 Mb/s after 20 bits, 20 uA pp in the high range and 200 uA pp in the low range at the mean photocurrent. The opening is measured as in the `eye` testbench. The baseline wander is the peak-to-peak running mean, over 31 bits, of each sample less the mean level of its bit value.
-- The dynamic-range sweep uses eight periods of PRBS7 at 15 amplitudes in each range, from 0.05 uA to 2 mA pp in the high range and 0.2 uA to 10 mA pp in the low range. The mean photocurrent is raised to half the amplitude where that is larger, so the zero level never falls below a dark photodiode. The sensitivity is the amplitude where the opening reaches 60%, and the compression point is where the settled swing over the amplitude falls 1 dB below its value at 20 or 200 uA pp.
+- The dynamic-range sweep uses eight periods of PRBS7 at 15 amplitudes in each range, from 0.05 uA to 2 mA pp in the high range and 0.2 uA to 10 mA pp in the low range. The mean photocurrent is raised to half the amplitude where that is larger, so the zero level never falls below a dark photodiode. From it the testbench prints three figures of a TIA datasheet for each range:
 
-Results of `make model-runs` on 2026-12-23 20:44 UTC, with every block drawn and extracted (record in `doc/runs/model_runs.txt`), all from the model fitted at that corner:
+| figure | meaning |
+|---|---|
+| `sensitivity_hi_ua`, `sensitivity_lo_ua` | smallest pp amplitude at which the opening reaches 60% |
+| `linear_hi_ua`, `linear_lo_ua` | maximum input current for linear operation: the pp amplitude at which the settled swing over the amplitude falls 1 dB below its value at 20 or 200 uA pp |
+| `overload_hi_ua`, `overload_lo_ua` | input overload current: the largest pp amplitude, above the widest opening, at which the opening is still 60% |
+| `overload_hi_closes`, `overload_lo_closes` | 1 if the opening falls below 60% within the sweep, 0 if `overload_*_ua` is only the top of the sweep |
 
-| corner | range | long eye (%) | opening (mV) | settled swing (mV) | wander (mV) | sensitivity (uA pp) | 1 dB compression (uA pp) |
-|---|---|---|---|---|---|---|---|
-| tt | high | 88.1 | 83.8 | 95.1 | 10.6 | 1.71 | 191 |
-| tt | low | 90.8 | 139.4 | 153.4 | 19.2 | 10.4 | 1266 |
-| ss_cold | high | 87.1 | 90.1 | 103.4 | 14.7 | 1.48 | 110 |
-| ss_cold | low | 88.9 | 170.9 | 192.3 | 20.2 | 8.3 | 601 |
+- At the range thresholds the model is refitted at each threshold's mean and swept over 0.01 to 2 times that mean. The testbench prints the mean (`mean_up_hi_ua`, `mean_top_hi_ua`, `mean_down_lo_ua`, `mean_bottom_lo_ua`), the transistors' high-pass corner there (`hp_up_hi_khz`, ...) and the worst opening over a link's swings, from 2/3 of the mean to twice the mean (`eye_up_hi_pct`, ...).
 
-The long eyes carry the seeded noise, and the long runs of PRBS15 bring out the baseline wander. The offset loop's corner of 68 to 144 kHz at these two corners is a time constant of 550 to 1200 bits, and the running disparity of PRBS15 over that span moves the baseline by 11 to 20 mV peak to peak. The two runs took 258 s together with the two corners at once, beside a sign-off run, and the bench has a time-out of 20 minutes.
+Results of `signoff sim runs/model_runs.toml model_runs --corner tt,ss_hot,ss_cold,ff_hot,ff_cold -j 2` on 2026-12-24, with every block drawn and extracted, all from the model fitted at that corner. `doc/runs/model_runs.txt` and the two plots still hold the last `make model-runs`, at tt and ss_cold before the shelf and skew.
+
+| corner | range | long eye (%) | opening (mV) | settled swing (mV) | wander (mV) | sensitivity (uA pp) | linear up to (uA pp) | overload (uA pp) |
+|---|---|---|---|---|---|---|---|---|
+| tt | high | 89.4 | 85.9 | 96.1 | 9.3 | 1.65 | 189 | at least 2000 |
+| tt | low | 88.5 | 138.7 | 156.7 | 14.0 | 9.4 | 1243 | at least 10000 |
+| ss_hot | high | 90.2 | 100.7 | 111.6 | 9.4 | 1.54 | 138 | at least 2000 |
+| ss_hot | low | 90.2 | 169.2 | 187.6 | 16.0 | 7.7 | 1047 | at least 10000 |
+| ss_cold | high | 90.4 | 93.6 | 103.6 | 11.2 | 1.46 | 114 | at least 2000 |
+| ss_cold | low | 87.6 | 170.0 | 194.1 | 23.4 | 7.9 | 617 | at least 10000 |
+| ff_hot | high | 88.1 | 74.5 | 84.5 | 7.1 | 1.77 | 203 | at least 2000 |
+| ff_hot | low | 87.8 | 117.1 | 133.4 | 14.1 | 9.1 | 1360 | at least 10000 |
+| ff_cold | high | 87.8 | 70.6 | 80.5 | 10.2 | 1.93 | 235 | at least 2000 |
+| ff_cold | low | 85.8 | 111.1 | 129.5 | 14.7 | 12.1 | 1400 | at least 10000 |
+
+The model's eye never closed within the sweep, so each overload figure is the top of the sweep (see the limits below). The linear range is smallest at ss_cold, 114 uA pp in the high range and 617 uA pp in the low range, and the sensitivity is poorest at ff_cold, 1.93 and 12.1 uA pp.
+
+The long eyes carry the seeded noise, and the long runs of PRBS15 bring out the baseline wander. The offset loop's corner is a time constant of several hundred bits, and the running disparity of PRBS15 over that span moves the baseline by 7 to 23 mV peak to peak. The run took 39 minutes with two corners at once, about 13 minutes a corner, most of it in the three fits and the transistors' eye, and the bench has a time-out of 30 minutes.
 
 ![Long eyes](model_long_eye.png)
 
@@ -178,6 +227,9 @@ The long eyes carry the seeded noise, and the long runs of PRBS15 bring out the 
 ## Limits of the model
 
 - The model's sink has no current limit. The transistors' sink reaches about 170 uA at ss_hot, so sweep points with a mean photocurrent above that go beyond what the front end can cancel.
+- Nothing in the model closes the eye at overload. The swing limits compress the intersymbol interference with the swing, so the opening over the settled swing only grows, and `overload_*_ua` reads the top of the sweep with `overload_*_closes` at 0. On the transistors the overload is set by the sink's limit and by the input stage leaving its operating range, neither of which the model carries, so the model's overload figure is a lower bound that the front end does not reach.
+- The parameters belong to one mean photocurrent per range. The runs at the range thresholds refit the model at each mean; the other runs use the testbench's means of 10 and 100 uA.
+- The edge skew is fitted at the eye testbench's swings and holds at every amplitude above a few mV, where it may overstate the skew of small signals.
 - The input noise is fitted from 1 to 300 MHz only. The rising part is extrapolated above that, and the long runs cut it at 3 GHz.
 - The range pin only blends the two parameter sets. The recovery after a range toggle, which the `dcstep` testbench measures on the transistors, is not modelled beyond what the offset loop gives.
 - The output common mode, the offset and the swing limits are fixed per corner and do not follow the supply during a run.
