@@ -78,10 +78,13 @@ crossings: venv layout
 	status=$$?; cat doc/runs/crossings.txt; exit $$status
 
 # Long PRBS15 eyes, dynamic-range sweeps and the sweeps at the range thresholds on the model, fitted afresh at
-# every corner, two corners at once. The bench's own time-out is 20 minutes a corner. The record, misses
-# included, goes to doc/runs/model_runs.txt with the two plots.
+# every corner, two corners at once, then the automatic range mode on the model at tt and at the corner of the
+# smallest eyes. Each bench's own time-out is 30 minutes a corner. The record, misses included, goes to
+# doc/runs/model_runs.txt with the plots.
 MODEL_RUNS := build/signoff/model_runs.sim.model_runs/spec/model_runs
 MODEL_CORNERS := tt ss_hot ss_cold ff_hot ff_cold
+MODEL_AUTO := build/signoff/model_runs.sim.model_auto/spec/model_auto
+MODEL_AUTO_CORNERS := tt ss_cold
 model-runs: sources layout
 	@mkdir -p doc/runs
 	@( status=0; \
@@ -104,6 +107,17 @@ model-runs: sources layout
 	      echo; echo "== range threshold at $$corner, $$point"; \
 	      cat $(MODEL_RUNS)/$$corner/threshold_$$point.txt || status=1; \
 	    done; \
+	  done; \
+	  command="signoff sim runs/model_runs.toml model_auto --corner $$(echo $(MODEL_AUTO_CORNERS) | tr ' ' ,) -j 2"; \
+	  echo; echo "\$$ $$command"; \
+	  start=$$(date +%s); \
+	  $$command > build/model_auto.out 2>&1 || { code=$$?; status=1; echo "exit status $$code"; }; \
+	  cat build/model_auto.out; \
+	  grep -q "exited with" build/model_auto.out && status=1; \
+	  echo "wall time $$(( $$(date +%s) - start )) s"; \
+	  for corner in $(MODEL_AUTO_CORNERS); do \
+	    echo; echo "== automatic range mode at $$corner: eye of each stretch of 1000 bits"; \
+	    cat $(MODEL_AUTO)/$$corner/auto_stretches.txt || status=1; \
 	  done; \
 	  echo; echo "\$$ $(PYTHON) -m malor.model_plots $(MODEL_RUNS) doc"; \
 	  $(PYTHON) -m malor.model_plots $(MODEL_RUNS) doc 2>&1 || status=1; \

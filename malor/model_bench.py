@@ -190,7 +190,7 @@ def transistor_eye_deck(environment, means):
     lines = ["vdd vdd 0 {vdd}", "vpd vpd 0 {vdd}"]
     for band, setting in RANGES.items():
         lines += [f"vrng_{band} rng_{band} 0 {setting['pin']}",
-                  f"x{band} iin_{band} outp_{band} outn_{band} rng_{band} vdd 0 vpd fixture",
+                  f"x{band} iin_{band} outp_{band} outn_{band} rng_{band} vdd 0 vpd up_{band} down_{band} fixture",
                   f"xpd_{band} vpd iin_{band} photodiode",
                   bit_source(f"bits_{band}", "vpd", f"iin_{band}", eye_swings(means)[band], means[band])]
     body = "\n".join(lines + eye_control(list(RANGES)))

@@ -25,12 +25,12 @@ ELECTRON_C = 1.602176634e-19
 
 # RANGE THRESHOLDS
 # A part's thresholds move with the correction current that the sink carries beside the photocurrent, and with
-# the detector's own error, so each range must serve its threshold shifted by both (3 sigma each, added).
-UP_A = 54e-6
-DOWN_A = 33e-6
-CORRECTION_HI_A = 4e-6
-CORRECTION_LO_A = 14.3e-6
-DETECTOR_A = 2e-6
+# the detector's own error, so each range must serve its threshold shifted by both. The spreads are 3 sigma of the
+# detect testbench's trip points over 30 samples, which carry both, at the corner where each is widest.
+UP_A = 50e-6
+DOWN_A = 31e-6
+UP_SPREAD_A = 9.5e-6
+DOWN_SPREAD_A = 15.2e-6
 # Signals that a link can bring at a given mean, in pp over the mean: a 3 dB extinction ratio to a dark zero
 LINK_LEAST = 2 / 3
 LINK_MOST = 2
@@ -263,8 +263,8 @@ def sweep(environment, compiled, card, parameters):
 
 def threshold_points(up, down):
     """{name: (range, mean)}: each range at its threshold and at the far end of the thresholds' spread."""
-    return {"up_hi": ("hi", up), "top_hi": ("hi", up + CORRECTION_HI_A + DETECTOR_A),
-            "down_lo": ("lo", down), "bottom_lo": ("lo", down - CORRECTION_LO_A - DETECTOR_A)}
+    return {"up_hi": ("hi", up), "top_hi": ("hi", up + UP_SPREAD_A),
+            "down_lo": ("lo", down), "bottom_lo": ("lo", down - DOWN_SPREAD_A)}
 
 
 def thresholds(environment, up, down):

@@ -128,5 +128,5 @@ def test_link_opening_is_the_worst_of_a_link_s_signals():
 def test_threshold_points_carry_each_spread():
     points = model_runs.threshold_points(45e-6, 20e-6)
     assert points["up_hi"] == ("hi", 45e-6)
-    assert points["top_hi"][1] == pytest.approx(51e-6)
-    assert points["bottom_lo"] == ("lo", pytest.approx(3.7e-6))
+    assert points["top_hi"][1] == pytest.approx(54.5e-6)
+    assert points["bottom_lo"] == ("lo", pytest.approx(4.8e-6))
