@@ -18,7 +18,7 @@ xmn cd mir vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=
 * Each reference is a 1 um by 2 um unit of vbo's diode (5 uA) scaled by its width. A threshold in mean
 * photocurrent is five times its reference, so it moves by 2.5 uA for every 0.1 um of width.
 xrefu cu vbo vss vss sky130_fd_pr__nfet_01v8 w=1.96 l=2 ad=0.568 as=0.568 pd=4.5 ps=4.5 ; 9.8 uA, I_up of 50 uA
-xrefd cd vbo vss vss sky130_fd_pr__nfet_01v8 w=1.4 l=2 ad=0.406 as=0.406 pd=3.38 ps=3.38 ; 7 uA for I_down of 31 uA, as the copy reads 8% high there
+xrefd cd vbo vss vss sky130_fd_pr__nfet_01v8 w=1.4 l=2 ad=0.406 as=0.406 pd=3.38 ps=3.38 ; 7 uA, I_down of 31 uA at tt with the copy's low-range ratio
 
 * STANDING SINK COPIES
 * A fifth of xstand (1 uA) and of xextra behind its switch (3 uA more in the low range), at each comparator, so

@@ -274,8 +274,41 @@ of the CI run in the datasheet.
        W = 5.73 um, larger sinks and current sources cut the buffer's raw offset from 5.3 to 1.7 mV sigma and
        the low range's correction sigma from 7.8 to 3.8 uA at tt. The rest comes from the TIA pair's own
        mismatch, so the third of the old spread that was aimed at was not reached
-       (``doc/notes/buffer-raw-offset.md``).
-     - ``offset`` (row ``correction_lo``)
+       (``doc/notes/buffer-raw-offset.md``). The detector subtracts a copy of the standing sink, and the
+       thresholds are placed around each part's spread as the ``detect`` testbench reads it over 30 samples:
+       I_up near 50 uA and I_down near 31 uA, a hysteresis of 16.6 to 19.6 uA at the five corners against the
+       15 uA that ``correction_lo`` allows (``doc/notes/range-thresholds.md``, ``doc/notes/range-detector.md``).
+     - ``offset`` (row ``correction_lo``), ``detect`` (rows ``detect_hysteresis``, ``detect_up_samples``,
+       ``detect_down_samples``, ``detect_hysteresis_samples``), ``autorange_mismatch``
+   * - A2
+     - The thresholds rested on the model's sweep at tt and ss_cold only, at a mean of 100 uA, while the low
+       range's sensitivity follows its input noise and is larger at ff_hot.
+     - Moderate
+     - ``make model-runs`` refits the model at each threshold's mean and at the far end of each threshold's
+       spread, at all five corners, and sweeps the eye over the signals that a link can bring there (a 3 dB
+       extinction ratio to a dark zero). The plan's 45 and 20 uA fail it: the low range would have to hold down
+       to 3.7 uA, where the eye reads -52% at tt. The high range's span is widened to 65 uA, where ``hp_hi`` reads
+       138 kHz at ff_cold, to take the up trip point's spread.
+     - ``make model-runs`` (``doc/runs/model_runs.txt``), ``ac`` (``hp_hi`` at 65 uA), ``offset`` (lit case at
+       65 uA)
+   * - A3
+     - After the ramps the range is high, so a plateau at I_down would pass whatever the logic did, and a
+       plateau exactly at I_up fails a correct part whose threshold sits 1 uA low.
+     - Moderate
+     - Each ``autorange`` testbench first finds the part's trip points from a triangle of the mean photocurrent
+       with the range held. The plateaus sit 2 uA on either side of them, each in the range where its flag acts
+       and entered after the hold-off: the I_down plateaus start in the low range set by the pin, with the
+       automatic mode entered while lit. Ramps with 15 uA of either sign drawn from or fed into the replica
+       input show the thresholds where mismatch moves them. The PRBS runs only for 2.2 us on each plateau, and
+       each testbench runs at a 10 ns step elsewhere.
+     - ``autorange_ramps``, ``autorange_mismatch``, ``autorange_plateaus_up``, ``autorange_plateaus_down``
+       (rows ``autorange_*``, ``plateau_*``) at every corner
+   * - A4
+     - A command testbench with ``no_corners`` still runs at every corner, so five flows would overlap.
+     - Minor
+     - Every row of ``logic`` and ``flow`` names ``corners = ["tt"]`` with a reason, and the flow works under
+       ``$SIGNOFF_DIR``.
+     - ``logic``, ``flow``
    * - M1
      - ``.ci/run`` installs no matplotlib, which the datasheet tests import, and pip fails on an externally
        managed system Python.
@@ -294,9 +327,11 @@ of the CI run in the datasheet.
      - At ss_cold in the low range the transistors' eye has unequal levels and edges and the model's does not
        (99.3% against 97.2%).
      - Minor
-     - Not fixed in this revision. The model's eye is not yet compared with the transistors', and the part is
-       listed in ``signoff/pending``.
-     - none yet
+     - The model's edges are skewed by the transistors' rise and fall ratio and it gains a low-frequency shelf,
+       both fitted from the transistor runs at each corner. The ``model`` testbench runs one PRBS7 period of
+       the eye testbench's stimulus on the transistors and on the model and prints the difference, within one
+       point in both ranges at every corner (``doc/notes/model-eye-edges-and-shelf.md``).
+     - ``model`` (rows ``model_eye_hi``, ``model_eye_lo``)
 
 Review of the drawn front end
 -----------------------------

@@ -30,18 +30,37 @@ mean photocurrent is five times its reference:
 
 | Threshold | Device | Width | Reference | Threshold moves by |
 |---|---|---|---|---|
-| I_up | `xrefu` | 1.8 um | 9 uA | 2.5 uA for each 0.1 um |
-| I_down | `xrefd` | 0.93 um | 4.65 uA | 2.5 uA for each 0.1 um |
+| I_up | `xrefu` | 1.96 um | 9.8 uA | 2.5 uA for each 0.1 um |
+| I_down | `xrefd` | 1.4 um | 7 uA | 2.5 uA for each 0.1 um |
 
-`xrefd` is wider than its nominal 0.8 um because the copy reads about 5% low against the sink in the low range at
-tt (`range-detector-copy-ratio.md`).
+The widths are set by simulation at tt for the placed thresholds of 50 and 31 uA (`range-thresholds.md`). The
+first cut had 1.8 and 0.93 um for 45 and 20 uA, and its figures follow in the tables marked as such.
 
 At power-up in strong light the high range's loop rails and `ctl` sits at vdd. The copy then carries 19.6 uA at tt,
 16.2 uA at ss_hot and 14.1 uA at ss_cold (schematic, 300 uA of mean photocurrent), against the 10 uA at which
-`up` trips, so `up` is
-asserted and the controller can leave the high range. A threshold moved up must keep the up reference under that.
+`up` trips in the first cut and 11 uA at the placed 50 uA, so `up` is asserted and the controller can leave the
+high range. A threshold moved up must keep the up reference under that, and near it the copy's spread grows: at
+I_up = 52 uA the up trip point's sigma at ss_cold was 3.44 uA against 2.92 uA at 50 uA.
 
-## Trip points
+## Trip points at the placed thresholds
+
+From `signoff sim signoff/malor.toml detect --corner tt,ss_hot,ss_cold,ff_hot,ff_cold -j 4`, with the search
+interval halved nine times (to within 0.13 uA), nominal parts and 30 samples at each corner:
+
+| Corner | up (uA) | down (uA) | hysteresis (uA) | up over 30 samples, range and sigma | down over 30 samples, range and sigma | smallest hysteresis of a sample |
+|---|---|---|---|---|---|---|
+| tt | 49.92 | 31.81 | 18.11 | 45.89 to 56.30, 2.08 | 23.06 to 40.69, 4.24 | 10.61 |
+| ss_hot | 50.67 | 32.94 | 17.73 | 46.73 to 56.67, 1.97 | 25.31 to 40.56, 3.63 | 11.39 |
+| ss_cold | 51.14 | 34.56 | 16.58 | 45.89 to 60.33, 2.92 | 25.69 to 43.06, 4.16 | 9.55 |
+| ff_hot | 49.83 | 30.19 | 19.64 | 45.80 to 55.55, 1.95 | 21.06 to 39.19, 4.46 | 10.86 |
+| ff_cold | 49.55 | 31.06 | 18.48 | 44.77 to 56.86, 2.42 | 20.69 to 41.44, 5.06 | 9.58 |
+
+`up` is asserted with the loop railed at every corner and on every sample. The rows hold the nominal trip points
+to 48 to 56 uA and 29.6 to 36 uA with a hysteresis of at least 15 uA at every corner, and the samples' 3-sigma
+spread within the high range's span (at most 65 uA, 60.6 uA read) and the low range's (at least 15 uA, 17.5 uA
+read) at ss_cold and ff_cold, where it is widest.
+
+## Trip points of the first cut
 
 From `signoff sim signoff/malor.toml detect --corner tt,ss_hot,ss_cold,ff_hot,ff_cold --samples 0 -j 2`, with
 the TIA pair, buffer, offset loop and bias extracted and the detector from its schematic, on parts without
@@ -58,10 +77,7 @@ every point of a sweep with the loop closed falls back to gmin stepping.
 | ff_hot | 45.60 | 19.04 | 26.56 | 1.89 | 1 |
 | ff_cold | 45.20 | 20.21 | 25.00 | 1.89 | 1 |
 
-The rows `detect_up` (40 to 50 uA) and `detect_down` (15 to 25 uA) hold these until the thresholds are placed
-from the model runs.
-
-## Trip points over mismatch
+## Trip points of the first cut over mismatch
 
 With mismatch each part's trip points also move by its own correction current, which the copy cannot tell from
 photocurrent, and by the detector's own mismatch. From `signoff sim signoff/malor.toml detect -j 2`, 30 samples
@@ -77,9 +93,7 @@ at each corner, each sample one part:
 
 `up` stays asserted with the loop railed on every sample. In the low range the correction current (sigma 3.0 to
 4.3 uA in the `offset` testbench) sets the down trip point's spread. In the high range the correction current's sigma is only 0.5 to 0.7 uA, so the up trip point's spread
-is the detector's own: the copy against the sink, the mirror, and the reference against the `vbo` diode. The rows
-`detect_up_samples` and `detect_down_samples` hold the same windows on every sample and are open in
-`signoff/pending` until the thresholds and their windows are placed.
+is the detector's own: the copy against the sink, the mirror, and the reference against the `vbo` diode.
 
 ## Load on ctl
 
