@@ -8,14 +8,18 @@ import pytest
 from malor import flow_bench
 from malor.data import BadInput
 
-WORK = Path(__file__).parent / "cases" / "flow" / "work"
+CASES = Path(__file__).parent / "cases" / "flow"
+WORK = CASES / "work"
 LOGS = Path("logs/sky130hd/malor_range_ctrl/base")
 REPORTS = Path("reports/sky130hd/malor_range_ctrl/base")
 
 
 @pytest.fixture
 def work(tmp_path):
+    """The flow's work folder as the bench finds it; the two log excerpts are kept as text and put in place here."""
     shutil.copytree(WORK, tmp_path / "work")
+    shutil.copy(CASES / "slack.txt", tmp_path / "work" / "slack.log")
+    shutil.copy(CASES / "route.txt", tmp_path / "work" / LOGS / "5_2_route.log")
     return tmp_path / "work"
 
 
