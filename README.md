@@ -2,16 +2,23 @@
 
 MALOR is a pseudo-differential transimpedance front end for a 500 Mb/s optical receiver on SKY130. It takes
 photodiode current and drives a differential voltage into a limiting amplifier, with two transimpedance ranges
-selected by a pin and an offset-cancellation loop, so the slicer needs no trim. A main TIA takes the photodiode
-and an identical replica TIA on a dummy input sets the reference. Each TIA's input device is eight separate
-finger instances whose sources return to ground through a modelled source bus and return inductance, and every
-inter-finger loop is checked by Middlebrook's double injection and by a picosecond kick. The high range serves a
-mean photocurrent from dark to 60 uA and the low range from 15 to 250 uA.
+and an offset-cancellation loop, so the slicer needs no trim. A main TIA takes the photodiode and an identical
+replica TIA on a dummy input sets the reference. Each TIA's input device is eight separate finger instances whose
+sources return to ground through a modelled source bus and return inductance, and every inter-finger loop is
+checked by Middlebrook's double injection and by a picosecond kick. The high range serves a mean photocurrent from
+dark to 65 uA and the low range from 15 to 250 uA.
 
-All four blocks, the TIA pair, the buffer, the offset loop and the bias, are drawn in Magic from the kit's device
-generators, pass DRC and LVS in configurations of their own, and are simulated from their extracted netlists
-(capacitance only). Only the parent's block-to-block wiring is estimated. A Verilog-A model, fitted to the
-transistors at every corner, carries the runs that are too long for them.
+The range is set by a pin, or, with `auto` high, by a small controller in SystemVerilog that reads two flags of a
+range detector: the detector copies the offset loop's sink current, subtracts the standing sink and compares the
+rest with two references, so the range moves to the low range above I_up (about 50 uA of mean photocurrent) and
+back below I_down (about 31 uA). The controller synchronises and debounces the flags and ignores them for a
+hold-off after every change while the offset loop settles. It goes through the kit's stock OpenROAD flow, and the
+whole front end runs with it co-simulated at every corner.
+
+The TIA pair, the buffer, the offset loop and the bias are drawn in Magic from the kit's device generators, pass
+DRC and LVS in configurations of their own, and are simulated from their extracted netlists (capacitance only).
+The range detector is simulated from its schematic, and the parent's block-to-block wiring is estimated. A
+Verilog-A model, fitted to the transistors at every corner, carries the runs that are too long for them.
 
 The datasheet, with every row at every corner, the pins, the operating conditions and the main curves, is
 `doc/datasheet.md`.
@@ -21,11 +28,12 @@ The datasheet, with every row at every corner, the pins, the operating condition
  iin ─┬─► main TIA (M1: 8 fingers, cascode, PMOS load, Rf ‖ Cf ‖ (R2 + switch)) ─ om ─► level shift ─► PMOS SF ─ outn ─┬─► limiter
  PD   │                                                                                                                  │
 150 fF└─◄ sink ◄─ ctl ◄─ folded two-stage Miller OTA, vss-referenced output ◄─ outp − outn ─────────────────────────────┤
-            └─► ctl pin, for a range detector                                                                            │
- idum ┬─◄ standing sink (5 uA, 20 uA in the low range)                                                                   │
+            └─► range detector: sink copy less standing sink against I_up, I_down ─► up, down                          │
+ idum ┬─◄ standing sink (5 uA, 20 uA in the low range)                                    │                               │
 150 fF└─► replica TIA (identical, same range) ──────────────────── or ─► level shift ─► PMOS SF ─ outp ─┴─► limiter
- rng  ─► range switches, standing sink            common-mode servo ─► both level-shift sinks (target tracks threshold)
- iref ─► bias mirrors ─► every block              sm1..sm8, sr1..sr8 (finger sources) ─► ground return (testbench)
+ rng  ◄─ range controller (rtl/, clk, rst_n): synchroniser, debounce, hold-off ◄─ up, down; auto, rng_pin
+ iref ─► bias mirrors ─► every block              common-mode servo ─► both level-shift sinks (target tracks threshold)
+                                                  sm1..sm8, sr1..sr8 (finger sources) ─► ground return (testbench)
 ```
 
 A rise of photocurrent lowers om, so the main follower drives outn and v(outp, outn) rises with the photocurrent.
@@ -131,8 +139,11 @@ The layout pictures are drawn from the built GDS by `make layout-png`.
 
 ## Set-up
 
-The machine needs these installed, each on PATH: `signoff`, ngspice 45, OpenVAF, Magic 8.3, Netgen and KLayout, with
-the sky130A kit under `$PDK_ROOT`, and make, patch and a python3 that has its venv module (Debian's python3-venv).
+The machine needs these installed, each on PATH: `signoff`, ngspice 45 with its Icarus shim (`ivlng.so`), Icarus
+Verilog 13, Yosys, OpenROAD and its `sta`, OpenVAF, Magic 8.3, Netgen and KLayout, with the sky130A kit under
+`$PDK_ROOT`, OpenROAD-flow-scripts under `$FLOW_HOME`, and make, patch and a python3 that has its venv module
+(Debian's python3-venv). An older iverilog may come first on PATH; `.ci/run` puts the one beside ngspice ahead of
+it, because the shim runs what Icarus 13 compiles.
 The Makefile makes a virtual environment in `build/venv` from that python3 and installs into it the Python packages
 listed in `requirements.txt`, so the system's own Python is never asked to install anything and an empty HOME will
 do. Every target that runs Python, and signoff's post scripts and command testbenches, use that environment.
@@ -152,18 +163,23 @@ testbench parts and the resistor noise check:
 `.ci/run` checks for the tools and runs these two commands in a clean clone with an empty HOME. It took 24.8 minutes on 8 cores, 10.7 of them in the planted faults, which rerun only the high range's
 `loops` and `kick` testbenches.
 
-While designing, one testbench at one corner: `make sim BENCH=eye CORNER=tt`. Before the corners count as
+While designing, one testbench at one corner: `make sim BENCH=eye CORNER=tt`. `make logic` runs the controller's
+Icarus testbenches and `make flow` its OpenROAD flow, each once at tt, and `make cosim` compiles the controller for
+the co-simulated testbenches (`make signoff` and `make sim` do that first). Before the corners count as
 closed, `make crossings` runs the short testbenches at the crossings of the ranges (ss at -40 C and 1.89 V, ff at
 85 C and 1.71 V, typical transistors with high and with low passives) and records them in
 `doc/runs/crossings.txt`. Its last run, on the drawn blocks of this revision, met every row it runs. The output
 common mode at ff, 85 C and 1.71 V (1.227 V) and the supply gain from 10 MHz to 1 GHz at ss, -40 C and 1.89 V
 (-11.8 dB) came closest to their limits.
 
-`make model-runs` fits the model at tt and ss_cold (the corner of the smallest eyes) and runs on it what CI cannot
-afford: PRBS15 eyes (32767 bits) in both ranges with seeded input noise shaped to the fitted density, and a sweep of
-eye opening against input amplitude from the noise floor to overload. It records its results in
-`doc/runs/model_runs.txt` and draws `doc/model_long_eye.png` and `doc/model_dynamic_range.png`. `make datasheet`
-writes the tables of `doc/datasheet.md` and its curves under `doc/datasheet/` from the last `make signoff` run.
+`make model-runs` fits the model at every corner and runs on it what CI cannot afford: PRBS15 eyes (32767 bits) in
+both ranges with seeded input noise shaped to the fitted density, a sweep of eye opening against input amplitude
+from the noise floor to overload, the sweeps at the range thresholds and at the far ends of their spread that place
+them (`doc/notes/range-thresholds.md`), and, at tt and ss_cold, the automatic range mode on a slow ramp of the
+mean photocurrent from 1 to 250 uA with PRBS15 on top and the controller co-simulated, recording the eye of every
+stretch of 1000 bits. It records its results in `doc/runs/model_runs.txt` and draws `doc/model_long_eye.png` and
+`doc/model_dynamic_range.png`. `make datasheet` writes the tables of `doc/datasheet.md` and its curves under
+`doc/datasheet/` from the last `make signoff` run.
 
 ## Tools
 
@@ -172,6 +188,8 @@ writes the tables of `doc/datasheet.md` and its curves under `doc/datasheet/` fr
 | `signoff` | The project's sign-off. It runs the testbenches at every corner and mismatch sample and holds each figure to the specification's limits. Only a last line of SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`. |
 | ngspice 45 | Every simulation |
 | OpenVAF | Compiles the Verilog-A model in each run of the `model` testbench |
+| Icarus Verilog 13 | The controller's testbenches, and the controller co-simulated in ngspice through `d_cosim` |
+| Yosys, OpenROAD, OpenROAD-flow-scripts under `$FLOW_HOME` | The controller's flow for sky130hd, with OpenSTA in OpenROAD for the slack at each corner |
 | Magic 8.3, Netgen, KLayout | The drawn blocks: Magic runs the layout scripts and the extraction, Netgen the LVS, KLayout the DRC deck and the layout picture (through `$PYTHON_EXE`) |
 | sky130A under `$PDK_ROOT` | nfet_01v8, pfet_01v8, res_high_po and cap_mim_m3_1 |
 | Python 3 with numpy, scipy, matplotlib and pytest, versions in `requirements.txt`, in `build/venv` | Measurement code, the model fit, the plots and their tests |
@@ -180,11 +198,13 @@ writes the tables of `doc/datasheet.md` and its curves under `doc/datasheet/` fr
 
 | Folder | Contents |
 |---|---|
-| `cells/` | `malor_tia_pair`, `malor_buffer`, `malor_offset_loop`, `malor_bias` and the parent `malor_afe` |
+| `cells/` | `malor_tia_pair`, `malor_buffer`, `malor_offset_loop`, `malor_bias`, `malor_range_detect` and the parent `malor_afe` |
+| `rtl/` | The range controller, its wrapper for co-simulation, its testbench and its reset test |
+| `flow/` | The script, configuration and constraints that run the stock OpenROAD flow on the controller |
 | `layout/` | The Magic scripts that draw the four blocks, and the script that draws their pictures |
-| `model/` | The Verilog-A model of the front end |
-| `benches/`, `benches/lib/` | Testbenches and their parts: photodiode, PRBS7 source, limiter input, source straps and bus of the drawn row with single or split return, the fixture that wires them |
-| `malor/` | Measurement code run after the testbenches (with the driving-point pole fit), the command testbenches `model`, `margins`, `op` and `offset` with the model fit, the loop breaks and the search for the buffer's devices in the simulated netlist, the generators of the PRBS7 source and of the `loops` and `kick` decks, and the datasheet's tables and plots |
+| `model/` | The Verilog-A models of the front end and of the range detector's flags |
+| `benches/`, `benches/lib/` | Testbenches and their parts: photodiode, PRBS7 source, limiter input, source straps and bus of the drawn row with single or split return, the fixture that wires them, and the range pin's buffer (the devices of the standard cell) |
+| `malor/` | Measurement code run after the testbenches (with the driving-point pole fit), the command testbenches `model`, `margins`, `op`, `offset`, `logic`, `flow` and the four `autorange` testbenches with the model fit, the loop breaks and the search for the buffer's devices in the simulated netlist, the generators of the PRBS7 source and of the `loops` and `kick` decks, and the datasheet's tables and plots |
 | `tests/` | Tests of the measurement code; `tests/cases/` holds their inputs, `tests/faults/` the planted faults |
 | `signoff/` | The sign-off configurations (`malor.toml` for the whole front end, and `malor_core.toml`, `malor_buffer.toml`, `malor_offset_loop.toml` and `malor_bias.toml` for each drawn block alone), the copy of the locked limits and `pending` |
 | `crossings/`, `runs/` | The configurations for the crossing runs and the model runs |

@@ -12,8 +12,8 @@ range from the two flags of the range detector, and with `auto` low it passes `r
 | `rst_n` | in | Reset, active low. Asserts asynchronously and releases on the second rising clock edge after it rises. |
 | `auto` | in | High for the automatic range, low for the manual range |
 | `rng_pin` | in | Manual range, high for the low range |
-| `up` | in | Detector flag, high while the mean photocurrent is above I_up (about 45 uA) |
-| `down` | in | Detector flag, high while the mean photocurrent is below I_down (about 20 uA) |
+| `up` | in | Detector flag, high while the mean photocurrent is above I_up (about 50 uA) |
+| `down` | in | Detector flag, high while the mean photocurrent is below I_down (about 31 uA) |
 | `range` | out | Range pin of the front end, high for the low range |
 
 Every input except `clk` may change at any time. `up`, `down`, `auto` and `rng_pin` each pass a two-flop
@@ -65,8 +65,9 @@ every other input unknown.
 ## Verification
 
 `rtl/malor_range_ctrl_tb.sv` is a self-checking Icarus testbench around a behavioural detector and offset loop.
-The detector compares a mean photocurrent with I_up (45 uA) and I_down (20 uA) every 10 ns. For 19 us after every
-range change the model gives wrong flags instead, both held high (the worst case for a switch back) or toggling at
+The detector compares a mean photocurrent with I_up (45 uA) and I_down (20 uA) every 10 ns. These are the first
+plan's thresholds, and since the controller sees only the flags, the checks hold for the placed 50 and 31 uA as
+well. For 19 us after every range change the model gives wrong flags instead, both held high (the worst case for a switch back) or toggling at
 random. The testbench checks:
 
 - a switch at 60 uA and back at 10 uA, each 1.6 to 1.92 us after the photocurrent step (1.81 to 1.89 us in
