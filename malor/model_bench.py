@@ -2,6 +2,7 @@
 
 import re
 import subprocess
+import sys
 
 import numpy as np
 
@@ -420,13 +421,23 @@ def compare_eyes(transistor, model):
 
 
 def main():
+    """The small-signal figures, or with the argument `eyes` the eyes, each from its own fit at the corner.
+
+    The skew that only the eyes need takes most of a fit's time, so the small-signal figures, which do not depend
+    on it, are fitted without it.
+    """
+    eyes = sys.argv[1:] == ["eyes"]
+    if sys.argv[1:] and not eyes:
+        raise BadInput(f"unknown arguments {sys.argv[1:]}: give none, or eyes")
     environment = deck.Environment()
-    compiled, card, transistor, transistor_eye = fitted(environment)
-    model = model_runs(environment, compiled)
-    write_response(environment.folder)
-    means = {band: setting["mean"] for band, setting in RANGES.items()}
-    model_eye = model_eyes(environment, environment.folder, compiled, card, means)
-    for name, value in (compare(transistor, model) | compare_eyes(transistor_eye, model_eye)).items():
+    compiled, card, transistor, transistor_eye = fitted(environment, skews=eyes)
+    if eyes:
+        means = {band: setting["mean"] for band, setting in RANGES.items()}
+        figures = compare_eyes(transistor_eye, model_eyes(environment, environment.folder, compiled, card, means))
+    else:
+        figures = compare(transistor, model_runs(environment, compiled))
+        write_response(environment.folder)
+    for name, value in figures.items():
         emit(name, value)
 
 
