@@ -89,7 +89,7 @@ def main():
     environment = deck.Environment()
     if not autorange_bench.CONTROLLER.is_file():
         raise BadInput(f"{autorange_bench.CONTROLLER} is missing: make cosim compiles it")
-    compiled, card, _ = model_bench.fitted(environment)
+    compiled, card, _, _ = model_bench.fitted(environment)
     parameters = model_runs.parameters_of(card)
     thresholds = autorange_bench.found_thresholds(environment, ("up", "down"))
     flags = compile_flags(environment.folder)

@@ -41,10 +41,11 @@ The range pin is low for the high range and high for the low range.
 
 ## Results
 
-The figures below come from the run of `.ci/run` on a clean clone on 2026-12-24 with only the system's python3 on
-PATH and an empty HOME (its `make signoff` runs `signoff run` on each of the five configurations in `signoff/`).
-Every block is simulated from its extracted layout (capacitance only), with the parent's block-to-block wiring
-estimated, and the `model_*` rows come from the Verilog-A model fitted at each corner. Every configuration ended in
+The figures below come from the run of `.ci/run` on a clean clone on 2026-12-24 at 07:22 UTC with only the system's
+python3 on PATH and an empty HOME (its `make signoff` runs `signoff run` on each of the five configurations in `signoff/`).
+The four drawn blocks are simulated from their extracted layout (capacitance only) and the range detector from its
+schematic, with the parent's block-to-block wiring estimated, and the `model_*` rows come from the Verilog-A model
+fitted at each corner. Every configuration ended in
 SIGNOFF PASS. The limits are the specification's. The worst corner is over tt, ss_hot, ss_cold, ff_hot and ff_cold.
 
 | Row | Limit | tt | Worst corner | Status |
@@ -53,7 +54,7 @@ SIGNOFF PASS. The limits are the specification's. The worst corner is over tt, s
 | High-range bandwidth | at least 200 MHz | 519 | 413 (ss_hot) | met |
 | Low-range transimpedance | at least 54 dBohm | 57.8 | 56.2 (ff_cold) | met |
 | Low-range bandwidth | at least 300 MHz | 1000 | 828 (ss_hot) | met |
-| High-pass corner, high range, dark to 60 uA | at most 200 kHz | 42 to 96 | 136 (ff_cold, 60 uA) | met |
+| High-pass corner, high range, dark to 65 uA | at most 200 kHz | 42 to 96 | 138 (ff_cold, 65 uA) | met |
 | High-pass corner, low range, 15 to 250 uA | at most 200 kHz | 46 to 93 | 148 (ss_cold, 250 uA) | met |
 | Eye opening, high / low range, PRBS7 at 500 Mb/s | at least 60% | 99.0 / 98.8 | 98.2 / 97.9 (ff_hot) | met |
 | Output offset, 3 sigma of 30 samples, worst of six cases | within 6 mV | -4.6 to 4.7 | -4.8 to 4.8 (ss_hot) | met |
@@ -67,7 +68,8 @@ SIGNOFF PASS. The limits are the specification's. The worst corner is over tt, s
 | Model against transistors, high-range bandwidth | within 10% | -2.7 | -3.0 (ff_cold) | met |
 | Stretch: high-range transimpedance | at least 70 dBohm | 73.7 | 72.1 (ff_cold) | met, gates nothing |
 
-The project adds rows of its own for cases found in the design reviews. Each is met at every corner. The rows
+The project adds rows of its own for cases found in the design reviews. Each is met at every corner it names:
+the controller's rows at tt alone, because its Icarus testbenches and its flow are the same at every corner. The rows
 marked "30 samples" hold on every one of the `offset` testbench's 30 fixed-seed mismatch samples, each sample one
 part, with the low range's one and zero levels taken as DC cases with the offset loop and the servo held.
 
@@ -103,6 +105,22 @@ part, with the low range's one and zero levels taken as DC cases with the offset
 | `model_bw_hi`, `model_bw_lo`, model bandwidth | at least 200 / 300 MHz | 505 / 955 | 405 / 794 (ss_hot) |
 | `model_hp_hi`, `model_hp_lo`, model high-pass corner | at most 200 kHz | 67 / 72 | 94 (ff_cold) / 115 (ss_cold) |
 | `model_noise_hi`, model input noise, 1 to 300 MHz | at most 150 nA rms | 65.3 | 73.4 (ff_hot) |
+| `model_eye_hi`, `model_eye_lo`, model's eye less the transistors', PRBS7, one period | within 1 point | -0.52 / -0.87 | -0.99 (ss_hot) / -0.89 (ff_cold) |
+| `detect_up`, `detect_down`, range detector's trip points in mean photocurrent | 48 to 56 / 29.6 to 36 uA | 49.9 / 31.8 | 51.1 (ss_cold) / 30.2 (ff_hot), 34.6 (ss_cold) |
+| `detect_hysteresis`, up less down trip point | at least 15 uA | 18.1 | 16.6 (ss_cold) |
+| `detect_up_railed`, up asserted with the loop railed at 300 uA in the high range | 1 | 1 | 1 |
+| `detect_up_samples`, `detect_down_samples`, 3 sigma of 30 samples at ss_cold and ff_cold | within 40 to 65 / 15 to 50 uA | | 60.6 (ff_cold) / 17.5 (ss_cold) |
+| `detect_hysteresis_samples`, every one of the same samples | at least 0 | | 9.5 (ss_cold) |
+| `autorange_changes`, `autorange_wrong`, changes at each crossing of a ramp up, down and up, and those the wrong way | exactly 1 / none | 1 / 0 | 1 / 0 |
+| `autorange_up_at`, `autorange_down_at`, mean photocurrent at each change on the ramps | 48 to 58 / 28 to 36 uA | 50.9 / 30.6 | 52.0 (ss_cold) / 28.8 (ff_hot) |
+| `autorange_settle`, `autorange_mismatch_settle`, settling to 1 mV after each change | at most 25.6 us, the hold-off | 9.1 | 12.6 (ss_hot) |
+| `autorange_mismatch_changes`, the ramps with 15 uA of either sign at the replica input | exactly 1 | 1 | 1 |
+| `plateau_up_quiet`, `plateau_down_quiet`, PRBS7 on a mean 2 uA inside each threshold | no change | 0 | 0 |
+| `plateau_up_changes`, `plateau_down_changes`, PRBS7 2 uA beyond, through the hold-off | exactly 1, none back | 1 | 1 |
+| `logic_failures`, `logic_unknowns`, `reset_failures`, `reset_unknowns`, controller in Icarus | none | 0 | |
+| `setup_slack_slow`, `setup_slack_fast`, routed controller, 100 ns clock, 5% derate | at least 0 ns | 58.8 / 59.6 | |
+| `hold_slack_slow`, `hold_slack_fast`, the same | at least 0 ns | 0.394 / 0.188 | |
+| `route_drc_errors`, `antenna_violations`, `drc_markers`, routed controller | none | 0 | |
 
 Each drawn block also has a configuration of its own, of kind analog, at tt and the two corners that bind its row,
 with zero DRC errors in both the KLayout deck and Magic's full rules and an LVS match.
@@ -160,8 +178,11 @@ testbench parts and the resistor noise check:
     make test
 
 `make layout` builds the drawn blocks under `build/layout/`, and `make signoff` and `make sim` build them first.
-`.ci/run` checks for the tools and runs these two commands in a clean clone with an empty HOME. It took 24.8 minutes on 8 cores, 10.7 of them in the planted faults, which rerun only the high range's
-`loops` and `kick` testbenches.
+`.ci/run` checks for the tools and runs these two commands in a clean clone with an empty HOME. Its last run took
+42.7 minutes on 8 cores (31.9 in the rows of `malor`, 9.0 in the planted faults), with `make model-runs` running
+two simulations beside it, which is over the 30-minute aim. The model's eye fit (about 7 minutes a corner), the
+`eye` and `step` testbenches and the detector's 60 mismatch samples carry most of the rows' time; the planted
+fault on the model reruns only the small-signal fit.
 
 While designing, one testbench at one corner: `make sim BENCH=eye CORNER=tt`. `make logic` runs the controller's
 Icarus testbenches and `make flow` its OpenROAD flow, each once at tt, and `make cosim` compiles the controller for
@@ -212,15 +233,17 @@ stretch of 1000 bits. It records its results in `doc/runs/model_runs.txt` and dr
 
 ## Open items
 
-Every row of the specification and of the project is met at every corner, and every part is built except the
-comparison of the model's eye with the transistors'. `signoff/pending` lists that part and two rows that hold on
-the fixed mismatch draws by less than their own sampling spread:
+Every row of the specification and of the project is met at every corner it names, and every part is built.
+`signoff/pending` lists two rows that hold on the fixed mismatch draws by less than their own sampling spread:
 
 - `sink_margin_samples` reads 0.1001 V in its worst sample at ss_cold against 0.1 V. A target lifted by 8 mV gave
   8 mV of margin but was not kept, because the longer resistor reordered the extracted buffer's mismatch draws and
   `correction_lo` then read over its row (`doc/notes/buffer-margins-over-mismatch.md`).
 - `correction_lo` reads 14.3 uA at 3 sigma of 30 samples at ff_cold against 15 uA, and 13.4 uA over 300 samples.
-  About 3.4 uA of its sigma comes from the TIA pair's own mismatch (`doc/notes/buffer-raw-offset.md`).
+  About 3.4 uA of its sigma comes from the TIA pair's own mismatch (`doc/notes/buffer-raw-offset.md`). The range
+  thresholds are placed around this spread, so a larger one would also narrow the automatic range mode's margins
+  (`doc/notes/range-thresholds.md`).
 
+The range detector is not drawn yet and is simulated from its schematic in the configuration of kind models.
 Attempts at limits that were missed on the way are recorded in `doc/attempts/`, and each design failure has a note
 in `doc/notes/`.

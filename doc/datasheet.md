@@ -77,6 +77,31 @@ whole front end with the controller's RTL co-simulated: exactly one change at ea
 back, and the output settled to 1 mV within the hold-off. The controller's flow rows give the slack at the slow
 and fast corners of the sky130hd library, with a 5% derate, and the routing, antenna and DRC counts.
 
+## Receiver figures
+
+The figures that a TIA datasheet usually gives, in each range and at every corner, come from three runs. The
+group-delay variation (10 MHz to the -3 dB edge, `ac`) and the deterministic jitter of the PRBS7 eye (the pp spread
+of the 0 V crossings against the bit edges that caused them, `eye`, 20 uA pp in the high range and 200 uA pp in
+the low range) are in the table of figures without a limit below, from the transistors. The sensitivity (60% eye),
+the largest input for linear operation (1 dB compression of the settled swing) and the overload come from the
+model fitted at each corner, in `make model-runs` (`doc/runs/model_runs.txt`), with PRBS7 at a mean of 10 uA or
+half the swing in the high range and 100 uA or half the swing in the low range.
+
+| Corner | sensitivity, high / low (uA pp) | linear, high / low (uA pp) | overload, high / low (uA pp) |
+|---|---|---|---|
+| tt | 1.65 / 9.38 | 189 / 1243 | 2000 or more / 10000 or more |
+| ss_hot | 1.54 / 7.68 | 138 / 1047 | 2000 or more / 10000 or more |
+| ss_cold | 1.46 / 7.90 | 114 / 617 | 2000 or more / 10000 or more |
+| ff_hot | 1.77 / 9.08 | 203 / 1360 | 2000 or more / 10000 or more |
+| ff_cold | 1.92 / 12.10 | 235 / 1400 | 2000 or more / 10000 or more |
+
+The model's eye is still at least 60% at the top of its sweep (2 mA pp in the high range, 10 mA pp in the low
+range), so its overload is only a lower bound, and the model carries no limit of the sink's current. The front end
+serves a mean photocurrent only up to the top of each range's span, so with a dark zero the overload that can be
+relied on is twice that top: 130 uA pp in the high range and 500 uA pp in the low range. The high range then
+compresses by more than 1 dB at ss_cold (linear to 114 uA pp) but keeps its eye, and in the automatic mode it
+hands over to the low range near 50 uA of mean.
+
 ## Operating conditions
 
 The testbenches hold the front end in the conditions below, and every figure in the tables is taken in them.
@@ -116,161 +141,249 @@ row gates nothing, and an open row is listed with the reason that the project's 
 figures that no row holds, such as the offset-loop time constants and the recovery after a range change, are
 read from the testbench logs of the same run and follow the rows.
 
-<!-- BEGIN GENERATED TABLES: written by malor/datasheet.py from CI run of .ci/run on a clean clone, 2026-12-24 02:24 UTC (build/signoff/malor, build/signoff/malor_core, build/signoff/malor_buffer, build/signoff/malor_offset_loop, build/signoff/malor_bias); edit the text outside these markers -->
+<!-- BEGIN GENERATED TABLES: written by malor/datasheet.py from CI run of .ci/run on a clean clone, 2026-12-24 07:22 UTC (build/signoff/malor, build/signoff/malor_core, build/signoff/malor_buffer, build/signoff/malor_offset_loop, build/signoff/malor_bias); edit the text outside these markers -->
 
 ### Configuration `malor`
 
-Run: CI run of .ci/run on a clean clone, 2026-12-24 02:24 UTC, in `build/signoff/malor`. Verdict of the run: PASS. Its figures come from the extracted blocks (C only), block-to-block wiring estimated, except those of rows whose source is the model.
+Run: CI run of .ci/run on a clean clone, 2026-12-24 07:22 UTC, in `build/signoff/malor`. Verdict of the run: PASS. Its figures come from the extracted core and buffer and offset loop and bias (C only), other blocks schematic, except those of rows whose source is the model.
 
 #### The specification's rows
 
 | Row | Quantity | Limit | Worst | Corner | Margin | Status | Source |
 |---|---|---|---|---|---|---|---|
-| `tz_hi` | High range transimpedance | at least 66 dBohm | 72.12 | ff_cold | +6.123 | met | extracted blocks (C only), block-to-block wiring estimated |
-| `bw_hi` | High range -3 dB bandwidth | at least 200 MHz | 412.7 | ss_hot | +212.7 | met | extracted blocks (C only), block-to-block wiring estimated |
-| `tz_lo` | Low range transimpedance | at least 54 dBohm | 56.19 | ff_cold | +2.191 | met | extracted blocks (C only), block-to-block wiring estimated |
-| `bw_lo` | Low range -3 dB bandwidth | at least 300 MHz | 827.8 | ss_hot | +527.8 | met | extracted blocks (C only), block-to-block wiring estimated |
-| `tz_hi_stretch` | High range transimpedance, keeping bw_hi | at least 70 dBohm | 72.12 | ff_cold | +2.123 | met, stretch, gates nothing | extracted blocks (C only), block-to-block wiring estimated |
-| `hp_hi` | High-pass corner, high range | at most 200 kHz | 136.1 | ff_cold | +63.87 | met | extracted blocks (C only), block-to-block wiring estimated |
-| `hp_lo` | High-pass corner, low range | at most 200 kHz | 148 | ss_cold | +52.03 | met | extracted blocks (C only), block-to-block wiring estimated |
-| `eye_hi_tt` | Vertical eye opening over settled swing, high range, typical | at least 60 % | 99.01 | tt | +39.01 | met | extracted blocks (C only), block-to-block wiring estimated |
-| `eye_lo_tt` | Vertical eye opening over settled swing, low range, typical | at least 60 % | 98.77 | tt | +38.77 | met | extracted blocks (C only), block-to-block wiring estimated |
-| `eye_hi` | Vertical eye opening over settled swing, high range | at least 60 % | 98.19 | ff_hot | +38.19 | met | extracted blocks (C only), block-to-block wiring estimated |
-| `eye_lo` | Vertical eye opening over settled swing, low range | at least 60 % | 97.89 | ff_hot | +37.89 | met | extracted blocks (C only), block-to-block wiring estimated |
-| `offset` | Differential output offset, loop closed, untrimmed, 3sigma of 30 samples | -6 to 6 mV | 4.81 | ss_hot | +1.19 | met | extracted blocks (C only), block-to-block wiring estimated |
-| `finger_loops` | Largest \|T\| of any inter-finger loop where its phase crosses zero | at most 0.5 | 0.001788 | tt | +0.4982 | met | extracted blocks (C only), block-to-block wiring estimated |
-| `kick` | Each finger current after a picosecond kick: late envelope over early envelope (below 1 is decaying) | at most 1 | 7.001e-06 | ff_cold | +1 | met | extracted blocks (C only), block-to-block wiring estimated |
-| `step` | Main-loop step overshoot, both ranges | at most 15 % | 8.776 | ss_cold | +6.224 | met | extracted blocks (C only), block-to-block wiring estimated |
-| `offset_loop` | Offset-cancellation loop: undershoot of the recovery after a step of the mean photocurrent, both ranges | at most 15 % | 0 | tt | +15 | met | extracted blocks (C only), block-to-block wiring estimated |
-| `noise_hi` | Input-referred noise, high range, 1 to 300 MHz, estimated from .noise | at most 150 nA rms | 73.58 | ff_hot | +76.42 | met | extracted blocks (C only), block-to-block wiring estimated |
-| `power` | Supply power | at most 15 mW | 7.104 | tt | +7.896 | met | extracted blocks (C only), block-to-block wiring estimated |
-| `out_cm` | Buffer output common mode, each output | at least 1.2 V | 1.261 | ss_hot | +0.06133 | met | extracted blocks (C only), block-to-block wiring estimated |
-| `model_bw` | Model minus transistor high-range bandwidth, over the transistor's | -10 to 10 % | -3.044 | ff_cold | +6.956 | met | model |
+| `tz_hi` | High range transimpedance | at least 66 dBohm | 72.12 | ff_cold | +6.123 | met | extracted core and buffer and offset loop and bias (C only), other blocks schematic |
+| `bw_hi` | High range -3 dB bandwidth | at least 200 MHz | 412.8 | ss_hot | +212.8 | met | extracted core and buffer and offset loop and bias (C only), other blocks schematic |
+| `tz_lo` | Low range transimpedance | at least 54 dBohm | 56.19 | ff_cold | +2.191 | met | extracted core and buffer and offset loop and bias (C only), other blocks schematic |
+| `bw_lo` | Low range -3 dB bandwidth | at least 300 MHz | 827.8 | ss_hot | +527.8 | met | extracted core and buffer and offset loop and bias (C only), other blocks schematic |
+| `tz_hi_stretch` | High range transimpedance, keeping bw_hi | at least 70 dBohm | 72.12 | ff_cold | +2.123 | met, stretch, gates nothing | extracted core and buffer and offset loop and bias (C only), other blocks schematic |
+| `hp_hi` | High-pass corner, high range | at most 200 kHz | 137.7 | ff_cold | +62.28 | met | extracted core and buffer and offset loop and bias (C only), other blocks schematic |
+| `hp_lo` | High-pass corner, low range | at most 200 kHz | 148 | ss_cold | +52.04 | met | extracted core and buffer and offset loop and bias (C only), other blocks schematic |
+| `eye_hi_tt` | Vertical eye opening over settled swing, high range, typical | at least 60 % | 99.01 | tt | +39.01 | met | extracted core and buffer and offset loop and bias (C only), other blocks schematic |
+| `eye_lo_tt` | Vertical eye opening over settled swing, low range, typical | at least 60 % | 98.77 | tt | +38.77 | met | extracted core and buffer and offset loop and bias (C only), other blocks schematic |
+| `eye_hi` | Vertical eye opening over settled swing, high range | at least 60 % | 98.19 | ff_hot | +38.19 | met | extracted core and buffer and offset loop and bias (C only), other blocks schematic |
+| `eye_lo` | Vertical eye opening over settled swing, low range | at least 60 % | 97.89 | ff_hot | +37.89 | met | extracted core and buffer and offset loop and bias (C only), other blocks schematic |
+| `offset` | Differential output offset, loop closed, untrimmed, 3sigma of 30 samples | -6 to 6 mV | 4.812 | ss_hot | +1.188 | met | extracted core and buffer and offset loop and bias (C only), other blocks schematic |
+| `finger_loops` | Largest \|T\| of any inter-finger loop where its phase crosses zero | at most 0.5 | 0.001788 | tt | +0.4982 | met | extracted core and buffer and offset loop and bias (C only), other blocks schematic |
+| `kick` | Each finger current after a picosecond kick: late envelope over early envelope (below 1 is decaying) | at most 1 | 7.624e-06 | ff_cold | +1 | met | extracted core and buffer and offset loop and bias (C only), other blocks schematic |
+| `step` | Main-loop step overshoot, both ranges | at most 15 % | 8.777 | ss_cold | +6.223 | met | extracted core and buffer and offset loop and bias (C only), other blocks schematic |
+| `offset_loop` | Offset-cancellation loop: undershoot of the recovery after a step of the mean photocurrent, both ranges | at most 15 % | 0 | tt | +15 | met | extracted core and buffer and offset loop and bias (C only), other blocks schematic |
+| `noise_hi` | Input-referred noise, high range, 1 to 300 MHz, estimated from .noise | at most 150 nA rms | 73.58 | ff_hot | +76.42 | met | extracted core and buffer and offset loop and bias (C only), other blocks schematic |
+| `power` | Supply power | at most 15 mW | 7.194 | tt | +7.806 | met | extracted core and buffer and offset loop and bias (C only), other blocks schematic |
+| `out_cm` | Buffer output common mode, each output | at least 1.2 V | 1.261 | ss_hot | +0.06133 | met | extracted core and buffer and offset loop and bias (C only), other blocks schematic |
+| `model_bw` | Model minus transistor high-range bandwidth, over the transistor's | -10 to 10 % | -3.983 | ff_cold | +6.017 | met | model |
 
 | Row | tt | ss_hot | ss_cold | ff_hot | ff_cold |
 |---|---|---|---|---|---|
-| `tz_hi` | 73.66 (+7.657) | 74.95 (+8.954) | 74.48 (+8.48) | 72.48 (+6.48) | 72.12 (+6.123) |
-| `bw_hi` | 518.6 (+318.6) | 412.7 (+212.7) | 461.6 (+261.6) | 561.8 (+361.8) | 682.6 (+482.6) |
+| `tz_hi` | 73.66 (+7.656) | 74.95 (+8.954) | 74.48 (+8.48) | 72.48 (+6.48) | 72.12 (+6.123) |
+| `bw_hi` | 518.6 (+318.6) | 412.8 (+212.8) | 461.6 (+261.6) | 561.8 (+361.8) | 682.6 (+482.6) |
 | `tz_lo` | 57.85 (+3.849) | 59.42 (+5.417) | 59.94 (+5.936) | 56.41 (+2.406) | 56.19 (+2.191) |
-| `bw_lo` | 999.8 (+699.8) | 827.8 (+527.8) | 951.6 (+651.6) | 1051 (+750.9) | 1301 (+1001) |
-| `tz_hi_stretch` | 73.66 (+3.657) | 74.95 (+4.954) | 74.48 (+4.48) | 72.48 (+2.48) | 72.12 (+2.123) |
-| `hp_hi` | 41.84 to 95.53 (+104.5) | 31.4 to 70.85 (+129.2) | 49.58 to 113.8 (+86.24) | 37.2 to 84.63 (+115.4) | 58.97 to 136.1 (+63.87) |
-| `hp_lo` | 45.89 to 92.54 (+107.5) | 35.54 to 62.91 (+137.1) | 70.2 to 148 (+52.03) | 36.58 to 68.93 (+131.1) | 65.35 to 140.6 (+59.39) |
+| `bw_lo` | 999.9 (+699.9) | 827.8 (+527.8) | 951.6 (+651.6) | 1051 (+750.9) | 1301 (+1001) |
+| `tz_hi_stretch` | 73.66 (+3.656) | 74.95 (+4.954) | 74.48 (+4.48) | 72.48 (+2.48) | 72.12 (+2.123) |
+| `hp_hi` | 41.84 to 96.49 (+103.5) | 31.4 to 71.23 (+128.8) | 49.58 to 114.9 (+85.08) | 37.2 to 85.4 (+114.6) | 58.96 to 137.7 (+62.28) |
+| `hp_lo` | 45.89 to 92.53 (+107.5) | 35.54 to 62.91 (+137.1) | 70.2 to 148 (+52.04) | 36.58 to 68.92 (+131.1) | 65.35 to 140.6 (+59.4) |
 | `eye_hi_tt` | 99.01 (+39.01) |  |  |  |  |
 | `eye_lo_tt` | 98.77 (+38.77) |  |  |  |  |
 | `eye_hi` | 99.01 (+39.01) | 99.08 (+39.08) | 99.19 (+39.19) | 98.19 (+38.19) | 98.94 (+38.94) |
-| `eye_lo` | 98.77 (+38.77) | 98.92 (+38.92) | 98.79 (+38.79) | 97.89 (+37.89) | 98.64 (+38.64) |
-| `offset` | -4.601 to 4.66 (+1.34) | -4.757 to 4.81 (+1.19) | -4.573 to 4.609 (+1.391) | -4.612 to 4.661 (+1.339) | -4.481 to 4.542 (+1.458) |
+| `eye_lo` | 98.77 (+38.77) | 98.92 (+38.92) | 98.8 (+38.8) | 97.89 (+37.89) | 98.64 (+38.64) |
+| `offset` | -4.601 to 4.662 (+1.338) | -4.758 to 4.812 (+1.188) | -4.574 to 4.61 (+1.39) | -4.613 to 4.662 (+1.338) | -4.482 to 4.542 (+1.458) |
 | `finger_loops` | 0.001788 (+0.4982) | 0.001767 (+0.4982) | 0.001751 (+0.4982) | 0.001786 (+0.4982) | 0.001699 (+0.4983) |
-| `kick` | 4.282e-07 to 4.732e-07 (+1) | 8.81e-08 to 1.232e-07 (+1) | 7.98e-08 to 3.874e-07 (+1) | 7.489e-07 to 9.661e-07 (+1) | 5.905e-06 to 7.001e-06 (+1) |
-| `step` | 0.0106 to 6.714 (+8.286) | 0 to 5.338 (+9.662) | 4.542 to 8.776 (+6.224) | 0 to 8.428 (+6.572) | 1.425 to 7.542 (+7.458) |
+| `kick` | 2.885e-07 to 5.605e-07 (+1) | 8.387e-08 to 1.167e-07 (+1) | 1.18e-07 to 4.321e-07 (+1) | 7.189e-07 to 9.08e-07 (+1) | 5.622e-06 to 7.624e-06 (+1) |
+| `step` | 0.0106 to 6.714 (+8.286) | 0 to 5.338 (+9.662) | 4.543 to 8.777 (+6.223) | 0 to 8.428 (+6.572) | 1.425 to 7.543 (+7.457) |
 | `offset_loop` | 0 (+15) | 0 (+15) | 0 (+15) | 0 (+15) | 0 (+15) |
-| `noise_hi` | 65.58 (+84.42) | 66.86 (+83.14) | 57.39 (+92.61) | 73.58 (+76.42) | 63.63 (+86.37) |
-| `power` | 7.098 to 7.104 (+7.896) |  |  |  |  |
+| `noise_hi` | 65.57 (+84.43) | 66.85 (+83.15) | 57.38 (+92.62) | 73.58 (+76.42) | 63.62 (+86.38) |
+| `power` | 7.114 to 7.194 (+7.806) |  |  |  |  |
 | `out_cm` | 1.334 (+0.1343) | 1.261 (+0.06133) | 1.329 (+0.1288) | 1.342 (+0.1416) | 1.41 (+0.2097) |
-| `model_bw` | -2.664 (+7.336) | -1.921 (+8.079) | -1.899 (+8.101) | -2.923 (+7.077) | -3.044 (+6.956) |
+| `model_bw` | -3.556 (+6.444) | -2.825 (+7.175) | -1.932 (+8.068) | -3.76 (+6.24) | -3.983 (+6.017) |
 
 #### The project's own rows
 
 | Row | Quantity | Limit | Worst | Corner | Margin | Status | Source |
 |---|---|---|---|---|---|---|---|
-| `tz_polarity` | Sign of the mid-band transimpedance, both ranges | at least 0.5 | 1 | tt | +0.5 | met | extracted blocks (C only), block-to-block wiring estimated |
-| `source_headroom` | Follower current source Vsd above Vdsat with the low-range zero level applied | at least 0.15 V | 0.1753 | ss_cold | +0.02526 | met | extracted blocks (C only), block-to-block wiring estimated |
-| `sink_margin` | Level-shift sinks Vds above Vdsat on a low-range one (100 to 200 uA), both sinks | at least 0.1 V | 0.1194 | ss_cold | +0.01937 | met | extracted blocks (C only), block-to-block wiring estimated |
-| `follower_current` | Follower current, both ranges | at least 150 uA | 250 | ss_cold | +99.99 | met | extracted blocks (C only), block-to-block wiring estimated |
-| `return_q` | Ground-return Q at 1, 10, 40 and 100 GHz, both returns | 20 to 45 | 29.29 | tt | +9.292 | met | extracted blocks (C only), block-to-block wiring estimated |
-| `node_q` | Q of the least damped pole pair fitted at any finger source or TIA input, single return, high range | at most 5 | 1.647 | ss_hot | +3.353 | met | extracted blocks (C only), block-to-block wiring estimated |
-| `finger_loops_lo` | Largest \|T\| of any inter-finger loop where its phase crosses zero, single return, low range | at most 0.5 | 0.001788 | tt | +0.4982 | met | extracted blocks (C only), block-to-block wiring estimated |
-| `node_q_lo` | Q of the least damped pole pair fitted at any finger source or TIA input, single return, low range | at most 5 | 1.642 | ss_hot | +3.358 | met | extracted blocks (C only), block-to-block wiring estimated |
-| `finger_loops_split` | Largest \|T\| of any inter-finger loop where its phase crosses zero, split return of two 0.44 nH halves, both ranges | at most 0.5 | 0.001771 | tt | +0.4982 | met | extracted blocks (C only), block-to-block wiring estimated |
-| `node_q_split` | Q of the least damped pole pair fitted at any finger source or TIA input, split return, both ranges | at most 5 | 1.648 | ss_hot | +3.352 | met | extracted blocks (C only), block-to-block wiring estimated |
-| `kick_swing` | Kicked finger source swing in its first 20 ps, high range, both TIAs | at most 5 mV | 3.712 | ff_hot | +1.288 | met | extracted blocks (C only), block-to-block wiring estimated |
-| `kick_over_tol` | High range, early finger peak after the kick over the solver's current tolerance (reltol 1e-7 of the finger bias plus abstol) | at least 20 | 65.67 | ff_cold | +45.67 | met | extracted blocks (C only), block-to-block wiring estimated |
-| `kick_lo` | Low range: each finger current after a picosecond kick, late envelope over early envelope (below 1 is decaying) | at most 1 | 3.678e-06 | ff_cold | +1 | met | extracted blocks (C only), block-to-block wiring estimated |
-| `kick_swing_lo` | Low range, both TIAs: kicked finger source swing in its first 20 ps | at most 5 mV | 3.709 | ff_hot | +1.291 | met | extracted blocks (C only), block-to-block wiring estimated |
-| `kick_over_tol_lo` | Low range: early finger peak after the kick over the solver's current tolerance | at least 20 | 155.9 | ff_cold | +135.9 | met | extracted blocks (C only), block-to-block wiring estimated |
-| `startup` | Time after a 1 us supply ramp until the outputs hold within 2 mV (differential) and 10 mV (mean) of balance, both ranges | at most 25 us | 13.92 | ss_hot | +11.08 | met | extracted blocks (C only), block-to-block wiring estimated |
-| `servo_pair_margin` | Common-mode servo input pair and its tail source xst, Vds above Vdsat, both ranges | at least 0.1 V | 0.1593 | ss_cold | +0.0593 | met | extracted blocks (C only), block-to-block wiring estimated |
-| `eye_hi_zero` | High range, PRBS7 at 20 uA pp | at least 60 % | 97.52 | ff_hot | +37.52 | met | extracted blocks (C only), block-to-block wiring estimated |
-| `eye_lo_zero` | Low range, PRBS7 at 200 uA pp | at least 60 % | 96.97 | ff_cold | +36.97 | met | extracted blocks (C only), block-to-block wiring estimated |
-| `correction_lo` | Low range: current that the offset loop's sink carries beyond the photocurrent and the standing sink, 3 sigma about the mean of 30 samples, 3sigma of 30 samples | -15 to 15 uA | -14.26 | ff_cold | +0.7444 | met | extracted blocks (C only), block-to-block wiring estimated |
-| `supply_lf` | Largest gain from vdd to v(outp, outn), 10 kHz to 10 MHz | at most -30 dB | -36.15 | ss_hot | +6.153 | met | extracted blocks (C only), block-to-block wiring estimated |
-| `supply_hf` | Largest gain from vdd to v(outp, outn), 10 MHz to 1 GHz, where the dummy capacitor's tolerance against the photodiode's fixed 150 fF sets a floor of -11.4 to -12.6 dB at the capacitor corners | at most -10 dB | -12.14 | ss_cold | +2.137 | met | extracted blocks (C only), block-to-block wiring estimated |
-| `supply_step` | Largest differential excursion after a 20 mV supply step with a 1 ns edge | at most 3 mV | 2.386 | ss_cold | +0.6144 | met | extracted blocks (C only), block-to-block wiring estimated |
-| `pm_main_hi` | Main TIA loop, high range, broken at the gates of the eight input fingers on iin | at least 45 deg | 59.27 | ff_cold | +14.27 | met | extracted blocks (C only), block-to-block wiring estimated |
-| `pm_main_lo` | Main TIA loop, low range, broken at the gates of the eight input fingers on iin | at least 45 deg | 52.72 | ss_cold | +7.716 | met | extracted blocks (C only), block-to-block wiring estimated |
-| `pm_replica_hi` | Replica TIA loop, high range, broken at the gates of the eight input fingers on idum | at least 45 deg | 59.98 | ff_cold | +14.98 | met | extracted blocks (C only), block-to-block wiring estimated |
-| `pm_replica_lo` | Replica TIA loop, low range, broken at the gates of the eight input fingers on idum | at least 45 deg | 51.79 | ss_cold | +6.791 | met | extracted blocks (C only), block-to-block wiring estimated |
-| `pm_offset_hi` | Offset-cancellation loop, high range, broken at the gate of the input sink xsink on ctl | at least 45 deg | 87.81 | ff_hot | +42.81 | met | extracted blocks (C only), block-to-block wiring estimated |
-| `pm_offset_lo` | Offset-cancellation loop, low range, broken at the gate of the input sink xsink on ctl | at least 45 deg | 87.74 | ff_hot | +42.74 | met | extracted blocks (C only), block-to-block wiring estimated |
-| `pm_servo_hi` | Common-mode servo, high range, broken at the gate of the servo pair device xsb on cm | at least 45 deg | 59.96 | ss_cold | +14.96 | met | extracted blocks (C only), block-to-block wiring estimated |
-| `pm_servo_lo` | Common-mode servo, low range, broken at the gate of the servo pair device xsb on cm | at least 45 deg | 60.05 | ss_cold | +15.05 | met | extracted blocks (C only), block-to-block wiring estimated |
-| `model_tz_hi` | High range transimpedance of the model fitted at that corner | at least 66 dBohm | 72.01 | ff_cold | +6.009 | met | model |
-| `model_bw_hi` | High range -3 dB bandwidth of the model fitted at that corner | at least 200 MHz | 404.8 | ss_hot | +204.8 | met | model |
-| `model_tz_lo` | Low range transimpedance of the model fitted at that corner | at least 54 dBohm | 56.05 | ff_cold | +2.051 | met | model |
-| `model_bw_lo` | Low range -3 dB bandwidth of the model fitted at that corner | at least 300 MHz | 793.9 | ss_hot | +493.9 | met | model |
-| `model_hp_hi` | High-pass corner, high range, of the model fitted at that corner | at most 200 kHz | 93.71 | ff_cold | +106.3 | met | model |
-| `model_hp_lo` | High-pass corner, low range, of the model fitted at that corner | at most 200 kHz | 114.7 | ss_cold | +85.27 | met | model |
+| `tz_polarity` | Sign of the mid-band transimpedance, both ranges | at least 0.5 | 1 | tt | +0.5 | met | extracted core and buffer and offset loop and bias (C only), other blocks schematic |
+| `source_headroom` | Follower current source Vsd above Vdsat with the low-range zero level applied | at least 0.15 V | 0.1753 | ss_cold | +0.02525 | met | extracted core and buffer and offset loop and bias (C only), other blocks schematic |
+| `sink_margin` | Level-shift sinks Vds above Vdsat on a low-range one (100 to 200 uA), both sinks | at least 0.1 V | 0.1194 | ss_cold | +0.01936 | met | extracted core and buffer and offset loop and bias (C only), other blocks schematic |
+| `follower_current` | Follower current, both ranges | at least 150 uA | 250 | ss_cold | +99.99 | met | extracted core and buffer and offset loop and bias (C only), other blocks schematic |
+| `return_q` | Ground-return Q at 1, 10, 40 and 100 GHz, both returns | 20 to 45 | 29.29 | tt | +9.292 | met | extracted core and buffer and offset loop and bias (C only), other blocks schematic |
+| `node_q` | Q of the least damped pole pair fitted at any finger source or TIA input, single return, high range | at most 5 | 1.647 | ss_hot | +3.353 | met | extracted core and buffer and offset loop and bias (C only), other blocks schematic |
+| `finger_loops_lo` | Largest \|T\| of any inter-finger loop where its phase crosses zero, single return, low range | at most 0.5 | 0.001788 | tt | +0.4982 | met | extracted core and buffer and offset loop and bias (C only), other blocks schematic |
+| `node_q_lo` | Q of the least damped pole pair fitted at any finger source or TIA input, single return, low range | at most 5 | 1.641 | ss_hot | +3.359 | met | extracted core and buffer and offset loop and bias (C only), other blocks schematic |
+| `finger_loops_split` | Largest \|T\| of any inter-finger loop where its phase crosses zero, split return of two 0.44 nH halves, both ranges | at most 0.5 | 0.001771 | tt | +0.4982 | met | extracted core and buffer and offset loop and bias (C only), other blocks schematic |
+| `node_q_split` | Q of the least damped pole pair fitted at any finger source or TIA input, split return, both ranges | at most 5 | 1.648 | ss_hot | +3.352 | met | extracted core and buffer and offset loop and bias (C only), other blocks schematic |
+| `kick_swing` | Kicked finger source swing in its first 20 ps, high range, both TIAs | at most 5 mV | 3.712 | ff_hot | +1.288 | met | extracted core and buffer and offset loop and bias (C only), other blocks schematic |
+| `kick_over_tol` | High range, early finger peak after the kick over the solver's current tolerance (reltol 1e-7 of the finger bias plus abstol) | at least 20 | 65.62 | ff_cold | +45.62 | met | extracted core and buffer and offset loop and bias (C only), other blocks schematic |
+| `kick_lo` | Low range: each finger current after a picosecond kick, late envelope over early envelope (below 1 is decaying) | at most 1 | 4.326e-06 | ff_cold | +1 | met | extracted core and buffer and offset loop and bias (C only), other blocks schematic |
+| `kick_swing_lo` | Low range, both TIAs: kicked finger source swing in its first 20 ps | at most 5 mV | 3.709 | ff_hot | +1.291 | met | extracted core and buffer and offset loop and bias (C only), other blocks schematic |
+| `kick_over_tol_lo` | Low range: early finger peak after the kick over the solver's current tolerance | at least 20 | 156 | ff_cold | +136 | met | extracted core and buffer and offset loop and bias (C only), other blocks schematic |
+| `startup` | Time after a 1 us supply ramp until the outputs hold within 2 mV (differential) and 10 mV (mean) of balance, both ranges | at most 25 us | 13.95 | ss_hot | +11.05 | met | extracted core and buffer and offset loop and bias (C only), other blocks schematic |
+| `servo_pair_margin` | Common-mode servo input pair and its tail source xst, Vds above Vdsat, both ranges | at least 0.1 V | 0.1593 | ss_cold | +0.0593 | met | extracted core and buffer and offset loop and bias (C only), other blocks schematic |
+| `eye_hi_zero` | High range, PRBS7 at 20 uA pp | at least 60 % | 97.52 | ff_hot | +37.52 | met | extracted core and buffer and offset loop and bias (C only), other blocks schematic |
+| `eye_lo_zero` | Low range, PRBS7 at 200 uA pp | at least 60 % | 96.97 | ff_cold | +36.97 | met | extracted core and buffer and offset loop and bias (C only), other blocks schematic |
+| `correction_lo` | Low range: current that the offset loop's sink carries beyond the photocurrent and the standing sink, 3 sigma about the mean of 30 samples, 3sigma of 30 samples | -15 to 15 uA | -14.26 | ff_cold | +0.7444 | met | extracted core and buffer and offset loop and bias (C only), other blocks schematic |
+| `supply_lf` | Largest gain from vdd to v(outp, outn), 10 kHz to 10 MHz | at most -30 dB | -36.1 | ss_hot | +6.098 | met | extracted core and buffer and offset loop and bias (C only), other blocks schematic |
+| `supply_hf` | Largest gain from vdd to v(outp, outn), 10 MHz to 1 GHz, where the dummy capacitor's tolerance against the photodiode's fixed 150 fF sets a floor of -11.4 to -12.6 dB at the capacitor corners | at most -10 dB | -12.14 | ss_cold | +2.143 | met | extracted core and buffer and offset loop and bias (C only), other blocks schematic |
+| `supply_step` | Largest differential excursion after a 20 mV supply step with a 1 ns edge | at most 3 mV | 2.382 | ss_cold | +0.6177 | met | extracted core and buffer and offset loop and bias (C only), other blocks schematic |
+| `pm_main_hi` | Main TIA loop, high range, broken at the gates of the eight input fingers on iin | at least 45 deg | 59.27 | ff_cold | +14.27 | met | extracted core and buffer and offset loop and bias (C only), other blocks schematic |
+| `pm_main_lo` | Main TIA loop, low range, broken at the gates of the eight input fingers on iin | at least 45 deg | 52.71 | ss_cold | +7.713 | met | extracted core and buffer and offset loop and bias (C only), other blocks schematic |
+| `pm_replica_hi` | Replica TIA loop, high range, broken at the gates of the eight input fingers on idum | at least 45 deg | 59.98 | ff_cold | +14.98 | met | extracted core and buffer and offset loop and bias (C only), other blocks schematic |
+| `pm_replica_lo` | Replica TIA loop, low range, broken at the gates of the eight input fingers on idum | at least 45 deg | 51.79 | ss_cold | +6.788 | met | extracted core and buffer and offset loop and bias (C only), other blocks schematic |
+| `pm_offset_hi` | Offset-cancellation loop, high range, broken at the gate of the input sink xsink on ctl | at least 45 deg | 87.81 | ff_hot | +42.81 | met | extracted core and buffer and offset loop and bias (C only), other blocks schematic |
+| `pm_offset_lo` | Offset-cancellation loop, low range, broken at the gate of the input sink xsink on ctl | at least 45 deg | 87.74 | ff_hot | +42.74 | met | extracted core and buffer and offset loop and bias (C only), other blocks schematic |
+| `pm_servo_hi` | Common-mode servo, high range, broken at the gate of the servo pair device xsb on cm | at least 45 deg | 59.96 | ss_cold | +14.96 | met | extracted core and buffer and offset loop and bias (C only), other blocks schematic |
+| `pm_servo_lo` | Common-mode servo, low range, broken at the gate of the servo pair device xsb on cm | at least 45 deg | 60.05 | ss_cold | +15.05 | met | extracted core and buffer and offset loop and bias (C only), other blocks schematic |
+| `model_tz_hi` | High range transimpedance of the model fitted at that corner | at least 66 dBohm | 72.13 | ff_cold | +6.129 | met | model |
+| `model_bw_hi` | High range -3 dB bandwidth of the model fitted at that corner | at least 200 MHz | 401.1 | ss_hot | +201.1 | met | model |
+| `model_tz_lo` | Low range transimpedance of the model fitted at that corner | at least 54 dBohm | 56.19 | ff_cold | +2.194 | met | model |
+| `model_bw_lo` | Low range -3 dB bandwidth of the model fitted at that corner | at least 300 MHz | 784.8 | ss_hot | +484.8 | met | model |
+| `model_hp_hi` | High-pass corner, high range, of the model fitted at that corner | at most 200 kHz | 96.13 | ff_cold | +103.9 | met | model |
+| `model_hp_lo` | High-pass corner, low range, of the model fitted at that corner | at most 200 kHz | 115.8 | ss_cold | +84.16 | met | model |
 | `model_noise_hi` | Input-referred noise, high range, 1 to 300 MHz, from .noise of the model fitted at that corner | at most 150 nA rms | 73.4 | ff_hot | +76.6 | met | model |
-| `out_cm_samples` | Each output, both ranges, at the mean and dark, every one of 30 samples | at least 1.2 V | 1.251 | ss_hot | +0.051 | met | extracted blocks (C only), block-to-block wiring estimated |
-| `source_headroom_samples` | Both follower current sources, Vsd above Vdsat on a low-range zero, on every one of 30 samples | at least 0.15 V | 0.1621 | ss_cold | +0.01211 | met | extracted blocks (C only), block-to-block wiring estimated |
-| `sink_margin_samples` | Both level-shift sinks, Vds above Vdsat on a low-range one, on every one of 30 samples | at least 0.1 V | 0.1001 | ss_cold | +0.000139 | met | extracted blocks (C only), block-to-block wiring estimated |
-| `servo_pair_margin_samples` | Servo pair and tail, Vds above Vdsat at the mean photocurrent, both ranges, on every one of 30 samples | at least 0.1 V | 0.1524 | ss_cold | +0.05236 | met | extracted blocks (C only), block-to-block wiring estimated |
+| `model_eye_hi` | Model's eye opening less the transistors', high range, PRBS7 at 20 uA pp and a 10 uA mean | -1 to 1 points | -0.9916 | ss_hot | +0.008399 | met | model |
+| `model_eye_lo` | Model's eye opening less the transistors', low range, PRBS7 at 200 uA pp and a 100 uA mean | -1 to 1 points | -0.8871 | ff_cold | +0.1129 | met | model |
+| `out_cm_samples` | Each output, both ranges, at the mean and dark, every one of 30 samples | at least 1.2 V | 1.251 | ss_hot | +0.051 | met | extracted core and buffer and offset loop and bias (C only), other blocks schematic |
+| `source_headroom_samples` | Both follower current sources, Vsd above Vdsat on a low-range zero, on every one of 30 samples | at least 0.15 V | 0.1621 | ss_cold | +0.01211 | met | extracted core and buffer and offset loop and bias (C only), other blocks schematic |
+| `sink_margin_samples` | Both level-shift sinks, Vds above Vdsat on a low-range one, on every one of 30 samples | at least 0.1 V | 0.1001 | ss_cold | +0.000139 | met | extracted core and buffer and offset loop and bias (C only), other blocks schematic |
+| `servo_pair_margin_samples` | Servo pair and tail, Vds above Vdsat at the mean photocurrent, both ranges, on every one of 30 samples | at least 0.1 V | 0.1524 | ss_cold | +0.05236 | met | extracted core and buffer and offset loop and bias (C only), other blocks schematic |
+| `logic_failures` | Failed checks of the controller's testbench | 0 to 0 | 0 | tt | +0 | met | extracted core and buffer and offset loop and bias (C only), other blocks schematic |
+| `logic_unknowns` | Clock edges and checks at which range was unknown, after reset | 0 to 0 | 0 | tt | +0 | met | extracted core and buffer and offset loop and bias (C only), other blocks schematic |
+| `logic_checks` | Checks made by the controller's testbench, so that a testbench that stops early or checks nothing fails | at least 70 | 73 | tt | +3 | met | extracted core and buffer and offset loop and bias (C only), other blocks schematic |
+| `reset_failures` | Failed checks of the reset test | 0 to 0 | 0 | tt | +0 | met | extracted core and buffer and offset loop and bias (C only), other blocks schematic |
+| `reset_unknowns` | 10 ns samples at which range was unknown, from the first assertion of rst_n with every input unknown | 0 to 0 | 0 | tt | +0 | met | extracted core and buffer and offset loop and bias (C only), other blocks schematic |
+| `reset_checks` | Checks made by the reset test | at least 30 | 36 | tt | +6 | met | extracted core and buffer and offset loop and bias (C only), other blocks schematic |
+| `setup_slack_slow` | Worst setup slack of the routed controller, 100 ns clock, 5% derate, library ss_100C_1v60 | at least 0 ns | 58.82 | tt | +58.82 | met | extracted core and buffer and offset loop and bias (C only), other blocks schematic |
+| `setup_slack_fast` | Worst setup slack of the routed controller, 100 ns clock, 5% derate, library ff_n40C_1v95 | at least 0 ns | 59.59 | tt | +59.59 | met | extracted core and buffer and offset loop and bias (C only), other blocks schematic |
+| `hold_slack_slow` | Worst hold slack of the routed controller, 5% derate, library ss_100C_1v60 | at least 0 ns | 0.394 | tt | +0.394 | met | extracted core and buffer and offset loop and bias (C only), other blocks schematic |
+| `hold_slack_fast` | Worst hold slack of the routed controller, 5% derate, library ff_n40C_1v95 | at least 0 ns | 0.188 | tt | +0.188 | met | extracted core and buffer and offset loop and bias (C only), other blocks schematic |
+| `route_drc_errors` | Violations left by the detailed router | 0 to 0 | 0 | tt | +0 | met | extracted core and buffer and offset loop and bias (C only), other blocks schematic |
+| `antenna_violations` | Nets with antenna violations after detailed routing | 0 to 0 | 0 | tt | +0 | met | extracted core and buffer and offset loop and bias (C only), other blocks schematic |
+| `drc_markers` | Markers of the KLayout DRC deck on the controller's final GDS | 0 to 0 | 0 | tt | +0 | met | extracted core and buffer and offset loop and bias (C only), other blocks schematic |
+| `autorange_changes` | Range changes in each crossing of a slow ramp up through I_up, down through I_down and up again | 1 to 1 | 1 | tt | +0 | met | extracted core and buffer and offset loop and bias (C only), other blocks schematic |
+| `autorange_wrong` | Range changes in the wrong direction in each crossing of the ramps | 0 to 0 | 0 | tt | +0 | met | extracted core and buffer and offset loop and bias (C only), other blocks schematic |
+| `autorange_settle` | Settling of v(outp, outn) to 1 mV after each change on the ramps | at most 25.6 us | 12.54 | ss_hot | +13.06 | met | extracted core and buffer and offset loop and bias (C only), other blocks schematic |
+| `autorange_up_at` | Mean photocurrent at each change to the low range, ramp of 0.25 uA/us | 48 to 58 uA | 50.38 | ff_cold | +2.377 | met | extracted core and buffer and offset loop and bias (C only), other blocks schematic |
+| `autorange_down_at` | Mean photocurrent at the change to the high range, ramp of 0.25 uA/us | 28 to 36 uA | 28.81 | ff_hot | +0.8107 | met | extracted core and buffer and offset loop and bias (C only), other blocks schematic |
+| `autorange_mismatch_changes` | Range changes in each crossing, with a bench current of 15 uA of either sign at the replica input | 1 to 1 | 1 | tt | +0 | met | extracted core and buffer and offset loop and bias (C only), other blocks schematic |
+| `autorange_mismatch_wrong` | Range changes in the wrong direction, with the bench current of either sign | 0 to 0 | 0 | tt | +0 | met | extracted core and buffer and offset loop and bias (C only), other blocks schematic |
+| `autorange_mismatch_settle` | Settling of v(outp, outn) to 1 mV after each change, with the bench current of either sign | at most 25.6 us | 12.57 | ss_hot | +13.03 | met | extracted core and buffer and offset loop and bias (C only), other blocks schematic |
+| `plateau_up_quiet` | Range changes with PRBS7 on a mean 2 uA under the part's I_up, high range, after the hold-off | 0 to 0 | 0 | tt | +0 | met | extracted core and buffer and offset loop and bias (C only), other blocks schematic |
+| `plateau_up_changes` | Range changes with PRBS7 on a mean 2 uA over the part's I_up, through the hold-off and two debounce periods | 1 to 1 | 1 | tt | +0 | met | extracted core and buffer and offset loop and bias (C only), other blocks schematic |
+| `plateau_up_wrong` | Range changes in the wrong direction on the plateaus about I_up | 0 to 0 | 0 | tt | +0 | met | extracted core and buffer and offset loop and bias (C only), other blocks schematic |
+| `plateau_down_quiet` | Range changes with PRBS7 on a mean 2 uA over the part's I_down, low range, after the hold-off that follows the mode change | 0 to 0 | 0 | tt | +0 | met | extracted core and buffer and offset loop and bias (C only), other blocks schematic |
+| `plateau_down_changes` | Range changes at reset's release in manual mode, and with PRBS7 on a mean 2 uA under the part's I_down through the hold-off and two debounce periods | 1 to 1 | 1 | tt | +0 | met | extracted core and buffer and offset loop and bias (C only), other blocks schematic |
+| `plateau_down_wrong` | Range changes in the wrong direction on the plateaus about I_down | 0 to 0 | 0 | tt | +0 | met | extracted core and buffer and offset loop and bias (C only), other blocks schematic |
+| `plateau_settle` | Settling of v(outp, outn) to 1 mV after the change on the plateau over I_up | at most 25.6 us | 12.58 | ss_hot | +13.02 | met | extracted core and buffer and offset loop and bias (C only), other blocks schematic |
+| `plateau_down_settle` | Settling of v(outp, outn) to 1 mV after the change on the plateau under I_down, and after the change at reset's release | at most 25.6 us | 11.91 | ss_hot | +13.69 | met | extracted core and buffer and offset loop and bias (C only), other blocks schematic |
+| `detect_up` | High range: mean photocurrent at which up asserts, with the offset loop closed | 48 to 56 uA | 49.55 | ff_cold | +1.547 | met | extracted core and buffer and offset loop and bias (C only), other blocks schematic |
+| `detect_down` | Low range: mean photocurrent at which down asserts, with the offset loop closed | 29.6 to 36 uA | 30.19 | ff_hot | +0.5875 | met | extracted core and buffer and offset loop and bias (C only), other blocks schematic |
+| `detect_hysteresis` | Up less down trip point | at least 15 uA | 16.58 | ss_cold | +1.578 | met | extracted core and buffer and offset loop and bias (C only), other blocks schematic |
+| `detect_up_railed` | High range at 300 uA of mean photocurrent, ctl railed at vdd | at least 0.5 | 1 | tt | +0.5 | met | extracted core and buffer and offset loop and bias (C only), other blocks schematic |
+| `detect_up_samples` | High range: up trip point, 3 sigma about the mean of 30 samples, within the high range's span, 3sigma of 30 samples | 40 to 65 uA | 42.78 | ff_cold | +2.775 | met | extracted core and buffer and offset loop and bias (C only), other blocks schematic |
+| `detect_down_samples` | Low range: down trip point, 3 sigma about the mean of 30 samples, within the low range's span, 3sigma of 30 samples | 15 to 50 uA | 48.35 | ss_cold | +1.645 | met | extracted core and buffer and offset loop and bias (C only), other blocks schematic |
+| `detect_hysteresis_samples` | Up less down trip point on every one of 30 samples, so that no part changes range back and forth | at least 0 uA | 9.547 | ss_cold | +9.547 | met | extracted core and buffer and offset loop and bias (C only), other blocks schematic |
 
 | Row | tt | ss_hot | ss_cold | ff_hot | ff_cold |
 |---|---|---|---|---|---|
 | `tz_polarity` | 1 (+0.5) | 1 (+0.5) | 1 (+0.5) | 1 (+0.5) | 1 (+0.5) |
-| `source_headroom` | 0.2587 (+0.1087) | 0.2112 (+0.06124) | 0.1753 (+0.02526) | 0.3361 (+0.1861) | 0.3057 (+0.1557) |
-| `sink_margin` | 0.3025 to 0.3838 (+0.2025) | 0.2822 to 0.3795 (+0.1822) | 0.1194 to 0.2189 (+0.01937) | 0.4832 to 0.5536 (+0.3832) | 0.318 to 0.3852 (+0.218) |
+| `source_headroom` | 0.2587 (+0.1087) | 0.2112 (+0.06124) | 0.1753 (+0.02525) | 0.3361 (+0.1861) | 0.3057 (+0.1557) |
+| `sink_margin` | 0.3025 to 0.3838 (+0.2025) | 0.2822 to 0.3795 (+0.1822) | 0.1194 to 0.2189 (+0.01936) | 0.4832 to 0.5536 (+0.3832) | 0.318 to 0.3852 (+0.218) |
 | `follower_current` | 272.5 (+122.5) | 274 (+124) | 250 (+99.99) | 290.1 (+140.1) | 267.4 (+117.4) |
 | `return_q` | 29.29 to 31.46 (+9.292) | 29.29 to 31.46 (+9.292) | 29.29 to 31.46 (+9.292) | 29.29 to 31.46 (+9.292) | 29.29 to 31.46 (+9.292) |
-| `node_q` | 1.496 (+3.504) | 1.647 (+3.353) | 1.462 (+3.538) | 1.491 (+3.509) | 1.14 (+3.86) |
+| `node_q` | 1.496 (+3.504) | 1.647 (+3.353) | 1.462 (+3.538) | 1.49 (+3.51) | 1.14 (+3.86) |
 | `finger_loops_lo` | 0.001788 (+0.4982) | 0.001768 (+0.4982) | 0.001754 (+0.4982) | 0.001787 (+0.4982) | 0.001715 (+0.4983) |
-| `node_q_lo` | 1.479 (+3.521) | 1.642 (+3.358) | 1.465 (+3.535) | 1.457 (+3.543) | 1.099 (+3.901) |
+| `node_q_lo` | 1.479 (+3.521) | 1.641 (+3.359) | 1.465 (+3.535) | 1.457 (+3.543) | 1.098 (+3.902) |
 | `finger_loops_split` | 0.00177 to 0.001771 (+0.4982) | 0.00175 (+0.4983) | 0.001733 to 0.001736 (+0.4983) | 0.001768 to 0.001769 (+0.4982) | 0.001681 to 0.001699 (+0.4983) |
-| `node_q_split` | 1.482 to 1.497 (+3.503) | 1.643 to 1.648 (+3.352) | 1.463 to 1.466 (+3.534) | 1.46 to 1.495 (+3.505) | 1.102 to 1.143 (+3.857) |
+| `node_q_split` | 1.482 to 1.497 (+3.503) | 1.643 to 1.648 (+3.352) | 1.463 to 1.466 (+3.534) | 1.46 to 1.494 (+3.506) | 1.101 to 1.143 (+3.857) |
 | `kick_swing` | 2.841 to 3.497 (+1.503) | 2.617 to 3.264 (+1.736) | 2.692 to 3.336 (+1.664) | 3.045 to 3.712 (+1.288) | 3.009 to 3.665 (+1.335) |
-| `kick_over_tol` | 439 to 468 (+419) | 1051 to 1119 (+1031) | 567 to 613.2 (+547) | 214.2 to 222.7 (+194.2) | 65.67 to 67.34 (+45.67) |
-| `kick_lo` | 9.989e-07 to 1.149e-06 (+1) | 2.492e-07 to 2.721e-07 (+1) | 1.407e-06 to 1.541e-06 (+1) | 2.095e-06 to 3.008e-06 (+1) | 2.867e-06 to 3.678e-06 (+1) |
-| `kick_swing_lo` | 2.839 to 3.496 (+1.504) | 2.617 to 3.263 (+1.737) | 2.692 to 3.336 (+1.664) | 3.041 to 3.709 (+1.291) | 3.004 to 3.661 (+1.339) |
-| `kick_over_tol_lo` | 395.8 to 421.4 (+375.8) | 1019 to 1077 (+998.6) | 543.6 to 588.5 (+523.6) | 168.4 to 188.1 (+148.4) | 155.9 to 157.8 (+135.9) |
-| `startup` | 7.675 to 10.43 (+14.57) | 9.718 to 13.92 (+11.08) | 9.274 to 9.924 (+15.08) | 7.833 to 11.88 (+13.12) | 5.886 to 7.386 (+17.61) |
+| `kick_over_tol` | 439 to 468 (+419) | 1051 to 1119 (+1031) | 567 to 613.1 (+547) | 214.2 to 222.7 (+194.2) | 65.62 to 67.3 (+45.62) |
+| `kick_lo` | 1.487e-06 to 1.673e-06 (+1) | 1.852e-07 to 2.335e-07 (+1) | 1.169e-06 to 1.249e-06 (+1) | 2.24e-06 to 2.722e-06 (+1) | 3.297e-06 to 4.326e-06 (+1) |
+| `kick_swing_lo` | 2.839 to 3.496 (+1.504) | 2.616 to 3.263 (+1.737) | 2.692 to 3.336 (+1.664) | 3.041 to 3.709 (+1.291) | 3.004 to 3.661 (+1.339) |
+| `kick_over_tol_lo` | 395.8 to 421.5 (+375.8) | 1019 to 1077 (+998.6) | 543.5 to 588.4 (+523.5) | 168.3 to 188.2 (+148.3) | 156 to 157.9 (+136) |
+| `startup` | 7.655 to 10.45 (+14.55) | 9.696 to 13.95 (+11.05) | 9.25 to 9.95 (+15.05) | 7.843 to 11.89 (+13.11) | 5.89 to 7.39 (+17.61) |
 | `servo_pair_margin` | 0.2737 to 0.3576 (+0.1737) | 0.2214 to 0.3917 (+0.1214) | 0.1593 to 0.2519 (+0.0593) | 0.2934 to 0.5611 (+0.1934) | 0.2722 to 0.3251 (+0.1722) |
-| `eye_hi_zero` | 98.11 (+38.11) | 98.4 (+38.4) | 98.27 (+38.27) | 97.52 (+37.52) | 97.68 (+37.68) |
-| `eye_lo_zero` | 97.4 (+37.4) | 97.64 (+37.64) | 97.17 (+37.17) | 97.34 (+37.34) | 96.97 (+36.97) |
+| `eye_hi_zero` | 98.11 (+38.11) | 98.4 (+38.4) | 98.28 (+38.28) | 97.52 (+37.52) | 97.68 (+37.68) |
+| `eye_lo_zero` | 97.4 (+37.4) | 97.64 (+37.64) | 97.18 (+37.18) | 97.34 (+37.34) | 96.97 (+36.97) |
 | `correction_lo` | -11.91 to 9.61 (+3.092) | -9.988 to 8.138 (+5.012) | -10.54 to 8.353 (+4.457) | -13.04 to 10.76 (+1.961) | -14.26 to 11.36 (+0.7444) |
-| `supply_lf` | -41.69 to -38.76 (+8.757) | -41.46 to -36.15 (+6.153) | -38.5 to -36.65 (+6.649) | -43.59 to -40.17 (+10.17) | -41.24 to -39.84 (+9.836) |
-| `supply_hf` | -34.73 to -28.56 (+18.56) | -20.72 to -12.56 (+2.558) | -18.58 to -12.14 (+2.137) | -27.14 to -16.11 (+6.105) | -25.77 to -14.64 (+4.637) |
-| `supply_step` | 0.1858 to 0.4618 (+2.538) | 0.6105 to 2.365 (+0.6353) | 0.7055 to 2.386 (+0.6144) | 0.153 to 1.109 (+1.891) | 0.201 to 1.165 (+1.835) |
+| `supply_lf` | -41.63 to -38.68 (+8.683) | -41.36 to -36.1 (+6.098) | -38.5 to -36.57 (+6.572) | -43.56 to -40.09 (+10.09) | -41.22 to -39.79 (+9.79) |
+| `supply_hf` | -34.72 to -28.58 (+18.58) | -20.72 to -12.56 (+2.56) | -18.58 to -12.14 (+2.143) | -27.15 to -16.1 (+6.101) | -25.77 to -14.63 (+4.631) |
+| `supply_step` | 0.1865 to 0.4593 (+2.541) | 0.6118 to 2.362 (+0.6381) | 0.7089 to 2.382 (+0.6177) | 0.1528 to 1.111 (+1.889) | 0.2014 to 1.168 (+1.832) |
 | `pm_main_hi` | 60.31 (+15.31) | 62.99 (+17.99) | 62.87 (+17.87) | 59.79 (+14.79) | 59.27 (+14.27) |
-| `pm_main_lo` | 53.73 (+8.728) | 55.05 (+10.05) | 52.72 (+7.716) | 53.81 (+8.807) | 52.83 (+7.834) |
-| `pm_replica_hi` | 60.58 (+15.58) | 62.79 (+17.79) | 62.66 (+17.66) | 60.42 (+15.42) | 59.98 (+14.98) |
-| `pm_replica_lo` | 53.54 (+8.542) | 54.25 (+9.252) | 51.79 (+6.791) | 54.05 (+9.049) | 53.18 (+8.181) |
-| `pm_offset_hi` | 88.34 (+43.34) | 88.5 (+43.5) | 89.29 (+44.29) | 87.81 (+42.81) | 88.31 (+43.31) |
-| `pm_offset_lo` | 88 (+43) | 88.26 (+43.26) | 88.72 (+43.72) | 87.74 (+42.74) | 87.78 (+42.78) |
+| `pm_main_lo` | 53.72 (+8.724) | 55.05 (+10.05) | 52.71 (+7.713) | 53.8 (+8.803) | 52.83 (+7.827) |
+| `pm_replica_hi` | 60.58 (+15.58) | 62.79 (+17.79) | 62.66 (+17.66) | 60.43 (+15.43) | 59.98 (+14.98) |
+| `pm_replica_lo` | 53.54 (+8.538) | 54.25 (+9.25) | 51.79 (+6.788) | 54.04 (+9.044) | 53.17 (+8.173) |
+| `pm_offset_hi` | 88.34 (+43.34) | 88.5 (+43.5) | 89.3 (+44.3) | 87.81 (+42.81) | 88.31 (+43.31) |
+| `pm_offset_lo` | 88 (+43) | 88.26 (+43.26) | 88.71 (+43.71) | 87.74 (+42.74) | 87.78 (+42.78) |
 | `pm_servo_hi` | 71.28 (+26.28) | 74 (+29) | 59.96 (+14.96) | 79.99 (+34.99) | 66.86 (+21.86) |
 | `pm_servo_lo` | 71.52 (+26.52) | 74.21 (+29.21) | 60.05 (+15.05) | 80.29 (+35.29) | 67.12 (+22.12) |
-| `model_tz_hi` | 73.56 (+7.56) | 74.87 (+8.871) | 74.41 (+8.406) | 72.37 (+6.367) | 72.01 (+6.009) |
-| `model_bw_hi` | 504.8 (+304.8) | 404.8 (+204.8) | 452.8 (+252.8) | 545.4 (+345.4) | 661.8 (+461.8) |
-| `model_tz_lo` | 57.72 (+3.719) | 59.31 (+5.306) | 59.84 (+5.843) | 56.26 (+2.255) | 56.05 (+2.051) |
-| `model_bw_lo` | 955.3 (+655.3) | 793.9 (+493.9) | 913 (+613) | 1001 (+701.4) | 1242 (+941.5) |
-| `model_hp_hi` | 67.16 (+132.8) | 51.22 (+148.8) | 80.4 (+119.6) | 59.16 (+140.8) | 93.71 (+106.3) |
-| `model_hp_lo` | 71.8 (+128.2) | 53.35 (+146.7) | 114.7 (+85.27) | 55.13 (+144.9) | 105.8 (+94.17) |
-| `model_noise_hi` | 65.33 (+84.67) | 66.76 (+83.24) | 57.21 (+92.79) | 73.4 (+76.6) | 63.11 (+86.89) |
+| `model_tz_hi` | 73.67 (+7.669) | 74.96 (+8.964) | 74.41 (+8.41) | 72.48 (+6.477) | 72.13 (+6.129) |
+| `model_bw_hi` | 500.2 (+300.2) | 401.1 (+201.1) | 452.7 (+252.7) | 540.7 (+340.7) | 655.4 (+455.4) |
+| `model_tz_lo` | 57.86 (+3.865) | 59.43 (+5.434) | 59.91 (+5.905) | 56.41 (+2.41) | 56.19 (+2.194) |
+| `model_bw_lo` | 944.3 (+644.3) | 784.8 (+484.8) | 908.8 (+608.8) | 988.4 (+688.4) | 1227 (+927.5) |
+| `model_hp_hi` | 68.77 (+131.2) | 52.24 (+147.8) | 80.85 (+119.2) | 60.55 (+139.5) | 96.13 (+103.9) |
+| `model_hp_lo` | 74.02 (+126) | 54.85 (+145.1) | 115.8 (+84.16) | 56.88 (+143.1) | 109.1 (+90.92) |
+| `model_noise_hi` | 65.33 (+84.67) | 66.76 (+83.24) | 57.2 (+92.8) | 73.4 (+76.6) | 63.1 (+86.9) |
+| `model_eye_hi` | -0.5197 (+0.4803) | -0.9916 (+0.008399) | -0.1546 (+0.8454) | -0.1118 (+0.8882) | -0.5058 (+0.4942) |
+| `model_eye_lo` | -0.868 (+0.132) | -0.782 (+0.218) | -0.6243 (+0.3757) | -0.7386 (+0.2614) | -0.8871 (+0.1129) |
 | `out_cm_samples` | 1.324 to 1.344 (+0.1237) | 1.251 to 1.271 (+0.051) | 1.319 to 1.338 (+0.1188) | 1.331 to 1.352 (+0.1307) | 1.399 to 1.42 (+0.199) |
 | `source_headroom_samples` | 0.2441 to 0.3428 (+0.09411) | 0.1968 to 0.3105 (+0.04685) | 0.1621 to 0.2782 (+0.01211) | 0.3215 to 0.4103 (+0.1715) | 0.291 to 0.3766 (+0.141) |
 | `sink_margin_samples` | 0.2818 to 0.3899 (+0.1818) | 0.261 to 0.3853 (+0.161) | 0.1001 to 0.223 (+0.000139) | 0.4614 to 0.5616 (+0.3614) | 0.298 to 0.3918 (+0.198) |
 | `servo_pair_margin_samples` | 0.2604 to 0.3617 (+0.1604) | 0.208 to 0.395 (+0.108) | 0.1524 to 0.2623 (+0.05236) | 0.2798 to 0.5647 (+0.1798) | 0.2652 to 0.3362 (+0.1652) |
+| `logic_failures` | 0 (+0) |  |  |  |  |
+| `logic_unknowns` | 0 (+0) |  |  |  |  |
+| `logic_checks` | 73 (+3) |  |  |  |  |
+| `reset_failures` | 0 (+0) |  |  |  |  |
+| `reset_unknowns` | 0 (+0) |  |  |  |  |
+| `reset_checks` | 36 (+6) |  |  |  |  |
+| `setup_slack_slow` | 58.82 (+58.82) |  |  |  |  |
+| `setup_slack_fast` | 59.59 (+59.59) |  |  |  |  |
+| `hold_slack_slow` | 0.394 (+0.394) |  |  |  |  |
+| `hold_slack_fast` | 0.188 (+0.188) |  |  |  |  |
+| `route_drc_errors` | 0 (+0) |  |  |  |  |
+| `antenna_violations` | 0 (+0) |  |  |  |  |
+| `drc_markers` | 0 (+0) |  |  |  |  |
+| `autorange_changes` | 1 (+0) | 1 (+0) | 1 (+0) | 1 (+0) | 1 (+0) |
+| `autorange_wrong` | 0 (+0) | 0 (+0) | 0 (+0) | 0 (+0) | 0 (+0) |
+| `autorange_settle` | 7.097 to 9.094 (+16.51) | 9.83 to 12.54 (+13.06) | 7.217 to 7.225 (+18.38) | 6.874 to 10.12 (+15.48) | 4.851 to 6.025 (+19.58) |
+| `autorange_up_at` | 50.85 to 50.86 (+2.854) | 51.64 to 51.66 (+3.638) | 51.96 to 51.97 (+3.958) | 50.74 to 50.75 (+2.744) | 50.38 (+2.377) |
+| `autorange_down_at` | 30.63 (+2.63) | 31.46 (+3.457) | 33.59 (+2.408) | 28.81 (+0.8107) | 30.13 (+2.131) |
+| `autorange_mismatch_changes` | 1 (+0) | 1 (+0) | 1 (+0) | 1 (+0) | 1 (+0) |
+| `autorange_mismatch_wrong` | 0 (+0) | 0 (+0) | 0 (+0) | 0 (+0) | 0 (+0) |
+| `autorange_mismatch_settle` | 7.065 to 9.111 (+16.49) | 9.785 to 12.57 (+13.03) | 7.178 to 7.278 (+18.32) | 6.853 to 10.14 (+15.46) | 4.834 to 6.034 (+19.57) |
+| `plateau_up_quiet` | 0 (+0) | 0 (+0) | 0 (+0) | 0 (+0) | 0 (+0) |
+| `plateau_up_changes` | 1 (+0) | 1 (+0) | 1 (+0) | 1 (+0) | 1 (+0) |
+| `plateau_up_wrong` | 0 (+0) | 0 (+0) | 0 (+0) | 0 (+0) | 0 (+0) |
+| `plateau_down_quiet` | 0 (+0) | 0 (+0) | 0 (+0) | 0 (+0) | 0 (+0) |
+| `plateau_down_changes` | 1 (+0) | 1 (+0) | 1 (+0) | 1 (+0) | 1 (+0) |
+| `plateau_down_wrong` | 0 (+0) | 0 (+0) | 0 (+0) | 0 (+0) | 0 (+0) |
+| `plateau_settle` | 9.55 (+16.05) | 12.58 (+13.02) | 9.549 (+16.05) | 10.16 (+15.44) | 9.849 (+15.75) |
+| `plateau_down_settle` | 8.646 to 8.651 (+16.95) | 10.09 to 11.91 (+13.69) | 7.024 to 9.251 (+16.35) | 8.251 to 9.166 (+16.43) | 5.74 to 9.25 (+16.35) |
+| `detect_up` | 49.92 (+1.922) | 50.67 (+2.672) | 51.14 (+3.141) | 49.83 (+1.828) | 49.55 (+1.547) |
+| `detect_down` | 31.81 (+2.212) | 32.94 (+3.062) | 34.56 (+1.438) | 30.19 (+0.5875) | 31.06 (+1.462) |
+| `detect_hysteresis` | 18.11 (+3.109) | 17.73 (+2.734) | 16.58 (+1.578) | 19.64 (+4.641) | 18.48 (+3.484) |
+| `detect_up_railed` | 1 (+0.5) | 1 (+0.5) | 1 (+0.5) | 1 (+0.5) | 1 (+0.5) |
+| `detect_up_samples` |  |  | 43.13 to 60.63 (+3.13) |  | 42.78 to 57.31 (+2.775) |
+| `detect_down_samples` |  |  | 23.37 to 48.35 (+1.645) |  | 17.47 to 47.83 (+2.174) |
+| `detect_hysteresis_samples` |  |  | 9.547 to 23.58 (+9.547) |  | 9.578 to 26.7 (+9.578) |
 
 #### Figures without a limit
 
 | Figure | Quantity | Unit | tt | ss_hot | ss_cold | ff_hot | ff_cold |
 |---|---|---|---|---|---|---|---|
-| `dcstep.loop_tau_hi_us` | Offset-loop time constant, high range | us | 2.204 | 2.894 | 1.985 | 2.383 | 1.579 |
-| `dcstep.loop_tau_lo_us` | Offset-loop time constant, low range | us | 2.004 | 2.744 | 1.41 | 2.533 | 1.379 |
-| `dcstep.recover_hi_to_lo_us` | Settling to 1 mV after a change from the high to the low range | us | 5.372 | 7.289 | 5.55 | 3.236 | 3.778 |
-| `dcstep.recover_lo_to_hi_us` | Settling to 1 mV after a change from the low to the high range | us | 5.13 | 6.958 | 5.726 | 3.942 | 3.66 |
-| `noise.noise_out_uv` | Output noise of v(outp, outn), high range, 1 to 300 MHz | uV rms | 313.3 | 359 | 296.6 | 309.6 | 256.3 |
+| `dcstep.loop_tau_hi_us` | Offset-loop time constant, high range | us | 2.203 | 2.894 | 1.987 | 2.395 | 1.575 |
+| `dcstep.loop_tau_lo_us` | Offset-loop time constant, low range | us | 2.028 | 2.744 | 1.412 | 2.52 | 1.375 |
+| `dcstep.recover_hi_to_lo_us` | Settling to 1 mV after a change from the high to the low range | us | 5.371 | 7.288 | 5.547 | 3.224 | 3.804 |
+| `dcstep.recover_lo_to_hi_us` | Settling to 1 mV after a change from the low to the high range | us | 5.129 | 6.957 | 5.726 | 3.938 | 3.658 |
+| `noise.noise_out_uv` | Output noise of v(outp, outn), high range, 1 to 300 MHz | uV rms | 313.3 | 359 | 296.5 | 309.5 | 256.3 |
+| `ac.gd_var_hi_ps` | Group-delay variation, high range, 10 MHz to the -3 dB edge | ps pp | 181.5 | 110.7 | 228.1 | 350.6 | 167 |
+| `ac.gd_var_lo_ps` | Group-delay variation, low range, 10 MHz to the -3 dB edge | ps pp | 124.1 | 115.3 | 270.5 | 234.5 | 104.6 |
+| `eye.eye_hi_dj_ps` | Deterministic jitter of the PRBS7 eye at 0 V, high range, 20 uA pp | ps pp | 41.02 | 38.13 | 48.48 | 40 | 30.49 |
+| `eye.eye_lo_dj_ps` | Deterministic jitter of the PRBS7 eye at 0 V, low range, 200 uA pp | ps pp | 57.21 | 69.73 | 96.36 | 42.96 | 44.53 |
+| `autorange_ramps.found_up_ua` | I_up: mean photocurrent at which up trips, range held | uA | 49.97 | 50.64 | 51.11 | 49.84 | 49.61 |
+| `autorange_ramps.found_down_ua` | I_down: mean photocurrent at which down trips, range held | uA | 31.9 | 33.16 | 34.65 | 30.25 | 31.14 |
+| `autorange_ramps.ramps_up_ua` | Mean photocurrent at each change to the low range, ramp of 0.25 uA/us with the controller acting | uA | 50.85 to 50.86 | 51.64 to 51.66 | 51.96 to 51.97 | 50.74 to 50.75 | 50.38 |
+| `autorange_ramps.ramps_down_ua` | Mean photocurrent at the change to the high range, ramp of 0.25 uA/us with the controller acting | uA | 30.63 | 31.46 | 33.59 | 28.81 | 30.13 |
+| `autorange_mismatch.plus_up_1_at_ua` | As above, to the low range, with 15 uA more in the sink | uA | 35.81 | 36.66 | 36.97 | 35.72 | 35.38 |
+| `autorange_mismatch.plus_down_1_at_ua` | As above, to the high range, with 15 uA more in the sink | uA | 15.6 | 16.46 | 18.59 | 13.79 | 15.13 |
+| `autorange_mismatch.minus_up_1_at_ua` | As above, to the low range, with 15 uA less in the sink | uA | 65.86 | 66.66 | 66.97 | 65.75 | 65.38 |
+| `autorange_mismatch.minus_down_1_at_ua` | As above, to the high range, with 15 uA less in the sink | uA | 45.63 | 46.51 | 48.62 | 43.81 | 45.16 |
 
 #### Other checks of the run
 
@@ -278,11 +391,11 @@ Run: CI run of .ci/run on a clean clone, 2026-12-24 02:24 UTC, in `build/signoff
 |---|---|---|
 | lock | pass | files: 0 of 1 locked files are missing or changed<br>limits: 0 locked limits files of this name are not included |
 | rebuilt | pass | benches/lib/prbs7.spice: equals build/generated/prbs7.spice<br>benches/loops.sp: equals build/generated/loops.sp<br>benches/loops_lo.sp: equals build/generated/loops_lo.sp<br>benches/loops_split.sp: equals build/generated/loops_split.sp<br>benches/kick.sp: equals build/generated/kick.sp<br>benches/kick_lo.sp: equals build/generated/kick_lo.sp |
-| faults | pass | swap_ota_inputs: caught by spec:offset_loop: 100 % (at most 15) at tt; 5 values from 100 to 100, 5 outside<br>gate_feed_rings: caught by spec:node_q: 152.77 (at most 5) at tt; 5 values from -107.56 to 152.77, 3 outside<br>gate_feed_oscillates: caught by spec:finger_loops: 1 (at most 0.5) at tt; 10 values from 7.5058e-05 to 1, 5 outside<br>gate_feed_oscillates_kick: caught by spec:kick: 2 (at most 1) at tt; 5 values from 2 to 2, 5 outside<br>small_integrating_cap: caught by spec:model_hp_hi: 272.315 kHz (at most 200) at ff_cold; 5 values from 146.56 to 272.31, 2 outside |
+| faults | pass | debounce_not_cleared: caught by spec:logic_failures: 10 (at least 0, at most 0) at tt<br>swap_ota_inputs: caught by spec:offset_loop: 100 % (at most 15) at tt; 5 values from 100 to 100, 5 outside<br>gate_feed_rings: caught by spec:node_q: 153.018 (at most 5) at tt; 5 values from -107.58 to 153.02, 3 outside<br>gate_feed_oscillates: caught by spec:finger_loops: 1 (at most 0.5) at tt; 10 values from 7.5046e-05 to 1, 5 outside<br>gate_feed_oscillates_kick: caught by spec:kick: 2 (at most 1) at tt; 5 values from 2 to 2, 5 outside<br>small_integrating_cap: caught by spec:model_hp_hi: 278.491 kHz (at most 200) at ff_cold; 5 values from 149.4 to 278.49, 2 outside |
 
 ### Configuration `malor_core`
 
-Run: CI run of .ci/run on a clean clone, 2026-12-24 02:24 UTC, in `build/signoff/malor_core`. Verdict of the run: PASS. Its figures come from the extracted core alone, except those of rows whose source is the model.
+Run: CI run of .ci/run on a clean clone, 2026-12-24 07:22 UTC, in `build/signoff/malor_core`. Verdict of the run: PASS. Its figures come from the extracted core alone, except those of rows whose source is the model.
 
 #### The project's own rows
 
@@ -306,7 +419,7 @@ Run: CI run of .ci/run on a clean clone, 2026-12-24 02:24 UTC, in `build/signoff
 
 ### Configuration `malor_buffer`
 
-Run: CI run of .ci/run on a clean clone, 2026-12-24 02:24 UTC, in `build/signoff/malor_buffer`. Verdict of the run: PASS. Its figures come from the extracted buffer alone, except those of rows whose source is the model.
+Run: CI run of .ci/run on a clean clone, 2026-12-24 07:22 UTC, in `build/signoff/malor_buffer`. Verdict of the run: PASS. Its figures come from the extracted buffer alone, except those of rows whose source is the model.
 
 #### The project's own rows
 
@@ -329,7 +442,7 @@ Run: CI run of .ci/run on a clean clone, 2026-12-24 02:24 UTC, in `build/signoff
 
 ### Configuration `malor_offset_loop`
 
-Run: CI run of .ci/run on a clean clone, 2026-12-24 02:24 UTC, in `build/signoff/malor_offset_loop`. Verdict of the run: PASS. Its figures come from the extracted offset loop alone, except those of rows whose source is the model.
+Run: CI run of .ci/run on a clean clone, 2026-12-24 07:22 UTC, in `build/signoff/malor_offset_loop`. Verdict of the run: PASS. Its figures come from the extracted offset loop alone, except those of rows whose source is the model.
 
 #### The project's own rows
 
@@ -352,7 +465,7 @@ Run: CI run of .ci/run on a clean clone, 2026-12-24 02:24 UTC, in `build/signoff
 
 ### Configuration `malor_bias`
 
-Run: CI run of .ci/run on a clean clone, 2026-12-24 02:24 UTC, in `build/signoff/malor_bias`. Verdict of the run: PASS. Its figures come from the extracted bias alone, except those of rows whose source is the model.
+Run: CI run of .ci/run on a clean clone, 2026-12-24 07:22 UTC, in `build/signoff/malor_bias`. Verdict of the run: PASS. Its figures come from the extracted bias alone, except those of rows whose source is the model.
 
 #### The project's own rows
 
@@ -377,7 +490,6 @@ Run: CI run of .ci/run on a clean clone, 2026-12-24 02:24 UTC, in `build/signoff
 
 | Item | Reason |
 |---|---|
-| `model_eye_comparison` | the model's eye is not compared with the transistors' yet; at ss_cold in the low range the transistors' levels (+94.5 and -104.5 mV) and edges (281 and 330 ps) are unequal and the model's are not (99.3% against 97.2%) |
 | `sink_margin_spread` | sink_margin_samples holds on every sample, but its worst sample at ss_cold reads 0.1001 V against 0.1 V; a target lifted by 8 mV (xrtc 46.1 um) gave 0.108 V for the sink and 0.154 V for the source, and was not kept because it reordered the extracted buffer's mismatch draws (doc/notes/buffer-margins-over-mismatch.md) |
 | `correction_lo_spread` | correction_lo holds at 14.3 uA (3 sigma of 30 samples, ff_cold) against 15 uA, but 300 samples read 13.4 uA and one redraw of the buffer's devices read 16.1 uA; the TIA pair's own mismatch (about 3.4 uA sigma) must come down before the row holds with margin (doc/notes/buffer-raw-offset.md, doc/core_layout.md) |
 

@@ -52,7 +52,17 @@ The model is fitted afresh at each threshold's mean and corner and swept with PR
 mean, and the high-pass corner is the transistors' at that mean, from the fit's `.ac`. The far ends of the spread
 are I_up + 9.5 uA and I_down - 15.2 uA.
 
-RESULTS_TABLE
+| Corner | high range at 50 uA: eye (%), corner (kHz) | at 59.5 uA | low range at 31 uA | at 15.8 uA |
+|---|---|---|---|---|
+| tt | 96.6, 93.2 | 96.9, 95.4 | 80.9, 53.7 | 71.3, 46.3 |
+| ss_hot | 96.6, 69.6 | 97.0, 70.8 | 85.2, 41.2 | 74.3, 35.9 |
+| ss_cold | 97.0, 110.9 | 97.4, 113.6 | 84.7, 83.3 | 76.3, 70.9 |
+| ff_hot | 96.1, 82.7 | 96.7, 84.5 | 83.4, 42.4 | 74.0, 36.9 |
+| ff_cold | 96.3, 132.3 | 96.9, 136.0 | 76.0, 77.5 | 62.1, 66.0 |
+
+The smallest eye is 62.1%, in the low range at 15.8 uA at ff_cold, where the 3 dB signal is 10.5 uA pp. The high
+range keeps more than 96% at both its points, and its high-pass corner stays at or below 136 kHz against the
+200 kHz limit. Both ranges keep the eye at least 60% on either side of each threshold at every corner.
 
 ## What the model carries at each mean
 
@@ -70,7 +80,8 @@ ideal current source has none. The model leaves out three things here:
 
 - Trip points: `signoff sim signoff/malor.toml detect --corner tt,ss_hot,ss_cold,ff_hot,ff_cold -j 4`, nominal and
   30 samples at each corner, the detector from its schematic and the other blocks extracted.
-- Model: `make model-runs` (`doc/runs/model_runs.txt`), at I_up = 50 and I_down = 31 uA.
+- Model: `make model-runs` of 2026-12-24 07:21 UTC (`doc/runs/model_runs.txt`), at I_up = 50 and I_down = 31 uA,
+  the model fitted to the extracted blocks at each corner.
 - An earlier placement at I_up = 54 and I_down = 33 uA, with a 2 uA allowance for the detector before it was
   simulated, was swept by `signoff sim runs/model_runs.toml model_runs` at the five corners; its smallest eye was
   64.3% in the low range at 16.7 uA at ff_cold. The plan's placement was run at tt alone, with a configuration
