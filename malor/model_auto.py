@@ -32,10 +32,13 @@ def write_source(path, bits, stop, parameters, change):
     low range's from `change` on."""
     time = np.arange(int(np.ceil(stop / model_runs.SAMPLE_S)) + 1) * model_runs.SAMPLE_S
     mean = mean_at(time)
-    noise = {band: model_runs.shaped_noise(model_runs.fitted_density(parameters, band), time.size,
+    noise = {band: model_runs.shaped_noise(model_runs.fitted_density(parameters, band, 0.0), time.size,
                                            model_runs.SAMPLE_S, SEED + index, model_runs.NOISE_CUTOFF_HZ)
              for index, band in enumerate(("hi", "lo"))}
-    noise = np.where(time < change, noise["hi"], noise["lo"]) * np.clip(time / (prbs.START_NS * 1e-9), 0, 1)
+    # Shot noise follows the mean as it ramps, so it is drawn white and scaled sample by sample
+    shot = model_runs.shaped_noise(lambda frequency: np.ones_like(frequency), time.size, model_runs.SAMPLE_S,
+                                   SEED + 2, model_runs.NOISE_CUTOFF_HZ) * np.sqrt(2 * model_runs.ELECTRON_C * mean)
+    noise = (np.where(time < change, noise["hi"], noise["lo"]) + shot) * np.clip(time / (prbs.START_NS * 1e-9), 0, 1)
     current = mean + 2 * mean * model_runs.bit_wave(bits, time) + noise
     np.savetxt(path, np.column_stack([time, current]), fmt="%.6e")
 

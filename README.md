@@ -161,7 +161,7 @@ The machine needs these installed, each on PATH: `signoff`, ngspice 45 with its 
 Verilog 13, Yosys, OpenROAD and its `sta`, OpenVAF, Magic 8.3, Netgen and KLayout, with the sky130A kit under
 `$PDK_ROOT`, OpenROAD-flow-scripts under `$FLOW_HOME`, and make, patch and a python3 that has its venv module
 (Debian's python3-venv). An older iverilog may come first on PATH; `.ci/run` puts the one beside ngspice ahead of
-it, because the shim runs what Icarus 13 compiles.
+it, because the shim runs what Icarus 13 compiles, and falls back to `/opt/orfs/flow` where `$FLOW_HOME` is unset.
 The Makefile makes a virtual environment in `build/venv` from that python3 and installs into it the Python packages
 listed in `requirements.txt`, so the system's own Python is never asked to install anything and an empty HOME will
 do. Every target that runs Python, and signoff's post scripts and command testbenches, use that environment.
