@@ -178,9 +178,9 @@ testbench parts and the resistor noise check:
     make test
 
 `make layout` builds the drawn blocks under `build/layout/`, and `make signoff` and `make sim` build them first.
-`.ci/run` checks for the tools and runs these two commands in a clean clone with an empty HOME. Its last run took
-42.7 minutes on 8 cores (31.9 in the rows of `malor`, 9.0 in the planted faults), with `make model-runs` running
-two simulations beside it, which is over the 30-minute aim. The model's eye fit (about 7 minutes a corner), the
+`.ci/run` checks for the tools and runs these two commands in a clean clone with an empty HOME. Its last run, on
+the final code with no `$FLOW_HOME` set, took 34.1 minutes on 8 cores (8.1 in the planted faults), with two model
+simulations beside it for part of the time, which is over the 30-minute aim. The model's eye fit (about 7 minutes a corner), the
 `eye` and `step` testbenches and the detector's 60 mismatch samples carry most of the rows' time; the planted
 fault on the model reruns only the small-signal fit.
 
